@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------
+# primitives.tcl  Parameter sets of the signed-off primitive cells
+# ------------------------------------------------------------------
+
+set stelix_cells {
+    {npn_pair npn13G2  1 0.9 1}
+    {npn_pair npn13G2  4 0.9 2}
+    {npn_pair npn13G2l 2 2.5 1}
+}

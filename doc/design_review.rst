@@ -1,0 +1,284 @@
+=================================
+Stelix LNA design review findings
+=================================
+
+The 17.35 GHz LNA follows the two-stage topology of The Design of a 17.35 GHz
+LNA and Mixer (Section IV), with a degenerated common-emitter npn13G2 stage (Q1,
+L_E), a cascode stage (Q2, Q3) and octagonal TopMetal2 spirals. Its architecture
+was examined twice against the locked specification before the LNA was built,
+each time by working concrete cases in which the design or its tests would fail.
+This document keeps the cases, the fixes taken into the architecture and the
+test or run that must cover each.
+
+1 Status
+========
+
+Only the primitive skeleton exists. It contains the guard ring generator, the
+common-centroid npn13G2 pair generator, their kit DRC and LVS
+(``signoff run signoff/primitives.toml``) and a pair offset and mismatch bench.
+None of these exercises a case below, so every row reads "not built yet" and
+names the test or run that is planned to cover it.
+
+2 Findings of the first design review
+=====================================
+
+The first design review worked its cases with short ngspice runs of the kit's
+npn13G2 model and a net-only run of the kit's LVS deck on ``inductor2`` cells.
+Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - finding
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - **R1** The input cannot be noise matched with an L-match. The 90 fF pad
+       across the 50 ohm source lets the L-match only step down, to 40.3 ohm,
+       while Re{Zs_opt} of Q1 at J_C,opt within 2.5 mA is about 120 ohm. The
+       best S11 over L_B of 0.5 to 2 nH is then -5.7 dB.
+     - high
+     - The matcher sizes two forms and keeps the better one at slow_hot. One
+       is the L-match at the lower density where Re{Zs_opt} falls to 40.3 ohm
+       within the budget (about 29 emitters). The other is the pi form with a
+       shunt C_b at the Q1 base at J_C,opt. Both are tabled.
+     - not built yet (tcltest of the sizing, S11 at most -15 dB and NF within
+       0.3 dB of the stage's NF_min from sp.sp and noise.sp on the schematic
+       at tt)
+   * - **R2** The noise and power match is underdetermined. At a fixed
+       density every npn13G2 parameter scales with the emitter count, so
+       Ys_opt = conj(Y_in) fixes only the product of count and L_E, and a
+       solver for both the real and imaginary parts would not converge.
+     - medium
+     - The emitter count is the current budget divided by the current per
+       emitter at the density. L_E then sets Re{Y_in} = Re{Ys_opt}, and the
+       input network closes the reactance.
+     - not built yet (tcltest at two current budgets, where the count must
+       scale and S_opt must lie within 0.1 of the conjugate of S11 at both)
+   * - **R3** Q1 is unstable below the band. Its shunt L_1 load is inductive
+       there, so the input resistance seen through C_mu goes negative. The
+       first stage alone at fast_cold gives mu_min of -0.92 at 6.3 GHz, and
+       still -0.24 with 10 ohm in series with L_1.
+     - high
+     - R_d in series with the L_1 bypass capacitor lowers the Q of L_1 below
+       the band, and a resistive path sets the loss at low frequency. The
+       stability bench is run on the schematic at fast_cold before layout,
+       with a target mu of 1.05.
+     - not built yet (``signoff sim signoff/lna.toml stab --schematic
+       --corner fast_cold``, printing mu_min and its frequency)
+   * - **R4** The disabled current exceeds the 10 uA row. With ``en`` low a
+       cascode base divider still draws VDD / R_upper. A divider stiff enough
+       for the base current of Q3 at slow_hot, with 0.7 V of headroom at
+       2.25 V, draws at least 23 uA.
+     - high
+     - The base of Q3 is fed from a V_BE-referenced stack that the reference
+       supplies, so it stops with the reference. No divider or ladder conducts
+       with ``en`` low.
+     - not built yet (wake.sp idd_off_ua at the three corners, and sp.sp V_CE
+       of Q2 at 2.25 V and slow_hot)
+   * - **R5** A fixed cascode divider ratio has no window. Holding V_CE3 at
+       1.6 V at 2.5 V and fast_cold leaves V_CE2 only 22 mV above 0.7 V at
+       2.25 V and fast_cold, and at slow and cold V_CE3 reaches 1.61 V.
+     - medium
+     - V_B3 comes from the V_BE stack with an rppd segment, so it tracks
+       V_BE3. This is the fix of R4.
+     - not built yet (sp.sp vce_max_v and V_CE2 at every corner and crossing,
+       at 2.25, 2.5 and 2.75 V)
+   * - **R6** The supply current leaves the 6 mA row at the fast and hot
+       crossing. A PTAT reference with rppd at bcs scales the current by 1.31
+       there, so 4.6 mA at tt becomes 6.03 mA, and one trim step up gives
+       6.5 mA. The bias alone needs about 0.5 mA rather than 0.4 mA.
+     - high
+     - The tt budget is 4.4 mA including 0.5 mA of bias, and the default trim
+       is the middle code (01). The reference slope may lie between PTAT and
+       flat, with the cost carried in the gain budget. If the fast and hot
+       crossing still fails, it stays a listed row.
+     - not built yet (corners study with sp.sp at ff, bcs and 85 C at 2.25,
+       2.5 and 2.75 V, and trim.sp at the same points)
+   * - **R7** The gain margin at slow_hot is gone. f_T falls from about 154
+       to 120 GHz (about -2.1 dB in stage 1), the g_m of Q2 falls as I/T
+       (-0.9 dB) and the spiral resistance rises by about 23 % at 85 C. A
+       21 dB design target leaves 18.0 dB before any loss.
+     - medium
+     - The targets are 23 dB at tt on the schematic and 19 dB at slow_hot
+       extracted. The gain budget is written per stage, Q2 may run at a
+       higher density, and the spiral model carries the temperature
+       coefficient of the metal.
+     - not built yet (sp.sp at slow_hot, 2.5 and 2.25 V, on the schematic
+       with the spiral model at 85 C, before layout)
+   * - **R8** Extracted spirals cannot be simulated. The kit LVS deck writes
+       each spiral as an unprefixed three-node ``inductor`` line that ngspice
+       rejects. It forms the device only from the full set of recognition
+       layers, and it compares w, s and d but not nr_r.
+     - medium
+     - The extraction script rewrites each line as
+       ``X<name> LA LB inductor2 w= s= d= nr_r=``, and the spiral generator
+       draws every recognition layer.
+     - not built yet (tcltest running the deck net-only on 1-, 2- and 3-turn
+       spirals and checking w, s, d and nr_r, then ngspice on the rewritten
+       netlist with ``models/inductor2.lib``)
+   * - **R9** The extracted netlist holds too little capacitance. Without the
+       spiral bodies, kpex gives 0.3 to 0.45 of the capacitance that Magic
+       reports, because Magic counts the four spirals as 150 to 250 fF of
+       TopMetal2 wiring. signoff needs at least half for an own extracted
+       netlist.
+     - medium
+     - The capacitors of the spiral model are written into the extracted
+       netlist as elements, and the model used there runs with ``cpar=0`` to
+       avoid counting them twice.
+     - not built yet (signoff pex on the LNA, comparing the wiring_fF of the
+       run with that of Magic)
+   * - **R10** The noise figure is referred to the wrong temperature.
+       Converting .noise with 4kTR at the corner temperature reads 0.54 dB
+       high at 85 C for a 2.5 dB LNA and counts the noise of the load.
+       Dividing by 4kTR at the corner reads 0.4 dB low.
+     - medium
+     - The source resistor runs at 290 K (``temp=16.85``), the load is
+       ``noisy=0``, and the output noise is divided by the gain and by
+       4k x 290 x 50.
+     - not built yet (noise.sp with a matched 3 dB attenuator in place of the
+       LNA, which must read 3.0 dB at the three corners)
+   * - **R11** The emitter_length fault cannot fail. NF_min moves only from
+       0.58 to 0.67 dB over a 4:1 density range and halving Q1 gives about
+       2.2 dB NF, so nf_db passes. If the patch acts before the matcher, the
+       match is redone and S11 passes too. signoff takes one check and item
+       per entry.
+     - medium
+     - The patch halves the count of Q1 in the committed sizing file only,
+       ``make lna`` never reruns the sizing, and the entry names the single
+       item spec:s11_db.
+     - not built yet (``signoff sim sp --schematic`` on a patched copy, which
+       must show s11_max_db above -10 dB before the entry is written)
+
+The first design review also left the CI time budget, the spiral area, the wake
+timing and the guard-ring rule deck unmeasured. These are budgets rather than
+findings and are not tabled here.
+
+3 Cases of the second review
+============================
+
+The second review of the architecture raised five further cases. Each was
+checked against the architecture and the specification, and all five hold for
+the architecture as written. The arithmetic of S1 and S2 was redone for this
+document. Nothing else was simulated, because none of the blocks involved is
+built. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - finding
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - **S1** The extracted netlist has no wire inductance, because kpex
+       gives wiring R and C only. At 17.35 GHz an RF wire rivals L_E (about
+       24 pH). With the closed form of Ruehli and Grover for a rectangular
+       bar, L = (mu0 l / 2 pi) [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l], a
+       TopMetal2 wire 10 um wide and 3 um thick has 26.0 pH (2.83 ohm at
+       17.35 GHz) at 50 um and 65.3 pH (7.11 ohm) at 100 um. These figures
+       come from the closed form, not a field solver. In the emitter path
+       26 pH adds about 14 ohm to Re{Z_in} at an f_T of 87 GHz. The case
+       holds.
+     - high
+     - The partial self and mutual inductance of every RF wire and its ground
+       return is computed with the Greenhouse code of the spiral model and
+       added to the extracted netlist in series with the kpex resistance.
+       L_E and the matches are sized with the wire inductance included. The
+       closed form assumes uniform current, so at 17.35 GHz it reads slightly
+       high.
+     - not built yet (tcltest holding the Greenhouse code against the closed
+       form on the 50 and 100 um bars, then sp.sp, noise.sp and stab.sp on
+       the extracted netlist with wire inductance)
+   * - **S2** V_CE exceeds 1.6 V at 2.75 V and -40 C. With a PTAT reference
+       and matched rppd the stack and R_f1 drops scale with absolute
+       temperature, which gives V_CE3 = 1.78 V and V_CE1 = 1.82 V at that
+       point (Section 4). The crossings study runs 2.75 V only when fast and
+       hot, where V_CE is lowest, and no row covers the point. The case
+       holds.
+     - high
+     - The stack and R_f1 drops must be flat enough over temperature to keep
+       every V_CE at or below 1.6 V from 2.25 to 2.75 V. At the present drops
+       this allows at most 0.36 of the PTAT slope for the stack and 0.19 for
+       R_f1 (1190 and 620 ppm/K), unless the drops at 27 C are lowered. The
+       point 2.75 V, -40 C is added to the crossings study.
+     - not built yet (sp.sp vce_max_v at 2.75 V and -40 C, slow and fast, in
+       the crossings study)
+   * - **S3** A reference that never starts can pass wake_ns. The row
+       measures settling against the final value of the supply current, and
+       the off state is a stable final value, so a dead reference settles at
+       once. The operating point of sp.sp need not show it, because the DC
+       solution can reach the on state while a transient from the off state
+       stays off. The case holds.
+     - medium
+     - wake_ns is measured against the supply current of the enabled
+       operating point and fails when that current is never reached. wake.sp
+       is run at slow, -40 C and 2.25 V in the crossings study.
+     - not built yet (wake.sp with the new measure at the three corners and
+       at slow, -40 C, 2.25 V, and a tcltest in which a reference without its
+       start-up path must fail wake_ns)
+   * - **S4** mu at the two ports can pass while the LNA oscillates between
+       its stages. The mu test assumes that the LNA has no growing internal
+       mode with 50 ohm at both ports, so a loop through the bias, supply or
+       ground return is not seen. The case holds.
+     - high
+     - At each corner a transient of the enabled LNA with 50 ohm ports and a
+       step of at most 1 ps (16 steps per 60 GHz period) receives small kicks
+       at the Q1 collector and the Q3 base. The ringing must decay within the
+       10 ns run.
+     - not built yet (kick transient at tt, slow_hot and fast_cold, on the
+       schematic and on the extracted netlist)
+   * - **S5** The enable and trim register exists only as Verilog. The kit
+       standard cells run at 1.2 V while the MOS devices of the LNA run at
+       2.5 V, so a 1.2 V high leaves a 2.5 V sg13_hv inverter with both
+       devices conducting, against the 10 uA off row. The state of the
+       register at power-up is undefined. The case holds.
+     - high
+     - The register is drawn inside ``lna`` from sg13_hv gates, resets to
+       disabled with trim code 01, and has its input levels stated in the
+       datasheet. d_cosim drives only its inputs.
+     - not built yet (wake.sp from power-up with the drawn register, off
+       current at the stated input levels, and LVS of ``lna`` with the
+       register)
+
+4 V_CE over temperature with a PTAT reference
+=============================================
+
+The drops of S2 at 27 C are 1.25 V across the cascode stack and 1.2 V
+across R_f1, and both scale as T / 300.15 K. V_CE3 is the supply less the stack
+drop, and V_CE1 is the supply less the R_f1 drop. The resulting voltages are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - temperature
+     - stack drop
+     - R_f1 drop
+     - V_CE3 at 2.75 V
+     - V_CE1 at 2.75 V
+     - V_CE1 at 2.5 V
+   * - -40 C
+     - 0.971 V
+     - 0.932 V
+     - 1.779 V
+     - 1.818 V
+     - 1.568 V
+   * - 27 C
+     - 1.250 V
+     - 1.200 V
+     - 1.500 V
+     - 1.550 V
+     - 1.300 V
+   * - 85 C
+     - 1.492 V
+     - 1.432 V
+     - 1.258 V
+     - 1.318 V
+     - 1.068 V
+
+Note that at fast_cold and 2.5 V, a binding corner, V_CE1 sits only 32 mV
+under the limit. At 85 C and 2.25 V, V_CE3 is 0.758 V, which keeps the 0.7 V
+headroom of the cascode.

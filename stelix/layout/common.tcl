@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------
+# common.tcl  Parameter checks and grid arithmetic
+# ------------------------------------------------------------------
+
+namespace eval stelix {
+    # kit devices: emitter count and emitter length ranges (um)
+    variable devices {
+        npn13G2  {nx_max 10 le_min 0.9 le_max 0.9}
+        npn13G2l {nx_max 4  le_min 1.0 le_max 2.5}
+    }
+
+    # manufacturing grid in nm
+    variable grid 5
+}
+
+# ==================================================================
+# Parameter checks
+# ==================================================================
+
+proc stelix::fail {generator parameter message} {
+    return -code error -errorcode [list STELIX PARAMETER $parameter] \
+        "stelix::$generator: parameter $parameter: $message"
+}
+
+proc stelix::check_number {generator parameter value {min ""} {max ""}} {
+    if {![string is double -strict $value]} {
+        fail $generator $parameter "'$value' is not a number"
+    }
+    if {$min ne "" && $value < $min} {
+        fail $generator $parameter "$value is below the least allowed value $min"
+    }
+    if {$max ne "" && $value > $max} {
+        fail $generator $parameter "$value is above the largest allowed value $max"
+    }
+}
+
+proc stelix::check_integer {generator parameter value min max} {
+    if {![string is integer -strict $value]} {
+        fail $generator $parameter "'$value' is not a whole number"
+    }
+    check_number $generator $parameter $value $min $max
+}
+
+proc stelix::check_choice {generator parameter value choices} {
+    if {$value ni $choices} {
+        fail $generator $parameter "'$value' is not one of [join $choices {, }]"
+    }
+}
+
+proc stelix::check_device {generator device nx le} {
+    variable devices
+    check_choice $generator device $device [dict keys $devices]
+    set range [dict get $devices $device]
+    check_integer $generator Nx $nx 1 [dict get $range nx_max]
+    check_number $generator le $le [dict get $range le_min] [dict get $range le_max]
+}
+
+# ==================================================================
+# Grid and names
+# ==================================================================
+
+# um to whole nm, on the manufacturing grid
+proc stelix::nm {um} {
+    variable grid
+    set value [expr {round($um * 1000.0)}]
+    if {$value % $grid != 0} {
+        error "stelix: $um um is off the $grid nm grid"
+    }
+    return $value
+}
+
+proc stelix::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+# 0.9 -> 0p9, 12.25 -> 12p25
+proc stelix::tag {um} {
+    set text [string trimright [string trimright [format %.3f $um] 0] .]
+    return [string map {. p - m} $text]
+}

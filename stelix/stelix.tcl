@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------
+# stelix.tcl  RF layout primitives for IHP SG13G2
+# ------------------------------------------------------------------
+
+namespace eval stelix {
+    variable root [file dirname [file normalize [info script]]]
+}
+
+foreach part {common draw guard_ring npn_pair inspect} {
+    source [file join $stelix::root layout $part.tcl]
+}
+
+package provide stelix 0.1

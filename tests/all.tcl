@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------
+# all.tcl  Test suite of stelix
+# ------------------------------------------------------------------
+#
+# Run from the project root: tclsh tests/all.tcl
+# A failing case that signoff/pending lists as stelix:miss:NAME is
+# counted but does not fail the run; a listed miss that passes does.
+
+package require tcltest 2.5
+tcltest::configure -verbose {error}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+lappend auto_path [file join $root stelix]
+package require stelix
+
+set passed {}
+set failed {}
+
+proc case {name description args} {
+    set failures $::tcltest::numTests(Failed)
+    set skips $::tcltest::numTests(Skipped)
+    uplevel 1 [list tcltest::test $name $description {*}$args]
+    if {$::tcltest::numTests(Failed) > $failures || $::tcltest::numTests(Skipped) > $skips} {
+        lappend ::failed $name
+    } else {
+        lappend ::passed $name
+    }
+}
+
+# ==================================================================
+# Run every test file
+# ==================================================================
+
+foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+    source $file
+}
+
+# ==================================================================
+# Listed misses
+# ==================================================================
+
+set misses {}
+set handle [open [file join $root signoff pending]]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^stelix:miss:(\S+)} $line - name] && $name ne "*"} {
+        lappend misses $name
+    }
+}
+close $handle
+
+set fatal 0
+foreach name $failed {
+    if {$name in $misses} {
+        puts "listed miss: $name"
+    } else {
+        puts "FAILED: $name"
+        set fatal 1
+    }
+}
+foreach name $misses {
+    if {$name in $passed} {
+        puts "FAILED: $name passes but signoff/pending still lists it as a miss"
+        set fatal 1
+    }
+}
+
+puts "[llength $passed] passed, [llength $failed] failed"
+exit $fatal

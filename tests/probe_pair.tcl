@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------
+# probe_pair.tcl  Writes device boxes and pin nets of drawn pairs
+# ------------------------------------------------------------------
+#
+# Run inside Magic from the project root, with STELIX_PROBE set to the
+# output folder. One file CELL.probe is written per npn_pair entry of
+# cells/primitives.tcl.
+
+lappend auto_path [file normalize stelix]
+package require stelix
+source cells/primitives.tcl
+set out $env(STELIX_PROBE)
+set stelix::kit_folder [file join $out kit]
+
+proc net_at {layer x y} {
+    box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    select area $layer
+    if {[catch {getnode} net] || $net eq ""} {
+        set net none
+    }
+    select clear
+    return [lindex $net 0]
+}
+
+foreach entry $stelix_cells {
+    if {[lindex $entry 0] ne "npn_pair"} continue
+    lassign $entry - device nx le rows
+    set cell [stelix::npn_pair $device $nx $le $rows]
+    set kit [stelix::kit_cell $device $nx $le]
+
+    load [dict get $kit name] -silent
+    select top cell
+    lassign [box values] kx1 ky1
+    load $cell -silent
+
+    lassign [dict get $kit C] cx1 cy1 cx2 cy2
+    lassign [dict get $kit B] bx1 by1 bx2 by2
+    lassign [dict get $kit E] ex1 ey1 ex2 ey2
+    set strap [expr {($cx1 + $cx2) / 2000.0}]
+
+    set handle [open [file join $out $cell.probe] w]
+    foreach inst [cellname list childinst $cell] {
+        if {[instance list celldef $inst] ne [dict get $kit name]} continue
+        select cell $inst
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        set ox [expr {$x1 - $kx1}]
+        set oy [expr {$y1 - $ky1}]
+        set c [net_at via1 [expr {$ox + $strap}] [expr {$oy + ($cy1 + $cy2) / 2000.0}]]
+        set b [net_at via1 [expr {$ox + $strap}] [expr {$oy + ($by1 + $by2) / 2000.0}]]
+        set e [net_at via2 [expr {$ox + ($ex1 + $ex2) / 2000.0}] [expr {$oy + ($ey1 + $ey2) / 2000.0}]]
+        puts $handle "device $inst $x1 $y1 $x2 $y2 c $c b $b e $e"
+    }
+    close $handle
+}
+quit -noprompt

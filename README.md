@@ -1,0 +1,93 @@
+# Stelix
+
+Stelix is a Tcl library of RF layout primitives for the IHP SG13G2 process,
+and the 17.35 GHz receiver LNA that is built from them. The primitives are
+Magic Tcl generators in the `stelix` package. Kit devices are placed as the
+kit's KLayout PCells, read into Magic read-only, and everything between them
+(guard rings, wiring, labels) is drawn by the generators. This release holds
+the substrate guard ring and the common-centroid npn13G2 pair. The LNA, the
+remaining primitives and the mixer follow.
+
+## 1 Set-up
+
+The project runs on a machine with Magic, KLayout, ngspice, the IHP SG13G2
+kit under `$PDK_ROOT` and the sign-off command `signoff`, which the project
+needs and does not ship. Two commands cover the work:
+
+| command     | what it does                                                    |
+|-------------|-----------------------------------------------------------------|
+| `make`      | draws every cell into `build/gds/` and runs `signoff run signoff/primitives.toml` |
+| `make test` | runs the test suite `tests/all.tcl`, whose last line is `N passed, N failed` |
+
+Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
+Anything still open is listed in `signoff/pending`, which CI prints.
+
+## 2 Using the package
+
+The package loads in tclsh, where only the parameter checks run, and inside
+Magic, where the generators draw:
+
+    lappend auto_path /path/to/stelix/stelix
+    package require stelix
+    set cell [stelix::npn_pair npn13G2 4 0.9 2]
+
+Each generator draws one cell into the current Magic session and returns its
+name, which carries the parameters, so equal calls share one cell. A bad
+parameter stops the generator with an error that names it.
+
+## 3 Generators
+
+The generators of this release are listed below.
+
+| generator            | parameters                                      | cell |
+|----------------------|-------------------------------------------------|------|
+| `stelix::guard_ring` | box {x1 y1 x2 y2} um, width um, kind (ptap, ntap), net | closed ring of Activ, pSD or nSD, Cont and Metal1 around the box, origin at its lower-left corner |
+| `stelix::npn_pair`   | device (npn13G2, npn13G2l), Nx, le um, rows (1, 2) | ABBA or ABBA/BAAB pair of kit devices with a dummy at each row end, inside a ptap ring |
+
+npn13G2 takes Nx 1 to 10 at le 0.9 um, and npn13G2l Nx 1 to 4 at le 1.0 to
+2.5 um. A guard ring is at least 0.3 um wide.
+
+The pair's ports are listed below.
+
+| port | net |
+|------|-----|
+| ca   | collector of half A |
+| cb   | collector of half B |
+| ba   | base of half A |
+| bb   | base of half B |
+| e    | common emitter, with every dummy terminal |
+| sub  | substrate ring |
+
+## 4 Signed-off cells
+
+`signoff/primitives.toml` signs off the pair at three sizes, at the three
+corners of the LNA specification (tt; ss with wcs passives and HBTs at 85 C;
+ff with bcs at -40 C). The bench `benches/pair.sp` prints the base-emitter
+offset at equal collector currents and the collector-current ratio at equal
+V_BE, and 40 fixed-seed mismatch samples are run at tt. The figures below are
+from `signoff run signoff/primitives.toml`, which ended in SIGNOFF PASS.
+
+| cell                        | device, size          | area um2 | wiring fF | offset sigma mV | ratio sigma |
+|-----------------------------|-----------------------|---------:|----------:|----------------:|------------:|
+| stx_npn_pair_nx1_le0p9_r1   | npn13G2 Nx 1, 1 row   |    538.7 |      23.2 |           2.26  |      0.0839 |
+| stx_npn_pair_nx4_le0p9_r2   | npn13G2 Nx 4, 2 rows  |   1958.4 |     114.2 |           2.38  |      0.0840 |
+| stx_npn_pair_nx2_le2p5_r1   | npn13G2l Nx 2, le 2.5 |    964.1 |      55.4 |           2.90  |      0.1041 |
+
+The kit's mismatch library draws the area of each npn13G2 with a one-sigma
+spread of 10 %, so the random offset falls only as the square root of the
+device count a side. The nominal offset on the extracted netlists is below
+1e-11 mV at every corner, because Magic extracts no wire resistance to an
+npn13G2.
+
+## 5 Repository
+
+The folders are listed below.
+
+| folder     | contents |
+|------------|----------|
+| `stelix/`  | the Tcl package, with the generators in `layout/` |
+| `cells/`   | parameter sets, build script and schematics of the signed-off cells |
+| `benches/` | ngspice benches |
+| `signoff/` | sign-off configurations, the copied specification and `pending` |
+| `doc/`     | design review table |
+| `tests/`   | `all.tcl`, test files, `cases/` of own inputs |
