@@ -6,4 +6,5 @@ set stelix_cells {
     {npn_pair npn13G2  1 0.9 1}
     {npn_pair npn13G2  4 0.9 2}
     {npn_pair npn13G2l 2 2.5 1}
+    {guard_ring {0 0 10 6} 1.0 ntap well}
 }

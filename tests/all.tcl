@@ -7,10 +7,11 @@
 # counted but does not fail the run; a listed miss that passes does.
 
 package require tcltest 2.5
-tcltest::configure -verbose {error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+file mkdir build/tests
+tcltest::configure -verbose {error} -tmpdir [file join $root build tests]
 lappend auto_path [file join $root stelix]
 package require stelix
 

@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------
-# probe_pair.tcl  Writes device boxes and pin nets of drawn pairs
+# probe_pair.tcl  Writes device boxes, pin nets and ring side nets
 # ------------------------------------------------------------------
 #
 # Run inside Magic from the project root, with STELIX_PROBE set to the
 # output folder. One file CELL.probe is written per npn_pair entry of
-# cells/primitives.tcl.
+# cells/primitives.tcl, and CELL.sides per guard_ring entry.
 
 lappend auto_path [file normalize stelix]
 package require stelix
@@ -14,7 +14,7 @@ set stelix::kit_folder [file join $out kit]
 
 proc net_at {layer x y} {
     box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
-    select area $layer
+    select area {*}$layer
     if {[catch {getnode} net] || $net eq ""} {
         set net none
     }
@@ -23,6 +23,22 @@ proc net_at {layer x y} {
 }
 
 foreach entry $stelix_cells {
+    if {[lindex $entry 0] eq "guard_ring"} {
+        lassign $entry - box width kind
+        set cell [stelix::guard_ring {*}[lrange $entry 1 end]]
+        load $cell -silent
+        lassign $box x1 y1 x2 y2
+        set w [expr {$x2 - $x1}]
+        set h [expr {$y2 - $y1}]
+        set half [expr {$width / 2.0}]
+        set handle [open [file join $out $cell.sides] w]
+        foreach {side x y} [list bottom [expr {$w / 2}] -$half top [expr {$w / 2}] [expr {$h + $half}] \
+                                left -$half [expr {$h / 2}] right [expr {$w + $half}] [expr {$h / 2}]] {
+            puts $handle "$side [net_at m1,psc,nsc $x $y]"
+        }
+        close $handle
+        continue
+    }
     if {[lindex $entry 0] ne "npn_pair"} continue
     lassign $entry - device nx le rows
     set cell [stelix::npn_pair $device $nx $le $rows]

@@ -60,24 +60,34 @@ The pair's ports are listed below.
 
 ## 4 Signed-off cells
 
-`signoff/primitives.toml` signs off the pair at three sizes, at the three
-corners of the LNA specification (tt; ss with wcs passives and HBTs at 85 C;
-ff with bcs at -40 C). The bench `benches/pair.sp` prints the base-emitter
-offset at equal collector currents and the collector-current ratio at equal
-V_BE, and 40 fixed-seed mismatch samples are run at tt. The figures below are
-from `signoff run signoff/primitives.toml`, which ended in SIGNOFF PASS.
+`signoff/primitives.toml` signs off the pair at three sizes and an ntap ring
+alone, at the three corners of the LNA specification (tt; ss with wcs
+passives and HBTs at 85 C; ff with bcs at -40 C). The bench `benches/pair.sp`
+prints the base-emitter offset at equal collector currents and the
+collector-current ratio at equal V_BE, and 40 fixed-seed mismatch samples are
+run at tt. The figures below are from `signoff run signoff/primitives.toml`,
+which ended in SIGNOFF OPEN with one open item, the LVS of the lone ntap ring
+(see `signoff/pending`). Every pair is clean in the kit DRC and matches its
+schematic in LVS.
 
-| cell                        | device, size          | area um2 | wiring fF | offset sigma mV | ratio sigma |
-|-----------------------------|-----------------------|---------:|----------:|----------------:|------------:|
-| stx_npn_pair_nx1_le0p9_r1   | npn13G2 Nx 1, 1 row   |    538.7 |      23.2 |           2.26  |      0.0839 |
-| stx_npn_pair_nx4_le0p9_r2   | npn13G2 Nx 4, 2 rows  |   1958.4 |     114.2 |           2.38  |      0.0840 |
-| stx_npn_pair_nx2_le2p5_r1   | npn13G2l Nx 2, le 2.5 |    964.1 |      55.4 |           2.90  |      0.1041 |
+| cell                               | device, size          | area um2 | wiring fF | offset sigma mV | ratio sigma |
+|------------------------------------|-----------------------|---------:|----------:|----------------:|------------:|
+| stx_npn_pair_nx1_le0p9_r1          | npn13G2 Nx 1, 1 row   |    538.7 |      23.2 |           2.26  |      0.0839 |
+| stx_npn_pair_nx4_le0p9_r2          | npn13G2 Nx 4, 2 rows  |   1958.4 |     114.2 |           2.38  |      0.0840 |
+| stx_npn_pair_nx2_le2p5_r1          | npn13G2l Nx 2, le 2.5 |    964.1 |      55.4 |           2.90  |      0.1041 |
+| stx_guard_ring_ntap_w10_h6_r1_well | ntap ring, 1 um wide  |    108.8 |       2.3 |                 |             |
 
 The kit's mismatch library draws the area of each npn13G2 with a one-sigma
 spread of 10 %, so the random offset falls only as the square root of the
 device count a side. The nominal offset on the extracted netlists is below
 1e-11 mV at every corner, because Magic extracts no wire resistance to an
 npn13G2.
+
+signoff's lvs refuses a cell with no device, so the lone ring is held by the
+test `layout-ring-stx_guard_ring_ntap_w10_h6_r1_well`, which finds all four
+sides on the ring's net. Three planted faults under `tests/faults/` are run
+by signoff: a collector strap on the wrong bus (caught by lvs), dummies moved
+in from the row ends and an open ring side (both caught by the test suite).
 
 ## 5 Repository
 
