@@ -1,4 +1,6 @@
+* ------------------------------------------------------------------
 * stx_npn_pair_nx1_le0p9_r1  npn13G2 Nx=1 pair, common centroid, 2 devices a side
+* ------------------------------------------------------------------
 
 .subckt stx_npn_pair_nx1_le0p9_r1 ca cb ba bb e sub
 XA1 ca ba e sub npn13G2 Nx=1

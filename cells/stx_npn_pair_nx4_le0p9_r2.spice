@@ -1,4 +1,6 @@
+* ------------------------------------------------------------------
 * stx_npn_pair_nx4_le0p9_r2  npn13G2 Nx=4 pair, common centroid, 4 devices a side
+* ------------------------------------------------------------------
 
 .subckt stx_npn_pair_nx4_le0p9_r2 ca cb ba bb e sub
 XA1 ca ba e sub npn13G2 Nx=4

@@ -9,7 +9,7 @@ namespace eval stelix {
 }
 
 proc stelix::in_magic {} {
-    return [expr {[info commands ::magic::box] ne "" || [info commands ::box] ne "" && [info commands ::paint] ne ""}]
+    return [expr {[info commands ::magic::paint] ne ""}]
 }
 
 proc stelix::need_magic {generator} {

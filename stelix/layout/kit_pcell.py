@@ -60,7 +60,7 @@ def main():
             fail(f"{device} has {len(labels)} texts {name}")
         spot = labels[0].trans.disp
         boxes = [shape.bbox() for shape in top.shapes(index).each()]
-        near = [box for box in boxes if box.contains(pya.Point(box.center().x, spot.y)) or box.contains(spot)]
+        near = [box for box in boxes if box.contains(spot)]
         if len(near) != 1:
             fail(f"{device} pin {name}: {len(near)} pin shapes under its text")
         found[name] = near[0]
