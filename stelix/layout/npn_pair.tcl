@@ -77,7 +77,7 @@ proc stelix::npn_pair {device nx le {rows 1}} {
     set channel [expr {$pair_gap + 2 * $pair_bus_width + $pair_bus_space}]
     set pitch_y [expr {$by2 - $by1 + 2 * $channel + $pair_row_gap}]
     set half_strap [expr {min($pair_strap_width, $cx2 - $cx1, $bbx2 - $bbx1) / 2}]
-    set strap_x [expr {($cx1 + $cx2) / 2}]
+    set strap_x [expr {($cx1 + $cx2) / 10 * 5}]
     set plan [npn_pair_plan $rows]
     set count [llength [lindex $plan 0]]
 
