@@ -49,6 +49,10 @@ case pair-rows-three {rows of 3 is refused} -body {
     lindex [error_code_of {stelix::npn_pair npn13G2 1 0.9 3}] 0
 } -result rows
 
+case pair-rows-zero {rows of 0 is refused} -body {
+    lindex [error_code_of {stelix::npn_pair npn13G2 1 0.9 0}] 0
+} -result rows
+
 case pair-limits-accepted {the range ends pass the checks} -body {
     stelix::npn_pair_check npn13G2 10 0.9 2
     stelix::npn_pair_check npn13G2l 4 1.0 1
@@ -66,6 +70,15 @@ case pair-message-names {the message names generator and parameter} -body {
 case ring-width-narrow {a ring just under 0.3 um is refused} -body {
     lindex [error_code_of {stelix::guard_ring {0 0 10 10} 0.295 ptap}] 0
 } -result width
+
+case ring-width-wide {a ring just over 10 um is refused} -body {
+    lindex [error_code_of {stelix::guard_ring {0 0 10 10} 10.005 ptap}] 0
+} -result width
+
+case ring-limits-accepted {the ring width ends pass the checks} -body {
+    stelix::guard_ring_check {0 0 1 1} 0.3 ptap
+    stelix::guard_ring_check {0 0 10 10} 10.0 ntap
+} -result {}
 
 case ring-kind-unknown {an unknown ring kind is refused} -body {
     lindex [error_code_of {stelix::guard_ring {0 0 10 10} 1.0 nokind}] 0
