@@ -41,8 +41,7 @@ foreach entry $stelix_cells {
 foreach entry $stelix_cells {
     if {[lindex $entry 0] ne "guard_ring"} continue
     lassign $entry - box width kind net
-    set inside [lmap value $box {expr {$value}}]
-    set cell "stx_guard_ring_${kind}_w[stelix::tag [expr {[lindex $box 2] - [lindex $box 0]}]]_h[stelix::tag [expr {[lindex $box 3] - [lindex $box 1]}]]_r[stelix::tag $width]_$net"
+    set cell [stelix::guard_ring_name $box $width $kind $net]
 
     case layout-ring-$cell "every side of $cell is on net $net" -body {
         set handle [open [file join $probe_folder $cell.sides]]

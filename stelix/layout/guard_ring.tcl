@@ -37,6 +37,13 @@ proc stelix::guard_ring_check {box width kind} {
     }
 }
 
+proc stelix::guard_ring_name {box width kind net} {
+    lassign $box x1 y1 x2 y2
+    set inner_w [expr {[nm $x2] - [nm $x1]}]
+    set inner_h [expr {[nm $y2] - [nm $y1]}]
+    return "stx_guard_ring_${kind}_w[tag [um $inner_w]]_h[tag [um $inner_h]]_r[tag $width]_$net"
+}
+
 # Draws a closed ring around box (um) as its own cell, whose origin is
 # the box's lower-left corner, and returns the cell name.
 proc stelix::guard_ring {box width kind {net ""}} {
@@ -53,7 +60,7 @@ proc stelix::guard_ring {box width kind {net ""}} {
     set inner_w [expr {$x2 - $x1}]
     set inner_h [expr {$y2 - $y1}]
     set ring [nm $width]
-    set cell "stx_guard_ring_${kind}_w[tag [um $inner_w]]_h[tag [um $inner_h]]_r[tag $width]_$net"
+    set cell [guard_ring_name $box $width $kind $net]
     if {[cellname list exists $cell] ne "0"} {
         return $cell
     }
