@@ -126,14 +126,23 @@ proc stelix::kit_cell_name {device nx le} {
     return "stx_kit_${device}_nx${nx}_le[tag $le]"
 }
 
+# Pin keys that kit_pcell.py writes for each device kind
+proc stelix::kit_pin_keys {device} {
+    switch -- $device {
+        cmim    {return {bbox MIM PLUS MINUS}}
+        rppd    {return {bbox A B body}}
+        default {return {bbox ring ring_width C B E}}
+    }
+}
+
 # Writes the kit PCell to GDS with KLayout, reads it into Magic
-# read-only and returns its pin boxes in nm.
-proc stelix::kit_cell {device nx le} {
+# read-only and returns its pin boxes in nm. sizes are the -rd
+# parameters of kit_pcell.py (nx and le, or w and l in um).
+proc stelix::kit_device {device cell sizes} {
     variable kit_folder
     variable kit_loaded
     variable root
 
-    set cell [kit_cell_name $device $nx $le]
     if {[dict exists $kit_loaded $cell]} {
         return [dict get $kit_loaded $cell]
     }
@@ -141,13 +150,21 @@ proc stelix::kit_cell {device nx le} {
     file mkdir $kit_folder
     set gds [file join $kit_folder $cell.gds]
     set pins [file join $kit_folder $cell.tcl]
-    klayout_run 1 -zz -rd device=$device -rd nx=$nx -rd le=$le -rd cell=$cell \
+    set defines {}
+    dict for {key value} $sizes {
+        lappend defines -rd $key=$value
+    }
+    klayout_run 1 -zz -rd device=$device {*}$defines -rd cell=$cell \
         -rd gds=$gds -rd pins=$pins -r [file join $root layout kit_pcell.py]
 
-    set info [dict merge [dict create name $cell] [read_pins $pins {bbox ring ring_width C B E}]]
+    set info [dict merge [dict create name $cell] [read_pins $pins [kit_pin_keys $device]]]
 
     gds readonly true
     gds read $gds
     dict set kit_loaded $cell $info
     return $info
+}
+
+proc stelix::kit_cell {device nx le} {
+    return [kit_device $device [kit_cell_name $device $nx $le] [dict create nx $nx le $le]]
 }
