@@ -10,4 +10,6 @@ set stelix_cells {
     {spiral 4 2.1 26 1}
     {spiral 5 2.1 60 2}
     {spiral 5 2.1 66 3}
+    {rppd_ladder 1 4 8}
+    {rppd_ladder 2 10 16 {13 14 15}}
 }

@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# probe_ladder.tcl  Writes ladder head nets and the ladder GDS
+# ------------------------------------------------------------------
+#
+# Run inside Magic from the project root, with STELIX_PROBE set to the
+# output folder. For each rppd_ladder entry of cells/primitives.tcl it
+# writes CELL.probe and CELL.gds.
+
+lappend auto_path [file normalize stelix]
+package require stelix
+source cells/primitives.tcl
+set out $env(STELIX_PROBE)
+set stelix::kit_folder [file join $out kit]
+
+proc net_at {layer x y} {
+    box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    select area {*}$layer
+    if {[catch {getnode} net] || $net eq ""} {
+        set net none
+    }
+    select clear
+    return [lindex $net 0]
+}
+
+proc centre_um {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$dx + ($x1 + $x2) / 2000.0}] [expr {$dy + ($y1 + $y2) / 2000.0}]]
+}
+
+foreach entry $stelix_cells {
+    if {[lindex $entry 0] ne "rppd_ladder"} continue
+    set cell [stelix::rppd_ladder {*}[lrange $entry 1 end]]
+    lassign $entry - w l
+    set kit [stelix::kit_device rppd "stx_kit_rppd_w[stelix::tag $w]_l[stelix::tag $l]" [dict create w $w l $l]]
+    load [dict get $kit name] -silent
+    select top cell
+    lassign [box values] kx1 ky1
+
+    load $cell -silent
+    select top cell
+    gds write [file join $out $cell.gds]
+
+    set handle [open [file join $out $cell.probe] w]
+    foreach inst [cellname list childinst $cell] {
+        if {[instance list celldef $inst] ne [dict get $kit name]} continue
+        select cell $inst
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        set ox [expr {$x1 - $kx1}]
+        set oy [expr {$y1 - $ky1}]
+        set low [net_at m1 {*}[centre_um [dict get $kit A] $ox $oy]]
+        set high [net_at m1 {*}[centre_um [dict get $kit B] $ox $oy]]
+        puts $handle "resistor $inst $x1 $y1 $x2 $y2 low $low high $high"
+    }
+    close $handle
+}
+quit -noprompt
