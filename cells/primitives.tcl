@@ -10,4 +10,6 @@ set stelix_cells {
     {spiral 4 2.1 26 1}
     {spiral 5 2.1 60 2}
     {spiral 5 2.1 66 3}
+    {cmim_array 7 7 1 4 1}
+    {cmim_array 10 10 4 4 1}
 }
