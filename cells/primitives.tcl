@@ -12,4 +12,6 @@ set stelix_cells {
     {spiral 5 2.1 66 3}
     {rppd_ladder 1 4 8}
     {rppd_ladder 2 10 16 {13 14 15}}
+    {cmim_array 7 7 1 4 1}
+    {cmim_array 10 10 4 4 1}
 }
