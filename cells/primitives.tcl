@@ -10,4 +10,7 @@ set stelix_cells {
     {spiral 4 2.1 26 1}
     {spiral 5 2.1 60 2}
     {spiral 5 2.1 66 3}
+    {pad 60 1}
+    {pad 80 1}
+    {pad 80 0}
 }

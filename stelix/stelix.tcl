@@ -6,9 +6,11 @@ namespace eval stelix {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {common draw guard_ring npn_pair spiral inspect} {
+foreach part {common draw guard_ring npn_pair spiral pad inspect} {
     source [file join $stelix::root layout $part.tcl]
 }
-source [file join $stelix::root model spiral.tcl]
+foreach part {spiral pad} {
+    source [file join $stelix::root model $part.tcl]
+}
 
 package provide stelix 0.1

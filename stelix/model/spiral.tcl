@@ -39,6 +39,9 @@ namespace eval stelix {
     variable spiral_fit_frequencies {6.3e9 17.35e9}
     variable spiral_ladder_poles    {2e9 30e9}
 
+    # plate factor of the Sakurai and Tamaru line formula
+    variable line_plate 1.15
+
     variable mu0  1.25663706212e-6
     variable eps0 8.8541878128e-12
     variable pi   3.141592653589793
@@ -90,6 +93,14 @@ proc stelix::spiral_stack_height {count} {
     return $sum
 }
 
+# Fringe of one edge (F/m) of a line of thickness t whose underside is
+# h above a plane, with cap the plate capacitance per area (Sakurai and
+# Tamaru, Simple Formulas for Two- and Three-Dimensional Capacitances).
+# The plate term of the same formula is line_plate * cap * width.
+proc stelix::line_fringe_text {cap height thickness} {
+    return "1.40*$cap*$height*pow($thickness/$height, 0.222)"
+}
+
 # Ruehli and Grover bar
 proc stelix::spiral_bar_text {length width thickness} {
     variable pi
@@ -119,6 +130,7 @@ proc stelix::spiral_skin_text {width thickness depth} {
 }
 
 proc stelix::spiral_equations {} {
+    variable line_plate
     variable spiral_kit
     variable spiral_lead
     variable spiral_tm1_tm2_gap
@@ -236,13 +248,13 @@ proc stelix::spiral_equations {} {
     # area. Its spreading resistance rho / 4a and capacitance 4 eps a
     # are split between the two ports.
     lappend equations \
-        fringe_tm2    {1.40*cap_tm2*height_tm2*pow(thickness_tm2/height_tm2, 0.222)} \
-        fringe_tm1    {1.40*cap_tm1*height_tm1*pow(thickness_tm1/height_tm1, 0.222)} \
+        fringe_tm2    [line_fringe_text cap_tm2 height_tm2 thickness_tm2] \
+        fringe_tm1    [line_fringe_text cap_tm1 height_tm1 thickness_tm1] \
         area_envelope {2*tangent*(outer_diameter*outer_diameter - d*d)} \
-        c_coil        {1.15*cap_tm2*area_envelope + 8*tangent*(outer_diameter + d)*fringe_tm2} \
-        c_lead_tm2    {lead*(1.15*cap_tm2*w + 2*fringe_tm2)} \
-        c_lead_tm1    {lead*(1.15*cap_tm1*w + 2*fringe_tm1)} \
-        c_lead_pair   {lead*(1.15*cap_tm2*(2*w + s) + 2*fringe_tm2)} \
+        c_coil        "$line_plate*cap_tm2*area_envelope + 8*tangent*(outer_diameter + d)*fringe_tm2" \
+        c_lead_tm2    "lead*($line_plate*cap_tm2*w + 2*fringe_tm2)" \
+        c_lead_tm1    "lead*($line_plate*cap_tm1*w + 2*fringe_tm1)" \
+        c_lead_pair   "lead*($line_plate*cap_tm2*(2*w + s) + 2*fringe_tm2)" \
         c_series      {(turns - 1)*w*w*cap_cross} \
         c_oxide       {(c_coil + (turns > 1.5 ? c_lead_tm2 + c_lead_tm1 : c_lead_pair))/2} \
         radius        "outer_diameter*sqrt(2*tangent/$pi)" \

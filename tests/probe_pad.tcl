@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------
+# probe_pad.tcl  Writes the nets of each drawn pad and its GDS
+# ------------------------------------------------------------------
+#
+# Run inside Magic from the project root, with STELIX_PROBE set to the
+# output folder. CELL.probe and CELL.gds are written per pad entry of
+# cells/primitives.tcl.
+
+lappend auto_path [file normalize stelix]
+package require stelix
+source cells/primitives.tcl
+set out $env(STELIX_PROBE)
+set stelix::kit_folder [file join $out kit]
+
+proc point_box {x y} {
+    box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+}
+
+# net name, layers and extent (um) of the piece of layer at x, y
+proc piece_at {layer x y} {
+    point_box $x $y
+    select clear
+    select area $layer
+    if {[catch {getnode} net] || $net eq ""} {
+        select clear
+        return none
+    }
+    select clear
+    point_box $x $y
+    select net $layer
+    set layers [join [lsort [lindex [what -list] 0]] ,]
+    set extent [select bbox]
+    select clear
+    return [list [lindex $net 0] $layers {*}$extent]
+}
+
+proc net_at {layer x y} {
+    point_box $x $y
+    select area $layer
+    if {[catch {getnode} net] || $net eq ""} {
+        set net none
+    }
+    select clear
+    return [lindex $net 0]
+}
+
+if {[catch {
+    foreach entry $stelix_cells {
+        if {[lindex $entry 0] ne "pad"} continue
+        lassign $entry - size shield
+        set cell [stelix::pad $size $shield]
+        load $cell -silent
+        select top cell
+        gds write [file join $out $cell.gds]
+
+        # select and getnode see the edit cell only
+        flatten ${cell}_flat
+        load ${cell}_flat -silent
+
+        set middle [expr {$size / 2.0}]
+        set margin $stelix::pad_shield_margin
+        set half [expr {$stelix::pad_ring_width / 2.0}]
+        set low [expr {-$margin - $half}]
+        set high [expr {$size + $margin + $half}]
+
+        set handle [open [file join $out $cell.probe] w]
+        puts $handle "pad [piece_at m7 $middle $middle]"
+        puts $handle "shield [piece_at m1 $middle $middle]"
+        foreach {side x y} [list bottom $middle $low top $middle $high left $low $middle right $high $middle] {
+            puts $handle "ring $side [net_at m1,psc $x $y]"
+        }
+        close $handle
+    }
+} message]} {
+    puts stderr "probe_pad: $message"
+    exit 1
+}
+quit -noprompt
