@@ -14,4 +14,7 @@ set stelix_cells {
     {rppd_ladder 2 10 16 {13 14 15}}
     {cmim_array 7 7 1 4 1}
     {cmim_array 10 10 4 4 1}
+    {pad 60 1}
+    {pad 80 1}
+    {pad 80 0}
 }
