@@ -6,6 +6,8 @@ set stelix_cells {
     {npn_pair npn13G2  1 0.9 1}
     {npn_pair npn13G2  4 0.9 2}
     {npn_pair npn13G2l 2 2.5 1}
+    {hbt_mirror npn13G2 1 0.9 1}
+    {hbt_mirror npn13G2 2 0.9 4}
     {guard_ring {0 0 10 6} 1.0 ntap well}
     {spiral 4 2.1 26 1}
     {spiral 5 2.1 60 2}

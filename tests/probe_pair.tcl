@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------
 #
 # Run inside Magic from the project root, with STELIX_PROBE set to the
-# output folder. One file CELL.probe is written per npn_pair entry of
-# cells/primitives.tcl, and CELL.sides per guard_ring entry.
+# output folder. One file CELL.probe is written per npn_pair and
+# hbt_mirror entry of cells/primitives.tcl, and CELL.sides per
+# guard_ring entry.
 
 lappend auto_path [file normalize stelix]
 package require stelix
@@ -22,28 +23,8 @@ proc net_at {layer x y} {
     return [lindex $net 0]
 }
 
-foreach entry $stelix_cells {
-    if {[lindex $entry 0] eq "guard_ring"} {
-        lassign $entry - box width kind
-        set cell [stelix::guard_ring {*}[lrange $entry 1 end]]
-        load $cell -silent
-        lassign $box x1 y1 x2 y2
-        set w [expr {$x2 - $x1}]
-        set h [expr {$y2 - $y1}]
-        set half [expr {$width / 2.0}]
-        set handle [open [file join $out $cell.sides] w]
-        foreach {side x y} [list bottom [expr {$w / 2}] -$half top [expr {$w / 2}] [expr {$h + $half}] \
-                                left -$half [expr {$h / 2}] right [expr {$w + $half}] [expr {$h / 2}]] {
-            puts $handle "$side [net_at m1,psc,nsc $x $y]"
-        }
-        close $handle
-        continue
-    }
-    if {[lindex $entry 0] ne "npn_pair"} continue
-    lassign $entry - device nx le rows
-    set cell [stelix::npn_pair $device $nx $le $rows]
-    set kit [stelix::kit_cell $device $nx $le]
-
+# one line a kit device of cell
+proc probe_devices {cell kit out} {
     load [dict get $kit name] -silent
     select top cell
     lassign [box values] kx1 ky1
@@ -68,5 +49,35 @@ foreach entry $stelix_cells {
         puts $handle "device $inst $x1 $y1 $x2 $y2 c $c b $b e $e"
     }
     close $handle
+}
+
+foreach entry $stelix_cells {
+    switch -- [lindex $entry 0] {
+        guard_ring {
+            lassign $entry - box width kind
+            set cell [stelix::guard_ring {*}[lrange $entry 1 end]]
+            load $cell -silent
+            lassign $box x1 y1 x2 y2
+            set w [expr {$x2 - $x1}]
+            set h [expr {$y2 - $y1}]
+            set half [expr {$width / 2.0}]
+            set handle [open [file join $out $cell.sides] w]
+            foreach {side x y} [list bottom [expr {$w / 2}] -$half top [expr {$w / 2}] [expr {$h + $half}] \
+                                    left -$half [expr {$h / 2}] right [expr {$w + $half}] [expr {$h / 2}]] {
+                puts $handle "$side [net_at m1,psc,nsc $x $y]"
+            }
+            close $handle
+        }
+        npn_pair {
+            lassign $entry - device nx le rows
+            set cell [stelix::npn_pair $device $nx $le $rows]
+            probe_devices $cell [stelix::kit_cell $device $nx $le] $out
+        }
+        hbt_mirror {
+            lassign $entry - device nx le ratio
+            set cell [stelix::hbt_mirror $device $nx $le $ratio]
+            probe_devices $cell [stelix::kit_cell $device $nx $le] $out
+        }
+    }
 }
 quit -noprompt

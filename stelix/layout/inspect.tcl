@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------
-# inspect.tcl  Checks on a drawn pair and on bench output
+# inspect.tcl  Checks on drawn HBT rows and on bench output
 # ------------------------------------------------------------------
 
 namespace eval stelix {
-    # A and B centroids must agree to under one grid step
+    # centroids of two roles must agree to under one grid step
     variable centroid_limit_nm 5
+
+    # collector, base and emitter net of each role
+    variable pair_roles   {A {ca ba e} B {cb bb e} D {e e e}}
+    variable mirror_roles {R {ref ref e} O {out ref e} D {e e e}}
 }
 
 # ==================================================================
@@ -15,14 +19,18 @@ namespace eval stelix {
 # tests/probe_pair.tcl:
 #   device NAME X1 Y1 X2 Y2 c NET b NET e NET      (box in um)
 
-proc stelix::read_probe {path} {
+proc stelix::read_text {path} {
     if {![file readable $path]} {
-        error "stelix: probe file $path is missing"
+        error "stelix: $path is missing"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    return [parse_probe $text $path]
+    return $text
+}
+
+proc stelix::read_probe {path} {
+    return [parse_probe [read_text $path] $path]
 }
 
 proc stelix::parse_probe {text {where probe}} {
@@ -53,17 +61,34 @@ proc stelix::parse_probe {text {where probe}} {
 }
 
 # ==================================================================
-# Pair checks
+# Row checks
 # ==================================================================
 
-proc stelix::device_role {device} {
+# Role of a device by its pin nets, ? where no role matches. roles
+# defaults to the pair's.
+proc stelix::device_role {device {roles ""}} {
+    variable pair_roles
+    if {$roles eq ""} {
+        set roles $pair_roles
+    }
     set nets [list [dict get $device c] [dict get $device b] [dict get $device e]]
-    switch -- $nets {
-        {ca ba e} { return A }
-        {cb bb e} { return B }
-        {e e e}   { return D }
+    dict for {role pins} $roles {
+        if {$nets eq $pins} {
+            return $role
+        }
     }
     return ?
+}
+
+proc stelix::role_counts {devices roles} {
+    set counts [dict create]
+    foreach role [dict keys $roles] {
+        dict set counts $role 0
+    }
+    foreach device $devices {
+        dict incr counts [device_role $device $roles]
+    }
+    return $counts
 }
 
 proc stelix::centre {box} {
@@ -71,31 +96,38 @@ proc stelix::centre {box} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# Largest distance along x or y between the A and B centroids, in nm
-proc stelix::pair_centroid_error {devices} {
-    foreach half {A B} {
-        set sum($half) {0.0 0.0}
-        set count($half) 0
+# Largest distance along x or y between the centroids of the roles
+# first and second, in nm
+proc stelix::centroid_error {devices roles first second} {
+    foreach role [list $first $second] {
+        set sum($role) {0.0 0.0}
+        set count($role) 0
     }
     foreach device $devices {
-        set role [device_role $device]
-        if {$role ni {A B}} continue
+        set role [device_role $device $roles]
+        if {$role ni [list $first $second]} continue
         lassign [centre [dict get $device box]] x y
         lassign $sum($role) sx sy
         set sum($role) [list [expr {$sx + $x}] [expr {$sy + $y}]]
         incr count($role)
     }
-    if {$count(A) == 0 || $count(B) == 0} {
-        error "stelix: the pair has $count(A) devices on A and $count(B) on B"
+    if {$count($first) == 0 || $count($second) == 0} {
+        error "stelix: the row has $count($first) devices on $first and $count($second) on $second"
     }
-    if {$count(A) != $count(B)} {
-        error "stelix: the pair is unbalanced, $count(A) devices on A and $count(B) on B"
-    }
-    lassign $sum(A) ax ay
-    lassign $sum(B) bx by
-    set dx [expr {abs($ax - $bx) / $count(A)}]
-    set dy [expr {abs($ay - $by) / $count(A)}]
+    lassign $sum($first) ax ay
+    lassign $sum($second) bx by
+    set dx [expr {abs($ax / $count($first) - $bx / $count($second))}]
+    set dy [expr {abs($ay / $count($first) - $by / $count($second))}]
     return [expr {round(max($dx, $dy) * 1e6) / 1000.0}]
+}
+
+proc stelix::pair_centroid_error {devices} {
+    variable pair_roles
+    set counts [role_counts $devices $pair_roles]
+    if {[dict get $counts A] != [dict get $counts B]} {
+        error "stelix: the pair is unbalanced, [dict get $counts A] devices on A and [dict get $counts B] on B"
+    }
+    return [centroid_error $devices $pair_roles A B]
 }
 
 proc stelix::pair_centroid_ok {devices} {
@@ -103,9 +135,19 @@ proc stelix::pair_centroid_ok {devices} {
     return [expr {[pair_centroid_error $devices] < $centroid_limit_nm}]
 }
 
+proc stelix::mirror_centroid_error {devices} {
+    variable mirror_roles
+    return [centroid_error $devices $mirror_roles R O]
+}
+
+proc stelix::mirror_centroid_ok {devices} {
+    variable centroid_limit_nm
+    return [expr {[mirror_centroid_error $devices] < $centroid_limit_nm}]
+}
+
 # Devices at the left and right end of every row that are not dummies.
 # Rows are devices whose centres share one y.
-proc stelix::pair_row_end_faults {devices} {
+proc stelix::row_end_faults {devices {roles ""}} {
     set rows [dict create]
     foreach device $devices {
         lassign [centre [dict get $device box]] x y
@@ -116,12 +158,21 @@ proc stelix::pair_row_end_faults {devices} {
         set sorted [lsort -real -index 0 $members]
         foreach end [list [lindex $sorted 0] [lindex $sorted end]] {
             set device [lindex $end 1]
-            if {[device_role $device] ne "D"} {
+            if {[device_role $device $roles] ne "D"} {
                 lappend faults [dict get $device name]
             }
         }
     }
     return [lsort -unique $faults]
+}
+
+proc stelix::pair_row_end_faults {devices} {
+    return [row_end_faults $devices]
+}
+
+proc stelix::mirror_row_end_faults {devices} {
+    variable mirror_roles
+    return [row_end_faults $devices $mirror_roles]
 }
 
 # ==================================================================
