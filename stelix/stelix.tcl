@@ -6,7 +6,7 @@ namespace eval stelix {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {common draw guard_ring npn_pair spiral rppd_ladder cmim_array pad inspect} {
+foreach part {common draw guard_ring npn_pair hbt_mirror spiral rppd_ladder cmim_array pad inspect} {
     source [file join $stelix::root layout $part.tcl]
 }
 foreach part {spiral pad} {
