@@ -13,13 +13,14 @@ test or run that must cover each.
 1 Status
 ========
 
-The primitives built so far are the guard ring, the common-centroid npn13G2
-pair and the octagonal TopMetal2 spiral with its lumped model and its own
-extraction, signed off by ``signoff run signoff/primitives.toml``. The
-spiral covers R8 and R9 for its own cells and parts of R7 and S1. Every other
-row reads "not built yet" and names the test or run that is planned to cover
-it. Section 5 keeps the changes that the spiral made to the plan and the
-cases found in them.
+Every primitive of the first release is built and signed off by ``signoff
+run signoff/primitives.toml``: the guard ring, the common-centroid npn13G2
+pair, the HBT current mirror, the cap_cmim array, the rppd ladder, the
+TopMetal2 pad and the octagonal TopMetal2 spiral with its lumped model and
+its own extraction. The spiral covers R8 and R9 for its own cells and parts
+of R7 and S1. Every other row reads "not built yet" and names the test or
+run that is planned to cover it. Sections 5 and 6 keep the changes that the
+primitives made to the plan and the cases found in them.
 
 2 Findings of the first design review
 =====================================
@@ -433,3 +434,160 @@ unseen. Two spirals 50 um apart couple with k of 0.005. R_sub adds under
 0.01 dB of noise, and the temperature scaling of the metal errs on the safe
 side. The three-node model changes no bench, provided that ``sub`` is the
 LNA's ground net.
+
+6 Changes made while building the mirror, capacitor array, ladder and pad
+===========================================================================
+
+The four remaining primitives were built with these departures from the
+plan. The plan joins the top plates of ``cmim_array`` on Metal5, but the
+kit's cmim places the MIM top plate under TopMetal1 (through Vmim) and the
+bottom plate on Metal5, so the top plates are joined on TopMetal1, with
+TopMetal2 risers over the dummy ring, and every bottom plate lies on one
+Metal5 sheet. The array is split into two sub-arrays ``a`` and ``b`` in
+A B B A columns around a common ``bot``, so that a matched ratio can be
+measured, and a single capacitor joins ``a`` and ``b`` one level up. The
+mirror's ports are ``ref``, ``out``, ``e`` and ``sub``, with the reference
+diode-connected in the cell. The ladder's taps are a list of joints counted
+from ``b``. The pads hold no device, so signoff's lvs refuses them, as it
+refuses the lone guard ring, and a probe test stands in.
+
+One fresh reviewer read these choices against the plan before they were
+merged, and worked its cases with ngspice on the kit's models, a 2D field
+solve of the pad edge and the kit's DRC and density decks. Its findings F1
+to F8 are listed below, with P1 and C1, which were found while the pad and
+the array were built. C1 and F6 are fixed in the array. The others bind the
+LNA's sizing and bias, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - finding
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - **F1** A mirror whose outputs are separate devices cannot bias Q1 or
+       Q2, because the plan makes the RF device itself the mirror output,
+       fed through rppd at its base. That needs a ratio near 15 and a base
+       port apart from the reference collector. beta of npn13G2 runs 820 at
+       tt, 324 at slow_hot and 2940 at fast_cold, so two Nx 1 diodes
+       feeding 3 x Nx 10 at V_CE 1.3 V through 5 kohm give I_C1 / (15 I_ref)
+       of 0.743, 0.589 and 0.903, a spread of 1.53 against the x 1.31 of
+       the budget (1 kohm: 0.933, 0.845, 0.997).
+     - high
+     - Not fixed here. The mirror cell serves the reference and the
+       cascode stack. The LNA's sizing must add a reference-only row (c, b
+       and e apart) and choose a base feed and helper that hold the bias
+       over the beta range, with the reference V_CE near that of Q1.
+     - not built yet (a bias bench driving a stand-in for Q1 at three
+       corners within 5 %, and a 40-seed row). Listed under
+       ``stelix:design:noise_match``
+   * - **F2** cap_cmim has 55 mohm in series and no inductance, and Magic's
+       extraction adds none, so an RF-path capacitor signs off at its low-
+       frequency value. The kit's cap_rfcmim of 25 x 25 um reads 941.5 fF
+       at 0.1 GHz and 1179 fF at 17.35 GHz (Q 16), 12 x 12 um reads 3.2 %
+       high, and 50 x 50 um is past its self-resonance.
+     - high
+     - Not fixed here. ``cmim_array`` stays for bypass and ratio use. C_in,
+       C_1, C_2A and C_2B must be drawn as kit rfcmim devices or carry their
+       series inductance in the sizing and the extracted netlist.
+     - not built yet (a row on the effective capacitance at 17.35 GHz of
+       each RF-path capacitor against cap_rfcmim of the same area, within
+       5 %). Listed under ``stelix:design:matching``
+   * - **F3** A tool: row on the bare pads can never pass a release, since a
+       pending item fails at ``--release``. signoff refuses a device-less
+       analog schematic on purpose.
+     - medium
+     - The pads stay in ``signoff/primitives.toml`` with a tool: row and the
+       probe test, as the lone ring does. The row is closed when the input
+       shunt arm (pad and its cap_cmim top-up), which holds a device, is
+       signed off as a cell of the LNA.
+     - ``pad-probe-*``; listed under ``primitives:lvs:stx_pad_*``
+   * - **F4** The kit draws the area of every npn13G2 instance with a
+       10 % one-sigma spread, whatever Nx. The mirror cells read 0.104 for
+       ratio 1 at Nx 1 and 0.078 for ratio 4 at Nx 2 in the reviewer's 40-seed
+       runs (model 0.10 and 0.079). A two-instance reference against 3 x Nx 10 puts
+       about 9.1 % on I_C1, which mc_yield must carry.
+     - medium
+     - The mirror's sigma rows are the model value x 1.35. The LNA's sizing
+       must spread the emitters over more instances of smaller Nx (four
+       reference instances against 6 x Nx 5 give about 6.5 %).
+     - ``mirror_*_ratio_sigma`` in ``signoff run signoff/primitives.toml``;
+       mc.sp at 2.25 V, not built yet
+   * - **F5** The trim ladder's steps are uneven. One 2 x 10 um segment is
+       1327 ohm, 35 ohm of it head resistance. Taps 13, 14 and 15 of 16
+       give ideal steps of 6.7, 7.1 and 7.7 %, and with a 10 / 0.45 um
+       sg13_hv switch (182 ohm at tt, 242 ohm at slow_hot, 130 ohm at
+       fast_cold) 5.8, 7.0 and 7.6 %. The 21.2 kohm ladder also suits a
+       V_BE / R current near 40 uA, not a Delta V_BE one.
+     - medium
+     - The ladder cell stays as a primitive. The reference design must size
+       the segments and tap places and pass every code through one equal
+       switch, so that its resistance is a common offset.
+     - not built yet (trim.sp at three corners, each step 6 +- 1 %).
+       Listed under ``stelix:control:bias``
+   * - **F6** A ratio row held to a tenth of the mismatch would fail on
+       routing alone: a TopMetal2 crossing of 2 x 12 um on b adds about
+       1.4 fF (0.23 % of 600 fF), against a 40-seed ratio sigma of 0.072 %.
+     - low
+     - Fixed with C1. The nominal windows come from the residual asymmetry
+       of the risers (0.34 fF at bcs).
+     - ``cmim_w7_ratio`` and ``cmim_w10_ratio``
+   * - **C1** With plain A B B A columns only a's outer columns face the
+       dummy ring, and the extracted C_a exceeded C_b by about 2 fF (7 um
+       units) and 8 fF (10 um units).
+     - medium
+     - A TopMetal1 shield on bot runs in every column gap beside an active
+       column, and neighbouring risers keep 8.5 um apart. The extracted
+       difference is under 0.08 fF in both cells.
+     - ``cmim_w7_ratio`` and ``cmim_w10_ratio`` at three corners
+   * - **F7** The mirror's ratio moves by 0.985 to 1.018 over corners,
+       current and V_CE, and self-heating adds 1.4 to 1.8 % at 1.3 V.
+     - low
+     - The mirror's hand figure carries base current, Early effect and the
+       outputs' own heating from the kit card (``stelix::mirror_estimate``),
+       and each window is its span over the corners widened by 0.005.
+     - ``mirror-estimate-*`` against a simulation; the mirror rows
+   * - **F8** The Metal5 bottom plate adds 7.1 aF/um2 and 27.5 aF/um of
+       perimeter to the substrate, about 1.2 % of a 12 um unit, and a
+       dummy ring on bot about doubles it.
+     - low
+     - The LNA puts each bottom plate on the quieter node: ground for the
+       bypass and shunt capacitors, the pad side of C_in, the Q1 collector
+       side of C_1 and the output node for the series member of the output
+       match.
+     - not built yet (the LNA schematic and layout)
+   * - **P1** The pad formula (plate term of Sakurai and Tamaru and the
+       fringe of four edges in one dielectric) reads 24.84, 39.99 and
+       35.92 fF for the three pads, about 17 % above KLayout-PEX (21.14,
+       34.13, 30.67 fF) and Magic (21.23, 34.26, 30.67 fF). The kit's stack
+       has air 3.4 um above the underside of TopMetal2, which the formula
+       does not see. A 2D field solve gave 21.8, 35.1 and 31.7 fF.
+     - medium
+     - The formula is kept as the independent estimate, and each pad row
+       holds the extraction within 11.6 fF of it. The top-up of the input
+       pad must be sized from the extracted capacitance, or a 90 fF shunt
+       arm comes out 4 to 6 fF low.
+     - ``pad-kpex-*`` and the pad rows. Listed under
+       ``stelix:design:matching``
+
+The reviewer also found these cases sound. The plan's Metal5 joint of the
+top plates could be made only through TopVia1 islands among the bottom
+plates. signoff's lvs drops a device whose first three nets coincide, which
+covers the dummies of the mirror, the array and the ladder, and a dummy
+whose tie breaks shows as an extra device. Merging the series segments
+between unlabelled joints hides no bypassed segment, because 13 merged
+segments change L by 7.7 % against a 1 % tolerance. Each ladder segment
+carries its own heads, so the tap ratios stay exact. Magic's pad
+capacitance is within 3 % of the field solve. The unshielded pad's
+substrate costs about 0.031 dB of NF at 17.35 GHz, since the 50 ohm cm
+substrate relaxes at 3.0 GHz. The kit's density deck does not flag solid
+80 um plates of TopMetal2 and Metal1.
+
+Three facts of the kit were found on the way and need no change here. The
+kit's rppd mismatch draws its nsmm factors as gauss(1, 1), so each sample
+is shifted by one sigma, which leaves the ratios alone and moves the mean
+resistance of the 8-segment ladder by 0.48 % over 300 samples. Magic reads
+the kit's nofill layers as obstructions and then leaves out the fringe of
+the metal beside them, by 1.5 to 31 % on the pads. ``sg13g2_typ.itf``
+lists ``oxTopMetal2`` twice.

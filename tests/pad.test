@@ -199,7 +199,7 @@ foreach {name shield pattern} {
 foreach {name pattern} {
     garbled       {*line 2 has a bad coordinate*}
     no_ring_side  {*has no ring right line}
-    none          {stelix: probe file *pad_none.probe is missing}
+    none          {stelix: *pad_none.probe is missing}
 } {
     case pad-check-$name "a $name probe file fails" -body {
         stelix::read_pad_probe tests/cases/pad_$name.probe

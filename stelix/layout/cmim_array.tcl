@@ -280,13 +280,7 @@ proc stelix::cmim_array {w l rows columns {dummies 1}} {
 #   unit NAME X1 Y1 X2 Y2 top NET bot NET      (MIM box in um)
 
 proc stelix::read_cmim_probe {path} {
-    if {![file readable $path]} {
-        error "stelix: probe file $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [parse_cmim_probe $text $path]
+    return [parse_cmim_probe [read_text $path] $path]
 }
 
 proc stelix::parse_cmim_probe {text {where probe}} {

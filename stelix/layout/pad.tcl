@@ -113,13 +113,7 @@ proc stelix::pad {size {shield 1}} {
 #   ring SIDE NET                           for bottom, top, left, right
 
 proc stelix::read_pad_probe {path} {
-    if {![file readable $path]} {
-        error "stelix: probe file $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [parse_pad_probe $text $path]
+    return [parse_pad_probe [read_text $path] $path]
 }
 
 proc stelix::parse_pad_probe {text {where probe}} {

@@ -181,13 +181,7 @@ proc stelix::rppd_ladder {w l segments {taps all}} {
 # low and high are the nets on the bottom and top heads.
 
 proc stelix::read_ladder_probe {path} {
-    if {![file readable $path]} {
-        error "stelix: ladder probe file $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [parse_ladder_probe $text $path]
+    return [parse_ladder_probe [read_text $path] $path]
 }
 
 proc stelix::parse_ladder_probe {text {where probe}} {
