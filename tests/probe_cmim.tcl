@@ -7,21 +7,7 @@
 # of cells/primitives.tcl. Nets are read from a flattened copy,
 # because getnode sees no paint inside the read-only kit cells.
 
-lappend auto_path [file normalize stelix]
-package require stelix
-source cells/primitives.tcl
-set out $env(STELIX_PROBE)
-set stelix::kit_folder [file join $out kit]
-
-proc net_at {layers x y} {
-    box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
-    select area $layers
-    if {[catch {getnode} net] || $net eq ""} {
-        set net none
-    }
-    select clear
-    return [lindex $net 0]
-}
+source tests/probe_setup.tcl
 
 foreach entry $stelix_cells {
     if {[lindex $entry 0] ne "cmim_array"} continue

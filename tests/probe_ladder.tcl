@@ -6,21 +6,7 @@
 # output folder. For each rppd_ladder entry of cells/primitives.tcl it
 # writes CELL.probe and CELL.gds.
 
-lappend auto_path [file normalize stelix]
-package require stelix
-source cells/primitives.tcl
-set out $env(STELIX_PROBE)
-set stelix::kit_folder [file join $out kit]
-
-proc net_at {layer x y} {
-    box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
-    select area {*}$layer
-    if {[catch {getnode} net] || $net eq ""} {
-        set net none
-    }
-    select clear
-    return [lindex $net 0]
-}
+source tests/probe_setup.tcl
 
 proc centre_um {rect dx dy} {
     lassign $rect x1 y1 x2 y2

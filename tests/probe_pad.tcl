@@ -6,11 +6,7 @@
 # output folder. CELL.probe and CELL.gds are written per pad entry of
 # cells/primitives.tcl.
 
-lappend auto_path [file normalize stelix]
-package require stelix
-source cells/primitives.tcl
-set out $env(STELIX_PROBE)
-set stelix::kit_folder [file join $out kit]
+source tests/probe_setup.tcl
 
 proc point_box {x y} {
     box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
@@ -32,16 +28,6 @@ proc piece_at {layer x y} {
     set extent [select bbox]
     select clear
     return [list [lindex $net 0] $layers {*}$extent]
-}
-
-proc net_at {layer x y} {
-    point_box $x $y
-    select area $layer
-    if {[catch {getnode} net] || $net eq ""} {
-        set net none
-    }
-    select clear
-    return [lindex $net 0]
 }
 
 if {[catch {

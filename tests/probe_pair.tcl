@@ -7,21 +7,7 @@
 # hbt_mirror entry of cells/primitives.tcl, and CELL.sides per
 # guard_ring entry.
 
-lappend auto_path [file normalize stelix]
-package require stelix
-source cells/primitives.tcl
-set out $env(STELIX_PROBE)
-set stelix::kit_folder [file join $out kit]
-
-proc net_at {layer x y} {
-    box values [expr {$x - 0.01}]um [expr {$y - 0.01}]um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
-    select area {*}$layer
-    if {[catch {getnode} net] || $net eq ""} {
-        set net none
-    }
-    select clear
-    return [lindex $net 0]
-}
+source tests/probe_setup.tcl
 
 # one line a kit device of cell
 proc probe_devices {cell kit out} {
