@@ -2,7 +2,7 @@
 # all.tcl  Test suite of stelix
 # ------------------------------------------------------------------
 #
-# Run from the project root: tclsh tests/all.tcl
+# Run from the project root: tclsh tests/all.tcl ?NAME ...?
 # A failing case that signoff/pending lists as stelix:miss:NAME is
 # counted but does not fail the run; a listed miss that passes does.
 
@@ -33,7 +33,21 @@ proc case {name description args} {
 # Run every test file
 # ==================================================================
 
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+# tclsh tests/all.tcl NAME ... runs only tests/NAME.test, for the faults
+if {[llength $argv]} {
+    set files {}
+    foreach name $argv {
+        set file [file join $root tests $name.test]
+        if {![file isfile $file]} {
+            puts "FAILED: no test file $file"
+            exit 1
+        }
+        lappend files $file
+    }
+} else {
+    set files [lsort [glob -directory [file join $root tests] *.test]]
+}
+foreach file $files {
     source $file
 }
 
