@@ -81,7 +81,8 @@ The ports of the cell are listed below.
 A dummy's top and bottom plate are both on bot. signoff's lvs drops shorted
 devices from the layout and from the schematic alike before it compares
 them. A schematic without the dummies matched the drawn cells as well as one
-with them (``signoff run`` with ``--only lvs`` on a private configuration).
+with them (``signoff run`` with ``--only lvs`` on a scratch configuration that is
+not committed).
 The schematics in ``cells/`` list every dummy as ``cap_cmim bot bot``, so
 that they match what is drawn. LVS does not see a lost dummy, so the test
 ``cmim-layout-ring-*`` checks the rings on the drawn cells.
@@ -121,12 +122,10 @@ of the rows and their reasons are given in ``signoff/primitives.toml``.
 5 Signed-off cells
 ==================
 
-The figures below are from ``signoff run build/mine.toml`` on 2026-12-22, a
-private configuration holding the corners, library and spice settings of
-``signoff/primitives.toml`` with only the two array cells, the bench
-``cmim`` and its rows. It ended in SIGNOFF PASS. Both cells are clean in the
-kit's DRC and match their schematics in LVS. The full
-``signoff/primitives.toml`` was not run for this section.
+The figures below are from ``signoff run signoff/primitives.toml`` as ``make`` ran it on
+2026-12-22, which ended in SIGNOFF OPEN with only the lvs of the
+device-less ring and pads open. Both cells are clean in the
+kit's DRC and match their schematics in LVS.
 
 The cells and their extraction are listed below.
 

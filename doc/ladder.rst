@@ -114,8 +114,8 @@ segment and 0.366 % for w 2 um, l 10 um, heads and contacts included. Note
 that the kit draws each mismatch factor from a normal distribution of mean
 1 and not 0, so every sample is shifted by one sigma of each factor. The
 ratios do not move, but the mean resistance of the w 1 um ladder over 300
-samples at tt (``signoff sim build/mine.toml ladder --corner tt --samples
-300``) is 0.48 % above its nominal value.
+samples at tt (``signoff sim signoff/primitives.toml ladder --corner tt
+--samples 300``) is 0.48 % above its nominal value.
 
 3 Signed-off cells
 ==================
@@ -141,13 +141,10 @@ against the step: one segment spreads by 0.37 % at one sigma, which is
 at most 0.036 %. A 10 um length gives 1.33 kohm a segment and 21.3 kohm in
 all.
 
-The figures below are from ``signoff run build/mine.toml`` on 2026-12-21,
-a private configuration that holds the corners of
-``signoff/primitives.toml`` with only its ladder cells, the ladder bench and
-the ladder rows, and which ended in SIGNOFF PASS. Both cells are clean in the
-kit's DRC and match their schematics in LVS (10 and 18 devices with the
-dummies). The full ``signoff/primitives.toml`` was not run with
-these cells.
+The figures below are from ``signoff run signoff/primitives.toml`` as ``make`` ran it on
+2026-12-22, which ended in SIGNOFF OPEN with only the lvs of the
+device-less ring and pads open. Both cells are clean in the kit's DRC and
+match their schematics in LVS (10 and 18 devices with the dummies).
 
 .. list-table::
    :header-rows: 1
@@ -222,13 +219,13 @@ value at every corner.
      - 0.000222
 
 The sigma rows allow the model value times 1.35 for the scatter of a
-40-sample estimate. A run of 300 samples (``signoff sim build/mine.toml
-ladder --corner tt --samples 300``) gave 0.00101, 0.00148, 0.00141,
+40-sample estimate. The same run of 300 samples gave 0.00101, 0.00148, 0.00141,
 0.000362, 0.000311 and 0.000225 for the same taps, within 6 % of the model.
 
 The resistance from a to b is listed below. The row holds it at tt within
 1 % of the hand value. The corner values are from ``signoff sim
-build/mine.toml ladder`` on the same netlists.
+signoff/primitives.toml ladder --corner slow_hot`` and ``--corner
+fast_cold`` on the same netlists.
 
 .. list-table::
    :header-rows: 1

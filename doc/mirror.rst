@@ -105,17 +105,16 @@ spread of 10 %. At one V_BE every current of a unit scales with its area,
 so the normalised ratio of k reference and m output units spreads by
 0.1 sqrt(1/k + 1/m), which is 0.100 for ratio 1 and 0.0791 for ratio 4. At
 300 uA the heating of each unit adds to this spread, and a 300-sample run
-at tt (``signoff sim``, bench mirror, ``--samples 300``) gave 0.108 and
+at tt (``signoff sim signoff/primitives.toml mirror --corner tt --samples
+300``) gave 0.108 and
 0.0866.
 
 3 Signed-off cells
 ==================
 
-The figures below are from ``signoff run build/mine.toml`` in the mirror
-worktree on 2026-12-22, which ended in SIGNOFF PASS. That private
-configuration holds the three pair cells and the two mirror cells, the pair
-and mirror benches, rows and planted faults of ``signoff/primitives.toml``
-and its three corners. Both mirrors are clean in the kit's DRC and match
+The figures below are from ``signoff run signoff/primitives.toml`` as ``make`` ran it on
+2026-12-22, which ended in SIGNOFF OPEN with only the lvs of the
+device-less ring and pads open. Both mirrors are clean in the kit's DRC and match
 their schematics in LVS.
 
 The cells are listed below.

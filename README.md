@@ -74,14 +74,16 @@ The pair's ports are listed below.
 ## 4 Signed-off cells
 
 `signoff/primitives.toml` signs off the pair at three sizes, an ntap ring
-alone and the spiral at one, two and three turns, at the three corners of the
-LNA specification (tt; ss with wcs passives and HBTs at 85 C; ff with bcs at
--40 C). The bench `benches/pair.sp` prints the base-emitter offset at equal
-collector currents and the collector-current ratio at equal V_BE, and 40
-fixed-seed mismatch samples are run at tt. The figures below are from `signoff run signoff/primitives.toml`
-as `make` ran it on 2026-12-21, which ended in SIGNOFF OPEN with one open
-item, the LVS of the lone ntap ring (see `signoff/pending`). Every pair and
-spiral is clean in the kit DRC and matches its schematic in LVS.
+alone, the mirror, the capacitor array and the ladder at two sizes each, the
+pad at three and the spiral at one, two and three turns, at the three
+corners of the LNA specification (tt; ss with wcs passives and HBTs at 85 C;
+ff with bcs at -40 C). The bench `benches/pair.sp` prints the base-emitter
+offset at equal collector currents and the collector-current ratio at equal
+V_BE, and 40 fixed-seed mismatch samples are run at tt. The figures below
+are from `signoff run signoff/primitives.toml` as `make` ran it on
+2026-12-22, which ended in SIGNOFF OPEN with the LVS of the lone ntap ring
+and of the three pads open (see `signoff/pending`). Every other cell is
+clean in the kit DRC and matches its schematic in LVS.
 
 | cell                               | device, size          | area um2 | wiring fF | offset sigma mV | ratio sigma |
 |------------------------------------|-----------------------|---------:|----------:|----------------:|------------:|
@@ -107,13 +109,46 @@ figures below are from the same run.
 | stx_spiral_w5_s2p1_d60_n2 | 2, 5, 2.1, 60     |    14214 |      51.9 |    0.491 |        12.4 |    89.2 |
 | stx_spiral_w5_s2p1_d66_n3 | 3, 5, 2.1, 66     |    19440 |      69.2 |    1.288 |        14.1 |    50.3 |
 
+The mirror, the array and the ladder have benches of their own:
+`benches/mirror.sp` prints I_out / (ratio x I_ref) at 20 and 300 uA a
+reference unit with the output at 1.0 V, `benches/cmim.sp` the capacitance
+of each half at 100 MHz and their ratio, and `benches/ladder.sp` the tap
+ratios and the resistance with a driven and b grounded. Each row's limit and
+its reason stand in `signoff/primitives.toml` and in the datasheets. The
+figures below are from the same run. A ratio range spans the three corners
+and sigma is over 40 samples at tt.
+
+| cell                                 | kind, size                      | area um2 | wiring fF | ratio, three corners | ratio sigma |
+|--------------------------------------|---------------------------------|---------:|----------:|----------------------|------------:|
+| stx_hbt_mirror_nx1_le0p9_x1          | npn13G2 Nx 1, ratio 1, 20 uA    |    513.1 |      19.3 | 0.9974 to 1.0024     |      0.0788 |
+| stx_hbt_mirror_nx2_le0p9_x4          | npn13G2 Nx 2, ratio 4, 20 uA    |   1252.4 |      54.1 | 0.9869 to 1.0004     |      0.0787 |
+| stx_cmim_array_w7_l7_r1_c4_d1        | 7 um units, 1 x 4, C_a 164.5 fF |   2577.6 |      53.6 | 1.00042 to 1.00051   |     0.00135 |
+| stx_cmim_array_w10_l10_r4_c4_d1      | 10 um units, 4 x 4, C_a 1261 fF |   7206.5 |     157.3 | 1.00006 to 1.00007   |     0.00051 |
+| stx_rppd_ladder_w1_l4_n8             | 1 x 4 um, 8 segments, 8795 ohm  |    192.2 |      10.8 | t3: 0.374988 to 0.374990 |  0.00136 |
+| stx_rppd_ladder_w2_l10_n16_t13_14_15 | 2 x 10 um, 16 segments, 21261 ohm |  820.4 |      59.1 | t14: 0.875017 to 0.875021 | 0.00024 |
+
+The pads are held to their capacitance formula (`stelix::pad_capacitance`),
+which reads about 17 % above both Magic and KLayout-PEX. `benches/pad.sp`
+prints C = Im(Y) / omega at 17.35 GHz on the extracted netlist.
+
+| cell            | size, shield   | area um2 | formula fF | extracted fF |
+|-----------------|----------------|---------:|-----------:|-------------:|
+| stx_pad_w60_sh1 | 60 um, Metal1  |   6733.8 |      24.84 |        21.23 |
+| stx_pad_w80_sh1 | 80 um, Metal1  |  10416.2 |      39.99 |        34.26 |
+| stx_pad_w80_sh0 | 80 um, none    |  10416.2 |      35.92 |        30.67 |
+
 signoff's lvs refuses a cell with no device, so the lone ring is held by the
 test `layout-ring-stx_guard_ring_ntap_w10_h6_r1_well`, which finds all four
-sides on the ring's net. Four planted faults under `tests/faults/` are run
-by signoff: a collector strap on the wrong bus (caught by lvs), dummies moved
-in from the row ends and an open ring side (both caught by the test suite),
-and an extra turn on every multi-turn spiral (caught by lvs, which compares
-nr_r where the kit deck does not).
+sides on the ring's net, and each pad by `pad-probe-*`, which finds the pad
+one piece on net pad and the shield and ring on net sub. Seven planted
+faults under `tests/faults/` are run by signoff. lvs catches a collector
+strap of the pair on the wrong bus, an extra turn on every multi-turn spiral
+(signoff compares nr_r where the kit deck does not), a dummy ring of the
+capacitor array left floating and the ladder's tap labels moved one joint.
+The test suite catches the pair's dummies moved in from the row ends, an
+open ring side and a mirror row whose reference and output units no longer
+share a centroid, which lvs cannot see. These faults run only the test file
+that guards them (`tclsh tests/all.tcl layout`, for example).
 
 ## 5 Repository
 
