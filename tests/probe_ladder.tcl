@@ -18,22 +18,13 @@ foreach entry $stelix_cells {
     set cell [stelix::rppd_ladder {*}[lrange $entry 1 end]]
     lassign $entry - w l
     set kit [stelix::kit_device rppd "stx_kit_rppd_w[stelix::tag $w]_l[stelix::tag $l]" [dict create w $w l $l]]
-    load [dict get $kit name] -silent
-    select top cell
-    lassign [box values] kx1 ky1
-
     load $cell -silent
     select top cell
     gds write [file join $out $cell.gds]
 
     set handle [open [file join $out $cell.probe] w]
-    foreach inst [cellname list childinst $cell] {
-        if {[instance list celldef $inst] ne [dict get $kit name]} continue
-        select cell $inst
-        lassign [box values] x1 y1 x2 y2
-        select clear
-        set ox [expr {$x1 - $kx1}]
-        set oy [expr {$y1 - $ky1}]
+    foreach found [kit_instances $cell $kit] {
+        lassign $found inst x1 y1 x2 y2 ox oy
         set low [net_at m1 {*}[centre_um [dict get $kit A] $ox $oy]]
         set high [net_at m1 {*}[centre_um [dict get $kit B] $ox $oy]]
         puts $handle "resistor $inst $x1 $y1 $x2 $y2 low $low high $high"

@@ -11,24 +11,14 @@ source tests/probe_setup.tcl
 
 # one line a kit device of cell
 proc probe_devices {cell kit out} {
-    load [dict get $kit name] -silent
-    select top cell
-    lassign [box values] kx1 ky1
-    load $cell -silent
-
     lassign [dict get $kit C] cx1 cy1 cx2 cy2
     lassign [dict get $kit B] bx1 by1 bx2 by2
     lassign [dict get $kit E] ex1 ey1 ex2 ey2
     set strap [expr {($cx1 + $cx2) / 2000.0}]
 
     set handle [open [file join $out $cell.probe] w]
-    foreach inst [cellname list childinst $cell] {
-        if {[instance list celldef $inst] ne [dict get $kit name]} continue
-        select cell $inst
-        lassign [box values] x1 y1 x2 y2
-        select clear
-        set ox [expr {$x1 - $kx1}]
-        set oy [expr {$y1 - $ky1}]
+    foreach found [kit_instances $cell $kit] {
+        lassign $found inst x1 y1 x2 y2 ox oy
         set c [net_at via1 [expr {$ox + $strap}] [expr {$oy + ($cy1 + $cy2) / 2000.0}]]
         set b [net_at via1 [expr {$ox + $strap}] [expr {$oy + ($by1 + $by2) / 2000.0}]]
         set e [net_at via2 [expr {$ox + ($ex1 + $ex2) / 2000.0}] [expr {$oy + ($ey1 + $ey2) / 2000.0}]]

@@ -21,3 +21,21 @@ proc net_at {layers x y} {
     select clear
     return [lindex $net 0]
 }
+
+# each instance of the kit cell in cell: name, box (um) and its offset
+# from the kit cell's own origin
+proc kit_instances {cell kit} {
+    load [dict get $kit name] -silent
+    select top cell
+    lassign [box values] kx1 ky1
+    load $cell -silent
+    set found {}
+    foreach inst [cellname list childinst $cell] {
+        if {[instance list celldef $inst] ne [dict get $kit name]} continue
+        select cell $inst
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        lappend found [list $inst $x1 $y1 $x2 $y2 [expr {$x1 - $kx1}] [expr {$y1 - $ky1}]]
+    }
+    return $found
+}

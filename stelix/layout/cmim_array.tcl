@@ -284,30 +284,7 @@ proc stelix::read_cmim_probe {path} {
 }
 
 proc stelix::parse_cmim_probe {text {where probe}} {
-    set units {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* [string trim $line]]} continue
-        if {[catch {llength $line} count] || $count != 10 || [lindex $line 0] ne "unit"
-            || [lindex $line 6] ne "top" || [lindex $line 8] ne "bot"} {
-            error "stelix: $where line $number is garbled: $line"
-        }
-        lassign $line - name x1 y1 x2 y2 - top - bot
-        foreach value [list $x1 $y1 $x2 $y2] {
-            if {![string is double -strict $value]} {
-                error "stelix: $where line $number has a bad coordinate: $line"
-            }
-        }
-        if {$x2 <= $x1 || $y2 <= $y1} {
-            error "stelix: $where line $number has an empty box: $line"
-        }
-        lappend units [dict create name $name box [list $x1 $y1 $x2 $y2] top $top bot $bot]
-    }
-    if {[llength $units] == 0} {
-        error "stelix: $where holds no unit"
-    }
-    return $units
+    return [parse_boxes $text $where unit {top bot}]
 }
 
 proc stelix::cmim_role {unit} {

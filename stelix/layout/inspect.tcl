@@ -34,16 +34,24 @@ proc stelix::read_probe {path} {
 }
 
 proc stelix::parse_probe {text {where probe}} {
-    set devices {}
+    return [parse_boxes $text $where device {c b e}]
+}
+
+# Lines of KIND NAME X1 Y1 X2 Y2 followed by each key and its net, as
+# dicts of name, box and the keys
+proc stelix::parse_boxes {text where kind keys} {
+    set found {}
     set number 0
+    set count [expr {6 + 2 * [llength $keys]}]
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq "" || [string match #* [string trim $line]]} continue
-        if {[catch {llength $line} count] || $count != 12 || [lindex $line 0] ne "device"
-            || [lindex $line 6] ne "c" || [lindex $line 8] ne "b" || [lindex $line 10] ne "e"} {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string match #* $trimmed]} continue
+        if {[catch {llength $line} length] || $length != $count || [lindex $line 0] ne $kind
+                || [lmap {key -} [lrange $line 6 end] {set key}] ne $keys} {
             error "stelix: $where line $number is garbled: $line"
         }
-        lassign $line - name x1 y1 x2 y2 - c - b - e
+        lassign $line - name x1 y1 x2 y2
         foreach value [list $x1 $y1 $x2 $y2] {
             if {![string is double -strict $value]} {
                 error "stelix: $where line $number has a bad coordinate: $line"
@@ -52,12 +60,12 @@ proc stelix::parse_probe {text {where probe}} {
         if {$x2 <= $x1 || $y2 <= $y1} {
             error "stelix: $where line $number has an empty box: $line"
         }
-        lappend devices [dict create name $name box [list $x1 $y1 $x2 $y2] c $c b $b e $e]
+        lappend found [dict merge [dict create name $name box [list $x1 $y1 $x2 $y2]] [lrange $line 6 end]]
     }
-    if {[llength $devices] == 0} {
-        error "stelix: $where holds no device"
+    if {[llength $found] == 0} {
+        error "stelix: $where holds no $kind"
     }
-    return $devices
+    return $found
 }
 
 # ==================================================================

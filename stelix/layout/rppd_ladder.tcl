@@ -185,31 +185,7 @@ proc stelix::read_ladder_probe {path} {
 }
 
 proc stelix::parse_ladder_probe {text {where probe}} {
-    set resistors {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string match #* $trimmed]} continue
-        if {[catch {llength $line} count] || $count != 10 || [lindex $line 0] ne "resistor"
-            || [lindex $line 6] ne "low" || [lindex $line 8] ne "high"} {
-            error "stelix: $where line $number is garbled: $line"
-        }
-        lassign $line - name x1 y1 x2 y2 - low - high
-        foreach value [list $x1 $y1 $x2 $y2] {
-            if {![string is double -strict $value]} {
-                error "stelix: $where line $number has a bad coordinate: $line"
-            }
-        }
-        if {$x2 <= $x1 || $y2 <= $y1} {
-            error "stelix: $where line $number has an empty box: $line"
-        }
-        lappend resistors [dict create name $name box [list $x1 $y1 $x2 $y2] low $low high $high]
-    }
-    if {[llength $resistors] == 0} {
-        error "stelix: $where holds no resistor"
-    }
-    return $resistors
+    return [parse_boxes $text $where resistor {low high}]
 }
 
 # Everything that differs from a ladder of segments with the listed
