@@ -36,6 +36,14 @@ Used as a single capacitor, the cell's a and b are joined at the level
 above. With a and b joined, the two signed-off cells give 298 fF and
 2.43 pF, near the ends of the LNA's range of about 100 fF to 2 pF.
 
+The kit's cap_cmim model has 55 mohm in series and no inductance, and
+Magic's extraction adds none, so the array is meant for bypass and ratio
+use. A capacitor in the LNA's signal path reads low at 17.35 GHz in this
+model (25 % for a 25 um unit, against the kit's cap_rfcmim), and must carry
+its series inductance (design review F2). The Metal5 bottom plate and a
+dummy ring on bot add capacitance to the substrate, so bot goes to the
+quieter node (design review F8).
+
 The parameters are listed below.
 
 .. list-table::
