@@ -29,6 +29,14 @@ proc case {name description args} {
     }
 }
 
+# errorcode parameter and message of a script, or "no error"
+proc error_code_of {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [list [lindex [dict get $options -errorcode] 2] $message]
+}
+
 # ==================================================================
 # Run every test file
 # ==================================================================

@@ -2,13 +2,6 @@
 # cmim.test  Capacitor array parameters, drawn layout and bench
 # ------------------------------------------------------------------
 
-proc cmim_refusal {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    return [list [lindex [dict get $options -errorcode] 2] $message]
-}
-
 # ==================================================================
 # Parameter errors
 # ==================================================================
@@ -34,7 +27,7 @@ foreach {name args parameter} {
     dummies-half    {10 10 2 4 0.5}     dummies
 } {
     case cmim-param-$name "cmim_array refuses $args" -body {
-        lindex [cmim_refusal [list stelix::cmim_array {*}$args]] 0
+        lindex [error_code_of [list stelix::cmim_array {*}$args]] 0
     } -result $parameter
 }
 
@@ -45,11 +38,11 @@ case cmim-param-limits {the range ends pass the checks} -body {
 } -result {}
 
 case cmim-param-default {dummies defaults to one ring, so only drawing is left} -body {
-    cmim_refusal {stelix::cmim_array 10 10 2 4}
+    error_code_of {stelix::cmim_array 10 10 2 4}
 } -match glob -result {* {stelix::cmim_array: drawing needs Magic*}}
 
 case cmim-param-message {the message names generator and parameter} -body {
-    lindex [cmim_refusal {stelix::cmim_array 10 10 2 6 1}] 1
+    lindex [error_code_of {stelix::cmim_array 10 10 2 6 1}] 1
 } -match glob -result {stelix::cmim_array: parameter columns: 6 is no multiple of 4*}
 
 case cmim-plan-columns {active columns run ABBA inside the ring} -body {

@@ -2,13 +2,6 @@
 # ladder.test  rppd ladder parameters, drawn layout and bench
 # ------------------------------------------------------------------
 
-proc ladder_error {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    return [list [lindex [dict get $options -errorcode] 2] $message]
-}
-
 proc ladder_probe_case {name} {
     return [stelix::read_ladder_probe [file join tests cases ladder_$name.probe]]
 }
@@ -46,12 +39,12 @@ foreach {name args parameter} {
     taps-empty     {1 4 8 {}}           taps
 } {
     case ladder-param-$name "rppd_ladder refuses $args" -body {
-        lindex [ladder_error [list stelix::rppd_ladder {*}$args]] 0
+        lindex [error_code_of [list stelix::rppd_ladder {*}$args]] 0
     } -result $parameter
 }
 
 case ladder-param-message {the message names generator and parameter} -body {
-    lindex [ladder_error {stelix::rppd_ladder 1 4 8 {3 8}}] 1
+    lindex [error_code_of {stelix::rppd_ladder 1 4 8 {3 8}}] 1
 } -result {stelix::rppd_ladder: parameter taps: joint 8 is outside 1 to 7}
 
 case ladder-param-accepted {the range ends pass the checks} -body {

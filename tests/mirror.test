@@ -2,13 +2,6 @@
 # mirror.test  HBT mirror parameters, layout, checks and ratio figure
 # ------------------------------------------------------------------
 
-proc mirror_error_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    return [list [lindex [dict get $options -errorcode] 2] $message]
-}
-
 proc mirror_case {name} {
     return [stelix::read_probe [file join tests cases $name.probe]]
 }
@@ -18,47 +11,47 @@ proc mirror_case {name} {
 # ==================================================================
 
 case mirror-device-unknown {a device not in the kit is refused} -body {
-    mirror_error_of {stelix::hbt_mirror nokit 1 0.9 1}
+    error_code_of {stelix::hbt_mirror nokit 1 0.9 1}
 } -match glob -result {device {*parameter device: 'nokit' is not one of*}}
 
 case mirror-nx-zero {Nx of 0 is refused} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2 0 0.9 1}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2 0 0.9 1}] 0
 } -result Nx
 
 case mirror-nx-eleven {Nx of 11 is refused} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2 11 0.9 1}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2 11 0.9 1}] 0
 } -result Nx
 
 case mirror-nx-l-five {npn13G2l takes Nx up to 4} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2l 5 2.5 1}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2l 5 2.5 1}] 0
 } -result Nx
 
 case mirror-le-npn13g2 {npn13G2 takes only le 0.9 um} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2 1 1.0 1}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2 1 1.0 1}] 0
 } -result le
 
 case mirror-le-short {npn13G2l le just under 1.0 um is refused} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2l 2 0.995 1}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2l 2 0.995 1}] 0
 } -result le
 
 case mirror-le-long {npn13G2l le just over 2.5 um is refused} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2l 2 2.505 1}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2l 2 2.505 1}] 0
 } -result le
 
 case mirror-ratio-zero {ratio 0 is refused} -body {
-    mirror_error_of {stelix::hbt_mirror npn13G2 1 0.9 0}
+    error_code_of {stelix::hbt_mirror npn13G2 1 0.9 0}
 } -result {ratio {stelix::hbt_mirror: parameter ratio: 0 is below the least allowed value 1}}
 
 case mirror-ratio-nine {ratio just over the largest is refused} -body {
-    mirror_error_of {stelix::hbt_mirror npn13G2 1 0.9 9}
+    error_code_of {stelix::hbt_mirror npn13G2 1 0.9 9}
 } -result {ratio {stelix::hbt_mirror: parameter ratio: 9 is above the largest allowed value 8}}
 
 case mirror-ratio-fraction {a ratio that is no whole number is refused} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2 1 0.9 1.5}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2 1 0.9 1.5}] 0
 } -result ratio
 
 case mirror-ratio-text {a garbled ratio is refused} -body {
-    lindex [mirror_error_of {stelix::hbt_mirror npn13G2 1 0.9 four}] 0
+    lindex [error_code_of {stelix::hbt_mirror npn13G2 1 0.9 four}] 0
 } -result ratio
 
 case mirror-limits-accepted {the range ends pass the checks} -body {

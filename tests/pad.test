@@ -4,13 +4,6 @@
 
 source [file join $root extract kpex.tcl]
 
-proc pad_error {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    return [list [lindex [dict get $options -errorcode] 2] $message]
-}
-
 set pad_eps0 8.8541878128e-12
 
 # ==================================================================
@@ -26,16 +19,16 @@ foreach {name size shield parameter} {
     shield-text    60      yes  shield
 } {
     case pad-param-$name "stelix::pad refuses size $size shield $shield" -body {
-        lindex [pad_error {stelix::pad $size $shield}] 0
+        lindex [error_code_of {stelix::pad $size $shield}] 0
     } -result $parameter
 
     case pad-model-param-$name "stelix::pad_capacitance refuses size $size shield $shield" -body {
-        lindex [pad_error {stelix::pad_capacitance $size $shield}] 0
+        lindex [error_code_of {stelix::pad_capacitance $size $shield}] 0
     } -result $parameter
 }
 
 case pad-param-message {the error names the generator and the parameter} -body {
-    lindex [pad_error {stelix::pad 40 1}] 1
+    lindex [error_code_of {stelix::pad 40 1}] 1
 } -result {stelix::pad: parameter size: 40 is below the least allowed value 50}
 
 foreach size {50 120} {

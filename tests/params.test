@@ -2,13 +2,6 @@
 # params.test  Generator parameter errors
 # ------------------------------------------------------------------
 
-proc error_code_of {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    return [list [lindex [dict get $options -errorcode] 2] $message]
-}
-
 # ==================================================================
 # npn_pair
 # ==================================================================
