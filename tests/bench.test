@@ -4,15 +4,9 @@
 
 set kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
-# emission coefficient nf of a kit model card
-proc kit_nf {model} {
-    set handle [open [file join $::kit_models sg13g2_hbt_mod.lib]]
-    set text [read $handle]
-    close $handle
-    if {![regexp -nocase ".model ${model} npn\\s.*?\\n\\+\\s*nf\\s*=\\s*(\\S+)" $text - nf]} {
-        error "no nf for $model in the kit's model file"
-    }
-    return $nf
+# emission coefficient nf of a kit device's model card
+proc kit_nf {device} {
+    return [dict get [stelix::hbt_card $device 1 0.9 [stelix::hbt_corner hbt_typ]] nf]
 }
 
 # The pair bench with every collector current at 1 uA, where ohmic
@@ -43,8 +37,8 @@ set vt [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
 
 # The card's reverse Early voltage (ver 5.3 V) steepens V_BE against
 # ln I_C by about 2.4 % at this bias, so the offset band is 5 %.
-foreach {size model} {nx1 npn13G2_NX_vbic nx4 npn13G2_NX_vbic l2p5 npn13G2l_NX_vbic} {
-    set expected [expr {-[kit_nf $model] * $vt * log(2) * 1e3}]
+foreach {size device} {nx1 npn13G2 nx4 npn13G2 l2p5 npn13G2l} {
+    set expected [expr {-[kit_nf $device] * $vt * log(2) * 1e3}]
 
     case bench-vos-$size "offset of a 2:1 pair within 5 % of -nf Vt ln 2" -body {
         set vos [stelix::bench_figure $figures vos_${size}_mv]

@@ -125,55 +125,16 @@ proc kpex_sample_run {} {
     return $::kpex_sample
 }
 
-# the kit's layer stack, top down: {kind name thickness er rpsq}
-proc kit_stack {} {
-    set handle [open $::kpex_itf]
-    set text [read $handle]
-    close $handle
-    set stack {}
-    foreach {- kind name body} [regexp -all -inline -line {^\s*(DIELECTRIC|CONDUCTOR)\s+(\S+)\s*\{([^\}]*)\}} $text] {
-        set fields [dict create THICKNESS "" ER "" RPSQ ""]
-        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $body] {
-            dict set fields $key $value
-        }
-        lappend stack [list $kind $name [dict get $fields THICKNESS] [dict get $fields ER] [dict get $fields RPSQ]]
-    }
-    if {![llength $stack]} {
-        error "no layers in $::kpex_itf"
-    }
-    return $stack
-}
-
 proc kit_conductor {name} {
-    set layer [lsearch -inline -index 1 [lsearch -inline -all -index 0 [kit_stack] CONDUCTOR] $name]
-    if {$layer eq ""} {
-        error "no conductor $name in $::kpex_itf"
-    }
-    return $layer
+    set stack [stelix::itf_stack $::kpex_itf]
+    return [lindex $stack [stelix::itf_conductor $stack $name]]
 }
 
 # Parallel-plate capacitance per um2 (in F) between the bottom of one
-# conductor and the top of a lower one. Each conductor sits at the
-# bottom of the dielectric listed above it, so the lower conductor's
-# thickness is taken off that dielectric.
+# conductor and the top of a lower one
 proc kit_plate_capacitance {upper lower} {
-    set stack [kit_stack]
-    set start [lsearch -index 1 $stack $upper]
-    set end [lsearch -index 1 $stack $lower]
-    if {$start < 0 || $end <= $start} {
-        error "no $upper above $lower in $::kpex_itf"
-    }
-    set series 0.0
-    set last ""
-    foreach layer [lrange $stack $start+1 $end-1] {
-        lassign $layer kind - thickness er
-        if {$kind eq "DIELECTRIC"} {
-            set series [expr {$series + $thickness / $er}]
-            set last $er
-        }
-    }
-    set series [expr {$series - [lindex [kit_conductor $lower] 2] / $last}]
-    return [expr {8.8541878128e-12 / ($series * 1e-6) * 1e-12}]
+    set gap [stelix::itf_gap [stelix::itf_stack $::kpex_itf] $upper $lower top]
+    return [expr {[dict get $gap cap] * 1e-12}]
 }
 
 # The 2.5D engine adds the fringe along 1600 um of plate edge to the

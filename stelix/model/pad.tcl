@@ -23,8 +23,9 @@ proc stelix::pad_itf_path {} {
     return [file join $::env(PDK_ROOT) $pad_itf]
 }
 
-# Layers of an ITF file from the top down, as {kind name thickness er}
-# with thickness in um and er empty for a conductor.
+# Layers of an ITF file from the top down, as {kind name thickness er
+# rpsq} with thickness in um, er empty for a conductor and rpsq (ohm/sq)
+# empty where the file gives none.
 proc stelix::itf_stack {{path ""}} {
     variable itf_read
     if {$path eq ""} {
@@ -62,7 +63,8 @@ proc stelix::itf_stack {{path ""}} {
             }
         }
         set er [expr {$kind eq "DIELECTRIC" ? [dict get $fields ER] : ""}]
-        lappend stack [list $kind $name [dict get $fields THICKNESS] $er]
+        set rpsq [expr {[dict exists $fields RPSQ] ? [dict get $fields RPSQ] : ""}]
+        lappend stack [list $kind $name [dict get $fields THICKNESS] $er $rpsq]
     }
     if {![llength $stack]} {
         error "stelix: $path holds no layers"
