@@ -535,11 +535,13 @@ LNA's sizing and bias, which are not built yet.
      - ``cmim_w7_ratio`` and ``cmim_w10_ratio``
    * - **C1** With plain A B B A columns only a's outer columns face the
        dummy ring, and the extracted C_a exceeded C_b by about 2 fF (7 um
-       units) and 8 fF (10 um units).
+       units) and 8 fF (10 um units), in signoff runs of the two array
+       cells alone while the array was built (configuration not committed).
      - medium
      - A TopMetal1 shield on bot runs in every column gap beside an active
        column, and neighbouring risers keep 8.5 um apart. The extracted
-       difference is under 0.08 fF in both cells.
+       difference is under 0.08 fF in both cells in ``signoff run
+       signoff/primitives.toml`` as ``make`` ran it on 2026-12-22.
      - ``cmim_w7_ratio`` and ``cmim_w10_ratio`` at three corners
    * - **F7** The mirror's ratio moves by 0.985 to 1.018 over corners,
        current and V_CE, and self-heating adds 1.4 to 1.8 % at 1.3 V.
@@ -560,9 +562,11 @@ LNA's sizing and bias, which are not built yet.
    * - **P1** The pad formula (plate term of Sakurai and Tamaru and the
        fringe of four edges in one dielectric) reads 24.84, 39.99 and
        35.92 fF for the three pads, about 17 % above KLayout-PEX (21.14,
-       34.13, 30.67 fF) and Magic (21.23, 34.26, 30.67 fF). The kit's stack
-       has air 3.4 um above the underside of TopMetal2, which the formula
-       does not see. A 2D field solve gave 21.8, 35.1 and 31.7 fF.
+       34.13, 30.67 fF, run as the test ``pad-kpex-*`` runs it) and Magic
+       (21.23, 34.26, 30.67 fF, ``signoff run signoff/primitives.toml`` as
+       ``make`` ran it on 2026-12-22). The kit's stack has air 3.4 um above
+       the underside of TopMetal2, which the formula does not see. The
+       reviewer's 2D field solve gave 21.8, 35.1 and 31.7 fF.
      - medium
      - The formula is kept as the independent estimate, and each pad row
        holds the extraction within 11.6 fF of it. The top-up of the input
