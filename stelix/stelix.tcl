@@ -12,5 +12,8 @@ foreach part {common draw guard_ring npn_pair hbt_mirror spiral rppd_ladder cmim
 foreach part {spiral pad} {
     source [file join $stelix::root model $part.tcl]
 }
+foreach part {spice} {
+    source [file join $stelix::root design $part.tcl]
+}
 
 package provide stelix 0.1
