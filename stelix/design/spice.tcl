@@ -48,10 +48,11 @@ proc stelix::spice_run {folder name deck} {
     puts $handle $deck
     close $handle
 
-    # sg13_hv devices are PSP models compiled for OSDI
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
+    # sg13_hv devices and rppd are models compiled for OSDI
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "osdi $osdi"
+    foreach model {psp103 r3_cmc} {
+        puts $handle "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
+    }
     close $handle
 
     set here [pwd]
@@ -74,7 +75,7 @@ proc stelix::spice_run {folder name deck} {
 proc stelix::spice_error_lines {output} {
     set found {}
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation interrupted|aborted|no simulations run|failed to converge|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation interrupted|aborted|no simulations run|failed to converge|singular matrix|timestep too small} $line]} {
             lappend found [string trim $line]
         }
     }

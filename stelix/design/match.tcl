@@ -1,0 +1,275 @@
+# ------------------------------------------------------------------
+# match.tcl  Input, interstage and output matching of the LNA
+# ------------------------------------------------------------------
+
+namespace eval stelix {
+    variable design_frequency  17.35e9
+    variable source_resistance 50.0
+
+    # shunt arm of the input L-match, pad and its top-up
+    variable pad_capacitance   90e-15
+
+    # DC blocks that the matches absorb
+    variable input_block       1.0e-12
+
+    # spiral widths and turns tried for each inductance
+    variable spiral_widths {3 4 5 6 8 10}
+    variable spiral_space  2.1
+    variable spiral_turns  {1 2 3 4}
+
+    # least self-resonance of a spiral, as a multiple of the band
+    # centre, and the largest outer diameter (um) that the floorplan
+    # takes
+    variable spiral_resonance_margin 2.0
+    variable spiral_largest 160.0
+
+    # cap_cmim area and perimeter capacitance (F/um^2, F/um), and the
+    # cap_rfcmim range of w and l (um)
+    variable mim_area      1.5e-15
+    variable mim_perimeter 40e-18
+    variable rfmim_range   {7.0 75.0}
+}
+
+proc stelix::omega {{frequency ""}} {
+    variable design_frequency
+    if {$frequency eq ""} {
+        set frequency $design_frequency
+    }
+    return [expr {2 * 3.141592653589793 * $frequency}]
+}
+
+# ==================================================================
+# Input forms
+# ==================================================================
+
+# impedance of the 50 ohm source behind the pad capacitance
+proc stelix::pad_impedance {{capacitance ""}} {
+    variable pad_capacitance
+    variable source_resistance
+    if {$capacitance eq ""} {
+        set capacitance $pad_capacitance
+    }
+    return [complex_inverse [list [expr {1.0 / $source_resistance}] [expr {[omega] * $capacitance}]]]
+}
+
+# L-match form: pad, C_in and L_B in series. The pad sets the real
+# part, so Re{Zs_opt} must equal Re{Z_pad} within tolerance.
+proc stelix::input_l_match {zs_opt {tolerance 0.1}} {
+    variable input_block
+    set pad [pad_impedance]
+    lassign $pad rpad xpad
+    lassign $zs_opt ropt xopt
+    if {abs($ropt / $rpad - 1) > $tolerance} {
+        error [format "stelix: the L-match form reaches %.1f ohm, Re{Zs_opt} is %.1f ohm" $rpad $ropt]
+    }
+    set series [expr {$xopt - $xpad + 1.0 / ([omega] * $input_block)}]
+    if {$series <= 0} {
+        error [format "stelix: the L-match form needs a series capacitance (%.1f ohm)" $series]
+    }
+    return [dict create form l_match c_in $input_block l_b [expr {$series / [omega]}] c_b 0.0]
+}
+
+# pi form: pad, C_in and L_B in series, C_b shunt at the base
+proc stelix::input_pi {zs_opt} {
+    variable input_block
+    set pad [pad_impedance]
+    lassign $pad rpad xpad
+    set ys_opt [complex_inverse $zs_opt]
+    lassign $ys_opt gopt bopt
+    set squared [expr {$rpad / $gopt - $rpad * $rpad}]
+    if {$squared <= 0} {
+        error [format "stelix: the pi form cannot step %.1f ohm up to Re{1/Ys_opt} %.1f ohm" $rpad [expr {1.0 / $gopt}]]
+    }
+    set xa [expr {sqrt($squared)}]
+    set ba [expr {-$xa / ($rpad * $rpad + $xa * $xa)}]
+    set cb [expr {($bopt - $ba) / [omega]}]
+    if {$cb <= 0} {
+        error "stelix: the pi form needs a negative C_b"
+    }
+    set series [expr {$xa - $xpad + 1.0 / ([omega] * $input_block)}]
+    return [dict create form pi c_in $input_block l_b [expr {$series / [omega]}] c_b $cb]
+}
+
+# source impedance that an input network presents at the base,
+# ideal elements
+proc stelix::input_source_impedance {network {frequency ""}} {
+    variable pad_capacitance
+    set w [omega $frequency]
+    set z [pad_impedance_at $pad_capacitance $w]
+    set z [complex_add $z [list 0.0 [expr {$w * [dict get $network l_b] - 1.0 / ($w * [dict get $network c_in])}]]]
+    set y [complex_add [complex_inverse $z] [list 0.0 [expr {$w * [dict get $network c_b]}]]]
+    return [complex_inverse $y]
+}
+
+proc stelix::pad_impedance_at {capacitance w} {
+    variable source_resistance
+    return [complex_inverse [list [expr {1.0 / $source_resistance}] [expr {$w * $capacitance}]]]
+}
+
+# ==================================================================
+# Interstage and output
+# ==================================================================
+
+# Shunt L then series C from a source of admittance ysource to a
+# load zload, for a conjugate match at the source side. Returns
+# {l c}.
+proc stelix::shunt_l_series_c {ysource zload} {
+    lassign $ysource gs bs
+    lassign $zload rl xl
+    set squared [expr {$rl / $gs - $rl * $rl}]
+    if {$squared <= 0} {
+        error [format "stelix: a shunt-L series-C match cannot step %.1f ohm up to %.1f ohm" $rl [expr {1.0 / $gs}]]
+    }
+    set xprime [expr {-sqrt($squared)}]
+    set c [expr {1.0 / ([omega] * ($xl - $xprime))}]
+    if {$c <= 0} {
+        error "stelix: the series capacitor of the match comes out negative"
+    }
+    set bprime [expr {-$xprime / ($rl * $rl + $xprime * $xprime)}]
+    set susceptance [expr {$bprime + $bs}]
+    if {$susceptance <= 0} {
+        error "stelix: the shunt arm of the match must be a capacitor, not an inductor"
+    }
+    return [list [expr {1.0 / ([omega] * $susceptance)}] $c]
+}
+
+# Output: shunt L_2 at the collector, series C_2A, shunt C_2B at the
+# pad, to 50 ohm
+proc stelix::output_match {yout c2b} {
+    variable source_resistance
+    set zload [complex_inverse [list [expr {1.0 / $source_resistance}] [expr {[omega] * $c2b}]]]
+    lassign [shunt_l_series_c $yout $zload] l2 c2a
+    return [dict create l_2 $l2 c_2a $c2a c_2b $c2b]
+}
+
+# ==================================================================
+# Spiral geometry from an inductance
+# ==================================================================
+
+# L and Q at the band centre of one geometry, at 27 C
+proc stelix::spiral_at_band {w s d turns} {
+    variable design_frequency
+    set model [spiral_model $w $s $d $turns]
+    set result [spiral_l_q $model $design_frequency]
+    dict set result resonance [spiral_resonance $model]
+    return $result
+}
+
+# d (um, 10 nm grid) of turns turns at w that gives inductance, or {}
+# when even the least d gives more or no d up to most does. d grows in
+# steps of 15 % until it brackets the value, because past its
+# self-resonance a large spiral reads negative.
+proc stelix::spiral_diameter {inductance w turns {most 400.0}} {
+    variable spiral_space
+    set low [spiral_least_diameter $w $spiral_space $turns]
+    set at_low [dict get [spiral_at_band $w $spiral_space $low $turns] inductance]
+    if {$at_low > $inductance || $at_low < 0} {
+        return {}
+    }
+    set high {}
+    for {set d [expr {$low * 1.15}]} {$d <= $most} {set d [expr {$d * 1.15}]} {
+        set value [dict get [spiral_at_band $w $spiral_space $d $turns] inductance]
+        if {$value < 0} {
+            return {}
+        }
+        if {$value >= $inductance} {
+            set high $d
+            break
+        }
+        set low $d
+    }
+    if {$high eq ""} {
+        return {}
+    }
+    for {set step 0} {$step < 40 && $high - $low > 0.01} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        set value [dict get [spiral_at_band $w $spiral_space $middle $turns] inductance]
+        if {$value < $inductance} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [format %.2f [expr {round(($low + $high) * 50.0) / 100.0}]]
+}
+
+# The geometry of best Q at the band centre with its self-resonance
+# above the margin. turns limits the choice (L_E is one turn).
+proc stelix::spiral_for {name inductance {turns_allowed ""}} {
+    variable spiral_widths
+    variable spiral_space
+    variable spiral_turns
+    variable spiral_resonance_margin
+    variable spiral_largest
+    variable design_frequency
+    if {$turns_allowed eq ""} {
+        set turns_allowed $spiral_turns
+    }
+    if {!($inductance > 0)} {
+        error "stelix: $name of $inductance H cannot be drawn"
+    }
+    set best {}
+    set floor {}
+    foreach turns $turns_allowed {
+        foreach w $spiral_widths {
+            set least [spiral_least_diameter $w $spiral_space $turns]
+            set at_least [dict get [spiral_at_band $w $spiral_space $least $turns] inductance]
+            if {$floor eq "" || $at_least < $floor} {
+                set floor $at_least
+            }
+            set d [spiral_diameter $inductance $w $turns]
+            if {$d eq ""} continue
+            set band [spiral_at_band $w $spiral_space $d $turns]
+            if {[dict get [spiral_model $w $spiral_space $d $turns] outer_diameter] > $spiral_largest} continue
+            set resonance [dict get $band resonance]
+            if {$resonance ne "" && $resonance < $spiral_resonance_margin * $design_frequency} continue
+            if {$best eq "" || [dict get $band q] > [dict get $best q]} {
+                set best [dict create w $w s $spiral_space d $d turns $turns \
+                    inductance [dict get $band inductance] q [dict get $band q]]
+            }
+        }
+    }
+    if {$best eq ""} {
+        if {$floor ne "" && $inductance < $floor} {
+            error [format "stelix: %s of %.1f pH is under the floor of %.1f pH of the spirals tried" \
+                $name [expr {$inductance * 1e12}] [expr {$floor * 1e12}]] {} {STELIX FLOOR}
+        }
+        error [format "stelix: no spiral of turns %s gives %s of %.1f pH" $turns_allowed $name [expr {$inductance * 1e12}]]
+    }
+    return $best
+}
+
+# ==================================================================
+# Capacitors
+# ==================================================================
+
+# Square MIM unit(s) for capacitance. Above the cap_rfcmim lower size
+# the kit's RF model is used, whose series inductance matters at
+# 17.35 GHz; under it the kit's cap_cmim. Large values are split into
+# equal parallel units.
+proc stelix::mim_for {name capacitance {rf 1}} {
+    variable mim_area
+    variable mim_perimeter
+    variable rfmim_range
+    if {!($capacitance > 0)} {
+        error "stelix: $name of $capacitance F cannot be drawn"
+    }
+    lassign $rfmim_range least most
+    set units 1
+    while {1} {
+        set each [expr {$capacitance / $units}]
+        # 1.5 w^2 + 0.16 w = C (fF, um)
+        set a $mim_area
+        set b [expr {4 * $mim_perimeter}]
+        set side [expr {(-$b + sqrt($b * $b + 4 * $a * $each)) / (2 * $a)}]
+        if {$side <= $most} break
+        incr units
+    }
+    set side [expr {round($side * 100.0) / 100.0}]
+    if {$side < 1.2} {
+        error [format "stelix: %s of %.2f fF is under the least cap_cmim" $name [expr {$capacitance * 1e15}]]
+    }
+    set device [expr {$rf && $side >= $least ? "cap_rfcmim" : "cap_cmim"}]
+    set drawn [expr {$units * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
+    return [dict create device $device w $side l $side units $units capacitance $drawn]
+}

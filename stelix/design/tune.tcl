@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------
+# tune.tcl  Simulated refinement of the LNA match
+# ------------------------------------------------------------------
+
+namespace eval stelix {
+    # The objective is the largest NF in the band (dB) plus penalties
+    # past these bounds: largest |S11| and |S22|, least S21 (dB).
+    variable tune_s11_bound  0.15
+    variable tune_s22_bound  0.2
+    variable tune_gain_floor 24.0
+
+    # evaluations of one Nelder-Mead run
+    variable tune_evaluations 90
+}
+
+# ==================================================================
+# Nelder-Mead
+# ==================================================================
+
+# Minimises cost (a command prefix taking a point) from start, with
+# initial steps step. Stops after evaluations or when the simplex
+# spread falls under tolerance.
+proc stelix::nelder_mead {cost start step evaluations {tolerance 1e-5}} {
+    set size [llength $start]
+    set simplex [list $start]
+    for {set k 0} {$k < $size} {incr k} {
+        set point $start
+        lset point $k [expr {[lindex $point $k] + [lindex $step $k]}]
+        lappend simplex $point
+    }
+    set values {}
+    foreach point $simplex {
+        lappend values [{*}$cost $point]
+    }
+    set count [llength $values]
+    while {$count < $evaluations} {
+        set order [lsort -indices -real $values]
+        set simplex [lmap index $order {lindex $simplex $index}]
+        set values [lmap index $order {lindex $values $index}]
+        if {[lindex $values end] - [lindex $values 0] < $tolerance} break
+
+        set centre [lrepeat $size 0.0]
+        foreach point [lrange $simplex 0 end-1] {
+            for {set k 0} {$k < $size} {incr k} {
+                lset centre $k [expr {[lindex $centre $k] + [lindex $point $k] / double($size)}]
+            }
+        }
+        set worst [lindex $simplex end]
+        set reflected [simplex_move $centre $worst -1.0]
+        set value [{*}$cost $reflected]
+        incr count
+        if {$value < [lindex $values 0]} {
+            set expanded [simplex_move $centre $worst -2.0]
+            set expanded_value [{*}$cost $expanded]
+            incr count
+            if {$expanded_value < $value} {
+                set reflected $expanded
+                set value $expanded_value
+            }
+            lset simplex end $reflected
+            lset values end $value
+        } elseif {$value < [lindex $values end-1]} {
+            lset simplex end $reflected
+            lset values end $value
+        } else {
+            set contracted [simplex_move $centre $worst 0.5]
+            set contracted_value [{*}$cost $contracted]
+            incr count
+            if {$contracted_value < [lindex $values end]} {
+                lset simplex end $contracted
+                lset values end $contracted_value
+            } else {
+                set best [lindex $simplex 0]
+                for {set k 1} {$k <= $size} {incr k} {
+                    lset simplex $k [simplex_move $best [lindex $simplex $k] 0.5]
+                    lset values $k [{*}$cost [lindex $simplex $k]]
+                    incr count
+                }
+            }
+        }
+    }
+    set order [lsort -indices -real $values]
+    return [list [lindex $simplex [lindex $order 0]] [lindex $values [lindex $order 0]] $count]
+}
+
+# centre + factor (point - centre)
+proc stelix::simplex_move {centre point factor} {
+    set moved {}
+    foreach c $centre p $point {
+        lappend moved [expr {$c + $factor * ($p - $c)}]
+    }
+    return $moved
+}
+
+# ==================================================================
+# Match refinement on the schematic
+# ==================================================================
+#
+# The equations leave S11 off because the resonant interstage load
+# moves Q1's input admittance through C_mu, and the spirals and the
+# kit's capacitor models differ from ideal elements. The match is
+# refined on the whole schematic at tt: the spiral diameters and the
+# capacitor sides scale by the factors of one point.
+
+# sizing keys and fields that the refinement moves, per input form
+proc stelix::tune_variables {form} {
+    set variables {{l_e d} {l_b d} {l_1 d} {l_2 d} {c_2a w}}
+    if {$form eq "pi"} {
+        lappend variables {c_b w}
+    } else {
+        lappend variables {c_in w}
+    }
+    return $variables
+}
+
+proc stelix::tune_apply {sizing variables point} {
+    variable spiral_largest
+    foreach variable $variables factor $point {
+        lassign $variable key field
+        set element [dict get $sizing $key]
+        set value [expr {[dict get $element $field] * exp($factor)}]
+        if {$field eq "d"} {
+            set least [spiral_least_diameter [dict get $element w] [dict get $element s] [dict get $element turns]]
+            set value [expr {max($value, $least)}]
+            set outer [dict get [spiral_model [dict get $element w] [dict get $element s] $value [dict get $element turns]] outer_diameter]
+            if {$outer > $spiral_largest} {
+                error "stelix: $key grows past $spiral_largest um"
+            }
+            dict set element d [format %.2f $value]
+        } else {
+            set value [expr {max($value, 1.2)}]
+            dict set element w [format %.2f $value]
+            dict set element l [format %.2f $value]
+        }
+        dict set sizing $key $element
+    }
+    return $sizing
+}
+
+# sp deck of the tuning runs at 2.5 V, three points over the band
+proc stelix::tune_deck {netlist corner} {
+    return "* match refinement
+[spice_header $corner]
+$netlist
+Vdd vdd 0 dc 2.5
+Ven en 0 dc 2.5
+Vt1 trim1 0 dc 0
+Vt0 trim0 0 dc 0
+V1 pin 0 dc 0 ac 1 portnum 1 z0 50
+V2 pout 0 dc 0 ac 1 portnum 2 z0 50
+Xdut pin pout vdd 0 en trim1 trim0 lna
+.control
+set num_threads = 1
+sp lin 3 17.15g 17.55g 1
+let s11 = mag(s_1_1)
+let s22 = mag(s_2_2)
+let s21 = db(s_2_1)
+let sopt = mag(SOpt)
+let nf = 10 * log10(real(NF))
+let s11_max = vecmax(s11)
+let s22_max = vecmax(s22)
+let s21_min = vecmin(s21)
+let sopt_centre = sopt\[1\]
+let nf_max = vecmax(nf)
+echo \"s11_max = \$&s11_max\"
+echo \"s22_max = \$&s22_max\"
+echo \"s21_min = \$&s21_min\"
+echo \"sopt_centre = \$&sopt_centre\"
+echo \"nf_max = \$&nf_max\"
+.endc
+.end"
+}
+
+proc stelix::tune_figures {writer sizing corner folder} {
+    set output [spice_run $folder tune [tune_deck [{*}$writer $sizing] $corner]]
+    return [spice_figures $output {s11_max s22_max s21_min sopt_centre nf_max}]
+}
+
+proc stelix::tune_cost {writer sizing variables corner folder point} {
+    variable tune_s11_bound
+    variable tune_s22_bound
+    variable tune_gain_floor
+    if {[catch {tune_apply $sizing $variables $point} trial]} {
+        return 1e3
+    }
+    if {[catch {tune_figures $writer $trial $corner $folder} figures]} {
+        return 1e3
+    }
+    dict with figures {}
+    return [expr {$nf_max + 50 * max(0.0, $s11_max - $tune_s11_bound)
+        + 20 * max(0.0, $s22_max - $tune_s22_bound)
+        + 0.2 * max(0.0, $tune_gain_floor - $s21_min)}]
+}
+
+# refined sizing and the figures before and after
+proc stelix::lna_tune {writer sizing corner folder} {
+    variable tune_evaluations
+    set variables [tune_variables [dict get $sizing form]]
+    set before [tune_figures $writer $sizing $corner $folder]
+    set start [lrepeat [llength $variables] 0.0]
+    set step [lrepeat [llength $variables] 0.15]
+    lassign [nelder_mead [list stelix::tune_cost $writer $sizing $variables $corner $folder] \
+        $start $step $tune_evaluations] point value count
+    set tuned [tune_apply $sizing $variables $point]
+    set after [tune_figures $writer $tuned $corner $folder]
+    dict set tuned tuning [dict create before $before after $after factors $point evaluations $count]
+    return $tuned
+}
