@@ -1,0 +1,13 @@
+* lnabench_series_c.spice  Series 91.7 fF for the band picks of benches/sp.sp
+*
+* About 100 ohm of reactance at 17.35 GHz, falling over the band, so
+* S21 rises and S11 and S22 fall from 17.15 to 17.55 GHz. The HBT
+* nets are held as in lnabench_lpad.spice.
+
+.subckt lna in out vdd vss en trim1 trim0
+Cseries in  out 91.7f
+Vc1     c1  vss dc {v_c1}
+Ve1     e1  vss dc {v_e1}
+Vc2     c2  vss dc {v_c2}
+Vc3     c3  vss dc {v_c3}
+.ends

@@ -1,0 +1,13 @@
+* lnabench_series_l.spice  Series 0.917 nH for the band picks of benches/sp.sp
+*
+* About 100 ohm of reactance at 17.35 GHz, rising over the band, so
+* S21 falls and S11 and S22 rise from 17.15 to 17.55 GHz. The HBT
+* nets are held as in lnabench_lpad.spice.
+
+.subckt lna in out vdd vss en trim1 trim0
+Lseries in  out 0.917n
+Vc1     c1  vss dc {v_c1}
+Ve1     e1  vss dc {v_e1}
+Vc2     c2  vss dc {v_c2}
+Vc3     c3  vss dc {v_c3}
+.ends

@@ -1,0 +1,434 @@
+# ------------------------------------------------------------------
+# lnabench.test  LNA benches on stand-ins of known figures
+# ------------------------------------------------------------------
+
+set lnabench_boltzmann 1.380649e-23
+set lnabench_runs      [dict create]
+
+proc lnabench_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Each run is made once, on first use, and a failed run fails every
+# case that reads it.
+proc lnabench_once {key script} {
+    if {![dict exists $::lnabench_runs $key]} {
+        set failed [catch {uplevel 1 $script} result]
+        dict set ::lnabench_runs $key [list $failed $result]
+    }
+    lassign [dict get $::lnabench_runs $key] failed result
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+# A bench on a stand-in, written the way signoff writes a run: the
+# corner's models, vdd, any further parameters, the stand-in and the
+# bench below its title line.
+proc lnabench_run {label bench stand_in corner {parameters {}}} {
+    set lines [list "* $bench.sp on $stand_in at $corner" [stelix::spice_header $corner] ".param vdd=2.5"]
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".include [file normalize tests/cases/$stand_in.spice]"
+    lappend lines [regsub {^[^\n]*\n} [lnabench_text benches/$bench.sp] {}]
+    return [lnabench_spice $label $bench [join $lines \n]]
+}
+
+# A bench on a stand-in through signoff, which must exit 0
+proc lnabench_signoff {bench stand_in corner} {
+    exec signoff sim tests/cases/lnabench_attenuator.toml $bench --schematic \
+        --corner $corner -D stand_in=$stand_in 2>@1
+    return [lnabench_text build/signoff/lnabench_attenuator.sim.$bench/spec/$bench/$corner/run.log]
+}
+
+# stelix::spice_run with a check of its own for Error lines of the
+# control script, which stelix::spice_run lets through for now (case
+# lnabench-spice-run-control-error)
+proc lnabench_spice {label name deck} {
+    set output [stelix::spice_run [tcltest::makeDirectory lnabench_$label] $name $deck]
+    if {[regexp -line {^\s*Error\y.*$} $output line]} {
+        error "lnabench: ngspice error in $label: $line"
+    }
+    return $output
+}
+
+proc lnabench_figure {output name} {
+    return [stelix::bench_figure [stelix::spice_figures $output [list $name]] $name]
+}
+
+# "ok", or what was read against what was expected
+proc lnabench_near {read expected tolerance} {
+    if {abs($read - $expected) <= $tolerance} {
+        return ok
+    }
+    return "read $read, expected $expected within $tolerance"
+}
+
+# ==================================================================
+# Resistor noise temperature in ngspice 45
+# ==================================================================
+
+# Each resistor drives a noiseless 1 Tohm sense, so onoise^2 / (4 k R)
+# is its noise temperature in K. A plain resistor sits at .temp,
+# noisy=0 is silent, and temp=16.85 lands at 290 K only on a model
+# with tnom=0. ngspice 45 adds the model's tnom in Celsius (27 by
+# default) to an instance temp= in the noise, which is why
+# benches/noise.sp does not use temp= on its source.
+proc lnabench_resistor_deck {temp} {
+    set lines [list "* resistor noise temperatures at $temp C" ".temp $temp" ".model r_290k r tnom=0"]
+    foreach {name options} {
+        plain  {50}
+        quiet  {50 noisy=0}
+        temp   {50 temp=16.85}
+        tnom0  {r_290k r=50 temp=16.85}
+    } {
+        lappend lines "V$name s_$name 0 dc 0 ac 1"
+        lappend lines "R$name s_$name o_$name $options"
+        lappend lines "Rsense_$name o_$name 0 1e12 noisy=0"
+    }
+    lappend lines .control "set num_threads = 1"
+    foreach name {plain quiet temp tnom0} {
+        lappend lines "noise v(o_$name) v$name lin 1 1g 1g"
+        lappend lines "let t_$name = onoise_spectrum^2 / (4 * $::lnabench_boltzmann * 50)"
+        lappend lines "echo \"t_${name}_k = \$&t_$name\""
+    }
+    lappend lines .endc .end
+    return [lnabench_spice resistor_$temp resistors [join $lines \n]]
+}
+
+foreach temp {85 -40} {
+    set kelvin [expr {$temp + 273.15}]
+    foreach {name expected description} [list \
+        plain $kelvin "a plain resistor is at the circuit temperature" \
+        quiet 0.0     "noisy=0 is silent" \
+        temp  317.0   "temp=16.85 on a default model is at 317 K, not 290 K" \
+        tnom0 290.0   "temp=16.85 on a model with tnom=0 is at 290 K" \
+    ] {
+        case lnabench-resistor-$name-$temp "at $temp C, $description" -body {
+            set output [lnabench_once resistors_$temp {lnabench_resistor_deck $temp}]
+            lnabench_near [lnabench_figure $output t_${name}_k] $expected 0.01
+        } -result ok
+    }
+}
+
+# ==================================================================
+# Noise bench through signoff
+# ==================================================================
+
+# The matched pad of loss L = 2 at 290 K has NF = 10 log10(2) =
+# 3.0103 dB at every corner. With its arms at the corner temperature
+# T the figure is 1 + (L - 1) T / 290, so a bench that divides by the
+# corner temperature, or counts the load or a warm source, misses it.
+foreach {corner temp} {tt 27 slow_hot 85 fast_cold -40} {
+    set cold [expr {10 * log10(2.0)}]
+    set warm [expr {10 * log10(1 + ($temp + 273.15) / 290.0)}]
+
+    foreach figure {nf_max_db nf_min_db} {
+        case lnabench-noise-290k-$figure-$corner "$figure of the 290 K pad at $corner is 3.0103 dB" -body {
+            set output [lnabench_once noise_290k_$corner {lnabench_signoff noise attenuator $corner}]
+            lnabench_near [lnabench_figure $output $figure] $cold 0.005
+        } -result ok
+
+        case lnabench-noise-corner-$figure-$corner "$figure of the pad at $temp C is [format %.4f $warm] dB" -body {
+            set output [lnabench_once noise_corner_$corner {lnabench_signoff noise attenuator_corner $corner}]
+            lnabench_near [lnabench_figure $output $figure] $warm 0.01
+        } -result ok
+    }
+}
+
+# ==================================================================
+# S-parameter bench
+# ==================================================================
+
+# The L-pad of 50 ohm series and 200 ohm shunt at the output sees 90
+# ohm at in and 66.7 ohm at out, so S11 = 2/7 and S22 = 1/7, and
+# S21 = 2 v(out) / EMF = 4/7. Its supply resistor draws 2.5 V / 1.6
+# kohm. Each V_CE order puts the largest on another device.
+set lnabench_orders {
+    q1 {v_c1 1.4 v_e1 0.2 v_c2 0.9 v_c3 2.0}  {1.2 0.9 1.1}
+    q2 {v_c1 1.0 v_e1 0.2 v_c2 1.3 v_c3 2.35} {0.8 1.3 1.05}
+    q3 {v_c1 1.1 v_e1 0.3 v_c2 0.7 v_c3 2.2}  {0.8 0.7 1.5}
+}
+
+foreach {figure expected} [list \
+    s21_min_db [expr {20 * log10(4 / 7.0)}] \
+    s11_max_db [expr {20 * log10(2 / 7.0)}] \
+    s22_max_db [expr {20 * log10(1 / 7.0)}] \
+    idd_ma     [expr {2.5 / 1.6}] \
+] {
+    case lnabench-sp-lpad-$figure "$figure of the L-pad is [format %.4f $expected]" -body {
+        set output [lnabench_once sp_lpad_q1 {lnabench_run lpad_q1 sp lnabench_lpad tt [lindex $lnabench_orders 1]}]
+        lnabench_near [lnabench_figure $output $figure] $expected [expr {$figure eq "idd_ma" ? 1e-4 : 0.01}]
+    } -result ok
+}
+
+foreach {largest parameters values} $lnabench_orders {
+    case lnabench-sp-vce-max-$largest "vce_max_v is the V_CE of $largest, the largest of three" -body {
+        set output [lnabench_once sp_lpad_$largest {lnabench_run lpad_$largest sp lnabench_lpad tt $parameters}]
+        lnabench_near [lnabench_figure $output vce_max_v] [tcl::mathfunc::max {*}$values] 1e-6
+    } -result ok
+
+    case lnabench-sp-vce-each-$largest "vce_q1_v to vce_q3_v are read from their own nets, $largest largest" -body {
+        set output [lnabench_once sp_lpad_$largest {lnabench_run lpad_$largest sp lnabench_lpad tt $parameters}]
+        set read {}
+        foreach device {q1 q2 q3} {
+            lappend read [format %.6f [lnabench_figure $output vce_${device}_v]]
+        }
+        set read
+    } -result [lmap value $values {format %.6f $value}]
+}
+
+# ------------------------------------------------------------------
+# Band picks
+# ------------------------------------------------------------------
+
+# A series reactance x between the 50 ohm ports gives |S21|^2 =
+# 1 / (1 + (x / 100)^2) and |S11|^2 = |S22|^2 = 1 - |S21|^2. The
+# inductor's reactance rises over the band and the capacitor's falls,
+# so the least S21 and the greatest S11 lie at the last point for one
+# and at the first for the other. The two ends differ by about 0.1 dB.
+
+# HBT nets of the runs that do not read them
+set lnabench_hold {v_c1 1.4 v_e1 0.2 v_c2 0.9 v_c3 2.0}
+
+proc lnabench_reactance {element frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    if {$element eq "l"} {
+        return [expr {$omega * 0.917e-9}]
+    }
+    return [expr {1 / ($omega * 91.7e-15)}]
+}
+
+proc lnabench_series_db {element frequency port} {
+    set ratio [expr {([lnabench_reactance $element $frequency] / 100.0) ** 2}]
+    if {$port eq "s21"} {
+        return [expr {10 * log10(1 / (1 + $ratio))}]
+    }
+    return [expr {10 * log10($ratio / (1 + $ratio))}]
+}
+
+case lnabench-sp-pick-spread {the band ends of the series stand-ins differ by over 0.05 dB} -body {
+    set spreads {}
+    foreach element {l c} {
+        foreach port {s21 s11} {
+            lappend spreads [expr {abs([lnabench_series_db $element 17.15e9 $port] - [lnabench_series_db $element 17.55e9 $port]) > 0.05}]
+        }
+    }
+    set spreads
+} -result {1 1 1 1}
+
+foreach {element end frequency} {l last 17.55e9 c first 17.15e9} {
+    foreach {figure port} {s21_min_db s21 s11_max_db s11 s22_max_db s11} {
+        set expected [lnabench_series_db $element $frequency $port]
+
+        case lnabench-sp-pick-$figure-$end "$figure of the series $element stand-in is its value at the $end point" -body {
+            set output [lnabench_once sp_series_$element {lnabench_run series_$element sp lnabench_series_$element tt $lnabench_hold}]
+            lnabench_near [lnabench_figure $output $figure] $expected 0.01
+        } -result ok
+    }
+}
+
+# ==================================================================
+# Stability bench
+# ==================================================================
+
+# For the L-pad, Delta = 2/49 - 16/49 = -2/7, so |S22 - Delta S11*| =
+# 1/7 + 4/49 = 11/49, |S12 S21| = 16/49 and 1 - |S11|^2 = 45/49,
+# which gives mu = 45/27 = 5/3. The port-swapped form reads 3/2.
+# The matched pad of loss 2 has mu = 1 / |S21|^2 = 2.
+case lnabench-stab-lpad {mu_min of the L-pad is 5/3} -body {
+    set output [lnabench_once stab_lpad {lnabench_run stab_lpad stab lnabench_lpad tt $lnabench_hold}]
+    lnabench_near [lnabench_figure $output mu_min] [expr {5 / 3.0}] 1e-4
+} -result ok
+
+case lnabench-stab-pad {mu_min of the 290 K pad at fast_cold through signoff is 2} -body {
+    set output [lnabench_once stab_pad {lnabench_signoff stab attenuator fast_cold}]
+    list [lnabench_near [lnabench_figure $output mu_min] 2.0 1e-4] \
+        [expr {[lnabench_figure $output mu_freq_ghz] >= 0.1 && [lnabench_figure $output mu_freq_ghz] <= 60.3}]
+} -result {ok 1}
+
+# ------------------------------------------------------------------
+# Sweep ends
+# ------------------------------------------------------------------
+
+# Complex numbers as {real imaginary}
+proc lnabench_add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc lnabench_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc lnabench_divide {a b} {
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [lnabench_multiply $a [list [expr {$br / $norm}] [expr {-$bi / $norm}]]]
+}
+
+proc lnabench_magnitude {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+proc lnabench_subtract {a b} {
+    return [lnabench_add $a [lnabench_multiply {-1.0 0.0} $b]]
+}
+
+# mu of a 50 ohm series arm Z and a shunt arm Y of 200 ohm with 1 nH
+# (l) or 0.5 pF (c), from the chain matrix A = 1 + Z Y, B = Z, C = Y,
+# D = 1, with a frequency of 0 for the plain L-pad. The pad is
+# reciprocal, so S12 = S21.
+proc lnabench_lpad_mu {element frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    if {$frequency == 0} {
+        set shunt {200.0 0.0}
+    } elseif {$element eq "l"} {
+        set shunt [list 200.0 [expr {$omega * 1e-9}]]
+    } else {
+        set shunt [list 200.0 [expr {-1 / ($omega * 0.5e-12)}]]
+    }
+    set series {50.0 0.0}
+    set one    {1.0 0.0}
+    set y      [lnabench_divide $one $shunt]
+    set a      [lnabench_add $one [lnabench_multiply $series $y]]
+    set b      [lnabench_divide $series {50.0 0.0}]
+    set c      [lnabench_multiply $y {50.0 0.0}]
+    set d      $one
+
+    set sum [lnabench_add [lnabench_add $a $b] [lnabench_add $c $d]]
+    set s11 [lnabench_divide [lnabench_subtract [lnabench_add $a $b] [lnabench_add $c $d]] $sum]
+    set s22 [lnabench_divide [lnabench_subtract [lnabench_add $b $d] [lnabench_add $a $c]] $sum]
+    set s21 [lnabench_divide {2.0 0.0} $sum]
+
+    set delta     [lnabench_subtract [lnabench_multiply $s11 $s22] [lnabench_multiply $s21 $s21]]
+    set conjugate [list [lindex $s11 0] [expr {-[lindex $s11 1]}]]
+    set rest      [lnabench_subtract $s22 [lnabench_multiply $delta $conjugate]]
+    return [expr {(1 - [lnabench_magnitude $s11] ** 2) / ([lnabench_magnitude $rest] + [lnabench_magnitude $s21] ** 2)}]
+}
+
+case lnabench-stab-lpad-hand {the hand mu of the plain L-pad is 5/3} -body {
+    lnabench_near [lnabench_lpad_mu l 0] [expr {5 / 3.0}] 1e-12
+} -result ok
+
+# The shunt inductor makes mu fall over the whole sweep and the shunt
+# capacitor makes it rise, so the least mu lies at the last point,
+# 0.1 GHz x 10^2.78 = 60.26 GHz, or at the first.
+foreach {element end frequency} [list l last [expr {0.1e9 * 10 ** 2.78}] c first 0.1e9] {
+    case lnabench-stab-sweep-$end "mu_min and mu_freq_ghz of the shunt $element L-pad at the $end point" -body {
+        set output [lnabench_once stab_shunt_$element {lnabench_run stab_shunt_$element stab lnabench_lpad_shunt_$element tt}]
+        list [lnabench_near [lnabench_figure $output mu_min] [lnabench_lpad_mu $element $frequency] 1e-5] \
+            [lnabench_near [lnabench_figure $output mu_freq_ghz] [expr {$frequency / 1e9}] 1e-3]
+    } -result {ok ok}
+}
+
+# ------------------------------------------------------------------
+# mu lines of the bench on given S-parameters
+# ------------------------------------------------------------------
+
+proc lnabench_mu_lines {} {
+    if {![regexp {\n\* mu begin\n(.*?)\n\* mu end\n} [lnabench_text benches/stab.sp] - lines]} {
+        error "benches/stab.sp: no lines between * mu begin and * mu end"
+    }
+    return $lines
+}
+
+# Runs the mu lines on points of {frequency S11 S12 S21 S22}, each S
+# a pair {real imaginary}. An S left out as {} is not defined. Every
+# value is bracketed, because compose reads "-0.3 -0.5" as one
+# difference.
+proc lnabench_mu {label points} {
+    set lines [list "* mu lines of stab.sp, $label" "Rload 1 0 1" .control "set num_threads = 1" op]
+    lappend lines "compose frequency values [lmap point $points {lindex $point 0}]"
+    foreach name {S_1_1 S_1_2 S_2_1 S_2_2} column {1 2 3 4} {
+        if {[lindex $points 0 $column] eq ""} continue
+        lappend lines "compose ${name}_re values [lmap point $points {format (%s) [lindex $point $column 0]}]"
+        lappend lines "compose ${name}_im values [lmap point $points {format (%s) [lindex $point $column 1]}]"
+        lappend lines "let $name = ${name}_re + j(${name}_im)"
+    }
+    lappend lines [lnabench_mu_lines] .endc .end
+    return [lnabench_spice mu_$label mu [join $lines \n]]
+}
+
+# One two-port by hand. S11 = -0.30 - j0.52, S12 = 0.046 + j0.0386,
+# S21 = 1.37 + j3.76, S22 = 0.289 - j0.345:
+#   1 - |S11|^2      = 1 - 0.3604                      = 0.6396
+#   S11 S22          = -0.2661 - j0.04678
+#   S12 S21          = -0.082116 + j0.225842
+#   Delta            = -0.183984 - j0.272622
+#   Delta S11*       =  0.196959 - j0.013885
+#   |S22 - Delta S11*| = |0.092041 - j0.331115|         = 0.343670
+#   |S12 S21|        = 0.240308
+#   mu               = 0.6396 / 0.583978               = 1.09525
+# The port-swapped form gives 1.0645 and a Delta S11 without the
+# conjugate 0.724. S12 raised to 0.055 + j0.046 gives mu = 0.98864.
+set lnabench_hand   {{-0.30 -0.52} {0.046 0.0386} {1.37 3.76} {0.289 -0.345}}
+set lnabench_under  {{-0.30 -0.52} {0.055 0.046}  {1.37 3.76} {0.289 -0.345}}
+set lnabench_higher {{-0.30 -0.52} {0.030 0.025}  {1.37 3.76} {0.289 -0.345}}
+
+case lnabench-mu-hand {the mu lines give the hand value 1.09525} -body {
+    set output [lnabench_mu hand [list [list 17.35e9 {*}$lnabench_hand]]]
+    lnabench_near [lnabench_figure $output mu_min] 1.09525 2e-5
+} -result ok
+
+case lnabench-mu-under-one {a two-port of mu 0.98864 reads under 1} -body {
+    set mu [lnabench_figure [lnabench_mu under [list [list 17.35e9 {*}$lnabench_under]]] mu_min]
+    list [expr {$mu < 1}] [lnabench_near $mu 0.98864 2e-5]
+} -result {1 ok}
+
+foreach {end order frequency} [list \
+    first [list $lnabench_under $lnabench_hand $lnabench_higher] 0.1 \
+    last  [list $lnabench_higher $lnabench_hand $lnabench_under] 60 \
+] {
+    case lnabench-mu-least-$end "the least mu and its frequency at the $end point" -body {
+        set points {}
+        foreach frequency_hz {0.1e9 20e9 60e9} sparameters $order {
+            lappend points [list $frequency_hz {*}$sparameters]
+        }
+        set output [lnabench_mu $end $points]
+        list [lnabench_near [lnabench_figure $output mu_min] 0.98864 2e-5] \
+            [lnabench_near [lnabench_figure $output mu_freq_ghz] $frequency 1e-9]
+    } -result {ok ok}
+}
+
+case lnabench-mu-missing-s12 {the mu lines without S12 fail} -body {
+    lnabench_mu missing [list [list 17.35e9 {-0.30 -0.52} {} {1.37 3.76} {0.289 -0.345}]]
+} -returnCodes error -match glob -result {*ngspice*error*s_1_2*}
+
+# ==================================================================
+# Runs that must fail
+# ==================================================================
+
+case lnabench-fail-no-lna {a netlist without the lna subcircuit fails the run and prints no figure} -body {
+    set refused [catch {lnabench_run no_lna noise lnabench_no_lna tt} message]
+    set log [lnabench_text build/tests/lnabench_no_lna/noise.log]
+    list $refused [string match {stelix: ngspice failed on *} $message] \
+        [string match {*unknown subckt*} $log] [dict size [stelix::bench_figures $log]]
+} -result {1 1 1 0}
+
+case lnabench-fail-no-hbt-nets {sp.sp on a stand-in without the HBT nets fails in signoff} -body {
+    lnabench_signoff sp attenuator tt
+} -returnCodes error -match glob -result {*ngspice: Error: RHS "v(xdut.c1) - v(xdut.e1)" invalid*}
+
+case lnabench-fail-missing-figure {stab.sp without its mu lines prints no mu_min} -body {
+    set bench [lnabench_text benches/stab.sp]
+    regsub {\n\* mu begin\n.*?\n\* mu end\n} $bench "\n" bench
+    set lines [list "* stab.sp without mu" [stelix::spice_header tt] ".param vdd=2.5" \
+        ".param v_c1=1 v_e1=0 v_c2=1 v_c3=2" \
+        ".include [file normalize tests/cases/lnabench_lpad.spice]" [regsub {^[^\n]*\n} $bench {}]]
+    set output [lnabench_spice no_mu stab [join $lines \n]]
+    lnabench_figure $output mu_min
+} -returnCodes error -result {stelix: the bench printed no mu_min}
+
+# signoff voids a run on any ngspice error, and the direct runs need
+# stelix::spice_run to do the same.
+case lnabench-spice-run-control-error {stelix::spice_run fails on an Error line of the control script} -body {
+    set deck [join {"* control error" "Rload 1 0 1" .control op "let broken = v(nowhere)" .endc .end} \n]
+    stelix::spice_run [tcltest::makeDirectory lnabench_control_error] broken $deck
+} -returnCodes error -match glob -result {stelix: ngspice reported errors on *}
