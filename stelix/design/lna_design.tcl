@@ -122,7 +122,7 @@ proc stelix::output_admittance {y ys} {
 # Whole design of one input form
 # ==================================================================
 
-proc stelix::lna_design {form jc_per_emitter corner folder {budget ""}} {
+proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
     variable lna_budget
     variable lna_cascode
     variable lna_supply
@@ -152,10 +152,8 @@ proc stelix::lna_design {form jc_per_emitter corner folder {budget ""}} {
     set zin2 [complex_inverse [input_admittance $y2]]
 
     # first stage at its density, then the interstage from its output
-    switch -- $form {
-        pi      { set per_emitter $jc_per_emitter }
-        l_match { set per_emitter [l_match_density $i1 $jc_per_emitter $corner $folder] }
-        default { error "stelix: no input form $form (pi or l_match)" }
+    if {$form ni {pi l_match}} {
+        error "stelix: no input form $form (pi or l_match)"
     }
     set stage [first_stage $i1 $per_emitter $corner $folder]
     set y1 [dict get $stage noise y]

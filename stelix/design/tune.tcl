@@ -5,12 +5,12 @@
 namespace eval stelix {
     # The objective is the largest NF in the band (dB) plus penalties
     # past these bounds: largest |S11| and |S22|, least S21 (dB).
-    variable tune_s11_bound  0.15
+    variable tune_s11_bound  0.16
     variable tune_s22_bound  0.2
     variable tune_gain_floor 24.0
 
     # evaluations of one Nelder-Mead run
-    variable tune_evaluations 90
+    variable tune_evaluations 240
 }
 
 # ==================================================================
@@ -104,7 +104,7 @@ proc stelix::simplex_move {centre point factor} {
 
 # sizing keys and fields that the refinement moves, per input form
 proc stelix::tune_variables {form} {
-    set variables {{l_e d} {l_b d} {l_1 d} {l_2 d} {c_2a w}}
+    set variables {{l_e d} {l_b d} {l_1 d} {c_1 w} {l_2 d} {c_2a w}}
     if {$form eq "pi"} {
         lappend variables {c_b w}
     } else {
@@ -189,7 +189,7 @@ proc stelix::tune_cost {writer sizing variables corner folder point} {
     dict with figures {}
     return [expr {$nf_max + 50 * max(0.0, $s11_max - $tune_s11_bound)
         + 20 * max(0.0, $s22_max - $tune_s22_bound)
-        + 0.2 * max(0.0, $tune_gain_floor - $s21_min)}]
+        + 0.5 * max(0.0, $tune_gain_floor - $s21_min)}]
 }
 
 # refined sizing and the figures before and after
