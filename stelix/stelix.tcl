@@ -12,7 +12,7 @@ foreach part {common draw guard_ring npn_pair hbt_mirror spiral rppd_ladder cmim
 foreach part {spiral pad} {
     source [file join $stelix::root model $part.tcl]
 }
-foreach part {spice} {
+foreach part {spice bias} {
     source [file join $stelix::root design $part.tcl]
 }
 
