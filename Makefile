@@ -11,7 +11,7 @@ SOURCES   := $(wildcard stelix/*.tcl stelix/layout/*) cells/build.tcl cells/prim
 SPIRALS   := $(patsubst cells/%.spice,%,$(wildcard cells/stx_spiral_*.spice))
 EXTRACTED := $(SPIRALS:%=build/pex/%.spice)
 
-.PHONY: all cells pex signoff test clean
+.PHONY: all cells pex size lna signoff test clean
 
 all: signoff
 
@@ -48,11 +48,29 @@ build/pex/%.spice: build/gds/cells.done cells/%.spice extract/pex.tcl extract/kp
 pex: $(EXTRACTED)
 
 # ------------------------------------------------------------------
+# LNA sizing and schematic
+# ------------------------------------------------------------------
+#
+# make size reruns the sizing steps and rewrites the committed
+# blocks/lna/sizing.tcl; make lna only reads it.
+
+size:
+	tclsh stelix/design/jcopt.tcl --write build/design/jcopt.csv
+	tclsh stelix/design/noise_match.tcl --jcopt build/design/jcopt.csv --write build/design/noise_match.tcl
+	tclsh stelix/design/match.tcl --noise build/design/noise_match.tcl --write blocks/lna/sizing.tcl
+
+blocks/lna/lna.spice: blocks/lna/sizing.tcl blocks/lna/schematic.tcl stelix/design/bias.tcl
+	tclsh blocks/lna/schematic.tcl blocks/lna/sizing.tcl $@
+
+lna: blocks/lna/lna.spice
+
+# ------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------
 
-signoff: cells pex models/inductor2.lib
+signoff: cells pex models/inductor2.lib lna
 	signoff run signoff/primitives.toml
+	signoff run signoff/lna.toml
 
 test: kpex models/inductor2.lib
 	tclsh tests/all.tcl

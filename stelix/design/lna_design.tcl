@@ -8,12 +8,12 @@ namespace eval stelix {
 
     # Q2 and Q3 as instances of Nx emitters. Q2 runs at a higher
     # density than Q1, Q3 higher still for its f_T.
-    variable lna_cascode {q2_nx 4 q2_count 2 q3_nx 4 q3_count 1}
+    variable lna_cascode {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1}
 
     # DC targets at tt and 2.5 V
     variable lna_supply 2.5
     variable lna_vce1   1.2
-    variable lna_vce2   1.1
+    variable lna_vce2   1.25
 
     # wire from the Q1 emitters to L_E (um), which L_E includes
     variable lna_emitter_feed {length 30.0 width 10.0 thickness 3.0}

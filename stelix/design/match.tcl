@@ -279,11 +279,14 @@ proc stelix::mim_for {name capacitance {rf 1}} {
 # ==================================================================
 
 namespace eval stelix {
-    # Q2 and Q3 sizes tried with each input form
+    # Q2 and Q3 sizes tried with each input form. Q3 is smaller than
+    # Q2, and no denser than the 300 uA an emitter that its stack
+    # diode in the bias takes.
     variable match_cascodes {
-        {q2_nx 10 q2_count 1 q3_nx 4  q3_count 1}
+        {q2_nx 10 q2_count 1 q3_nx 8  q3_count 1}
+        {q2_nx 10 q2_count 2 q3_nx 8  q3_count 1}
         {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1}
-        {q2_nx 10 q2_count 4 q3_nx 10 q3_count 1}
+        {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1}
     }
 }
 

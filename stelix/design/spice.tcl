@@ -75,7 +75,7 @@ proc stelix::spice_run {folder name deck} {
 proc stelix::spice_error_lines {output} {
     set found {}
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation interrupted|aborted|no simulations run|failed to converge|singular matrix|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation interrupted|aborted|no simulations run|failed to converge|\ymeas\y.*\yfailed|singular matrix|timestep too small} $line]} {
             lappend found [string trim $line]
         }
     }

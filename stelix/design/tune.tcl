@@ -9,8 +9,10 @@ namespace eval stelix {
     variable tune_s22_bound  0.2
     variable tune_gain_floor 24.0
 
-    # evaluations of one Nelder-Mead run
-    variable tune_evaluations 240
+    # evaluations of one Nelder-Mead run, and the runs, each restarted
+    # from the best point of the one before with a fresh simplex
+    variable tune_evaluations 120
+    variable tune_restarts    3
 }
 
 # ==================================================================
@@ -195,12 +197,17 @@ proc stelix::tune_cost {writer sizing variables corner folder point} {
 # refined sizing and the figures before and after
 proc stelix::lna_tune {writer sizing corner folder} {
     variable tune_evaluations
+    variable tune_restarts
     set variables [tune_variables [dict get $sizing form]]
     set before [tune_figures $writer $sizing $corner $folder]
-    set start [lrepeat [llength $variables] 0.0]
+    set point [lrepeat [llength $variables] 0.0]
     set step [lrepeat [llength $variables] 0.15]
-    lassign [nelder_mead [list stelix::tune_cost $writer $sizing $variables $corner $folder] \
-        $start $step $tune_evaluations] point value count
+    set count 0
+    for {set run 0} {$run < $tune_restarts} {incr run} {
+        lassign [nelder_mead [list stelix::tune_cost $writer $sizing $variables $corner $folder] \
+            $point $step $tune_evaluations] point value used
+        incr count $used
+    }
     set tuned [tune_apply $sizing $variables $point]
     set after [tune_figures $writer $tuned $corner $folder]
     dict set tuned tuning [dict create before $before after $after factors $point evaluations $count]
