@@ -23,10 +23,16 @@ op
 * devices included. ngspice has no v(0), so a device with its emitter
 * on ground is written as its collector alone.
 * ------------------------------------------------------------------
-let vce_q1 = v(xdut.c1) - v(xdut.e1)
-let vce_q2 = v(xdut.c2)
-let vce_q3 = v(xdut.c3) - v(xdut.c2)
-set hbt_devices = ( q1 q2 q3 )
+let vce_q1  = v(xdut.c1) - v(xdut.e1)
+let vce_q2  = v(xdut.c2)
+let vce_q3  = v(xdut.c3) - v(xdut.c2)
+let vce_qa  = v(xdut.bias_nb)
+let vce_qb  = v(xdut.bias_cb) - v(xdut.bias_ne)
+let vce_qr1 = v(xdut.bias_c1)
+let vce_qr2 = v(xdut.bias_c2)
+let vce_d1  = v(xdut.bias_x1)
+let vce_d2  = v(xdut.bias_x2) - v(xdut.bias_x1)
+set hbt_devices = ( q1 q2 q3 qa qb qr1 qr2 d1 d2 )
 
 * supply current
 let idd = -i(vsupply) * 1e3

@@ -279,6 +279,9 @@ proc stelix::mim_for {name capacitance {rf 1}} {
 # ==================================================================
 
 namespace eval stelix {
+    # least S21 at slow_hot on the schematic (dB)
+    variable match_gain_floor 21.0
+
     # Q2 and Q3 sizes tried with each input form. Q3 is smaller than
     # Q2, and no denser than the 300 uA an emitter that its stack
     # diode in the bias takes.
@@ -286,6 +289,7 @@ namespace eval stelix {
         {q2_nx 10 q2_count 1 q3_nx 8  q3_count 1}
         {q2_nx 10 q2_count 2 q3_nx 8  q3_count 1}
         {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1}
+        {q2_nx 10 q2_count 3 q3_nx 8  q3_count 1}
         {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1}
     }
 }
@@ -316,8 +320,8 @@ proc stelix::match_finish {sizing} {
     return $sizing
 }
 
-# Designs, refines and scores one form with one cascode. The score is
-# S21 at slow_hot less NF at tt, both in dB, both from the schematic.
+# Designs, refines and scores one form with one cascode, by S21 at
+# slow_hot and NF at tt on the schematic
 proc stelix::match_candidate {writer form stage cascode folder} {
     variable lna_cascode
     set lna_cascode $cascode
@@ -329,52 +333,131 @@ proc stelix::match_candidate {writer form stage cascode folder} {
     set typical [dict get $sizing tuning after]
     set hot [tune_figures $writer $sizing slow_hot $folder]
     dict set sizing score [dict create s21_slow_hot_db [dict get $hot s21_min] \
-        nf_tt_db [dict get $typical nf_max] s11_tt [dict get $typical s11_max] \
-        merit [expr {[dict get $hot s21_min] - [dict get $typical nf_max]}]]
+        nf_tt_db [dict get $typical nf_max] s11_tt [dict get $typical s11_max]]
     return $sizing
+}
+
+# Whether score a beats score b. A candidate whose S21 at slow_hot
+# reaches the floor (the 19 dB extracted target and 2 dB for the
+# layout) beats one that does not; of two that reach it the lower NF
+# at tt wins, of two that do not the higher S21.
+proc stelix::match_better {a b} {
+    variable match_gain_floor
+    set a_gain [dict get $a s21_slow_hot_db]
+    set b_gain [dict get $b s21_slow_hot_db]
+    set a_meets [expr {$a_gain >= $match_gain_floor}]
+    set b_meets [expr {$b_gain >= $match_gain_floor}]
+    if {$a_meets != $b_meets} {
+        return $a_meets
+    }
+    if {$a_meets} {
+        return [expr {[dict get $a nf_tt_db] < [dict get $b nf_tt_db]}]
+    }
+    return [expr {$a_gain > $b_gain}]
+}
+
+# One candidate in a process of its own, written to out
+proc stelix::match_candidate_main {noise form index out folder} {
+    variable match_cascodes
+    variable root
+    source [file join [file dirname $root] blocks lna schematic.tcl]
+    set forms [read_dict_file $noise noise_match]
+    set cascode [lindex $match_cascodes $index]
+    set sizing [match_candidate lna::netlist $form [dict get $forms $form] $cascode \
+        [file join $folder $form$index]]
+    write_dict_file $out candidate "candidate $form $index of stelix/design/match.tcl" $sizing
+}
+
+# Runs the candidates, jobs at a time, each in its own tclsh and run
+# folder, and returns their sizings in the order of the list
+proc stelix::match_run_candidates {noise folder jobs} {
+    variable match_cascodes
+    variable root
+    set script [file join $root design match.tcl]
+    set queue {}
+    foreach form {pi l_match} {
+        for {set index 0} {$index < [llength $match_cascodes]} {incr index} {
+            lappend queue [list $form $index [file join $folder candidate_${form}_$index.tcl]]
+        }
+    }
+    set running [dict create]
+    set results [dict create]
+    set next 0
+    while {$next < [llength $queue] || [dict size $running] > 0} {
+        while {$next < [llength $queue] && [dict size $running] < $jobs} {
+            lassign [lindex $queue $next] form index out
+            file delete $out
+            set pipe [open [list | [info nameofexecutable] $script --candidate $form $index $out \
+                --noise $noise --folder $folder 2>@1] r]
+            dict set running $pipe [lindex $queue $next]
+            incr next
+        }
+        set pipe [lindex [dict keys $running] 0]
+        set output [read $pipe]
+        set failed [catch {close $pipe} message]
+        lassign [dict get $running $pipe] form index out
+        dict unset running $pipe
+        if {$failed || ![file exists $out]} {
+            dict set results [list $form $index] [list error [string trim "$output $message"]]
+        } else {
+            dict set results [list $form $index] [list sizing [read_dict_file $out candidate]]
+        }
+    }
+    return $results
 }
 
 proc stelix::match_main {arguments} {
     variable match_cascodes
+    if {[lindex $arguments 0] eq "--candidate"} {
+        lassign $arguments - form index out
+        set options [dict create --noise build/design/noise_match.tcl --folder build/design/match]
+        foreach {name value} [lrange $arguments 4 end] {
+            dict set options $name $value
+        }
+        match_candidate_main [dict get $options --noise] $form $index $out [dict get $options --folder]
+        return
+    }
     set options [dict create --noise build/design/noise_match.tcl --write blocks/lna/sizing.tcl \
-        --folder build/design/match]
+        --folder build/design/match --jobs 5]
     foreach {name value} $arguments {
         if {![dict exists $options $name]} {
-            error "usage: tclsh stelix/design/match.tcl ?--noise PATH? ?--write PATH? ?--folder PATH?"
+            error "usage: tclsh stelix/design/match.tcl ?--noise PATH? ?--write PATH? ?--folder PATH? ?--jobs N?"
         }
         dict set options $name $value
     }
-    variable root
-    source [file join [file dirname $root] blocks lna schematic.tcl]
     set forms [read_dict_file [dict get $options --noise] noise_match]
+    file mkdir [dict get $options --folder]
+    set results [match_run_candidates [file normalize [dict get $options --noise]] \
+        [file normalize [dict get $options --folder]] [dict get $options --jobs]]
 
     set best {}
     set table {}
     foreach form {pi l_match} {
         set form_best {}
-        foreach cascode $match_cascodes {
-            set folder [file join [dict get $options --folder] $form]
-            if {[catch {match_candidate lna::netlist $form [dict get $forms $form] $cascode $folder} sizing]} {
-                puts "match: $form [dict values $cascode]: $sizing"
+        for {set index 0} {$index < [llength $match_cascodes]} {incr index} {
+            set cascode [lindex $match_cascodes $index]
+            lassign [dict get $results [list $form $index]] kind sizing
+            if {$kind eq "error"} {
+                puts "match: $form [dict values $cascode]: [lindex [split $sizing \n] end]"
                 continue
             }
             set score [dict get $sizing score]
             puts [format "match: %-7s Q2 %2d x Nx %2d  Q3 %d x Nx %2d  S21 slow_hot %.2f dB  NF tt %.2f dB  S11 tt %.3f" \
                 $form [dict get $cascode q2_count] [dict get $cascode q2_nx] [dict get $cascode q3_count] \
                 [dict get $cascode q3_nx] [dict get $score s21_slow_hot_db] [dict get $score nf_tt_db] [dict get $score s11_tt]]
-            if {$form_best eq "" || [dict get $score merit] > [dict get $form_best score merit]} {
+            dict set table $form [expr {$index + 1}] [dict merge $cascode $score]
+            if {$form_best eq "" || [match_better $score [dict get $form_best score]]} {
                 set form_best $sizing
             }
         }
         if {$form_best eq ""} {
             error "match: no candidate of the $form form could be sized"
         }
-        dict set table $form [dict get $form_best score]
-        if {$best eq "" || [dict get $form_best score merit] > [dict get $best score merit]} {
+        if {$best eq "" || [match_better [dict get $form_best score] [dict get $best score]]} {
             set best $form_best
         }
     }
-    dict set best forms $table
+    dict set best candidates $table
     dict set best noise_match [dict get $forms [dict get $best form]]
     write_dict_file [dict get $options --write] sizing \
         "generated by stelix/design/match.tcl (make size), do not edit" $best

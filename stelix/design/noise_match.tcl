@@ -557,6 +557,34 @@ proc stelix::emitter_inductance {op count frequency {low 2e-12} {high 2e-9} {yl 
 }
 
 # ==================================================================
+# Noise source study
+# ==================================================================
+#
+# The second reference's Table II: each source of the Pi model is
+# switched off alone, and its share of F_min - 1 and of R_n is the
+# part that goes with it.
+
+namespace eval stelix {
+    variable noise_sources {rbi rbx re rc rsub ib ic}
+}
+
+proc stelix::noise_contributions {op count frequency} {
+    variable noise_sources
+    set all [hbt_noise $op $count $frequency 0 $noise_sources]
+    set excess [expr {[dict get $all fmin] - 1}]
+    set rn [dict get $all rn]
+    set shares [dict create]
+    foreach source $noise_sources {
+        set kept [lsearch -all -inline -not -exact $noise_sources $source]
+        set without [hbt_noise $op $count $frequency 0 $kept]
+        dict set shares $source [dict create \
+            fmin [expr {100 * ([dict get $all fmin] - [dict get $without fmin]) / $excess}] \
+            rn   [expr {100 * ($rn - [dict get $without rn]) / $rn}]]
+    }
+    return [dict create all $all shares $shares]
+}
+
+# ==================================================================
 # Step 2 of make size
 # ==================================================================
 
@@ -611,8 +639,36 @@ proc stelix::read_dict_file {path variable} {
     return [set $variable]
 }
 
+# Table of the source study for Q1 of a sizing file, at 1 and
+# 17.35 GHz
+proc stelix::noise_study {sizing_path folder} {
+    set sizing [read_dict_file $sizing_path sizing]
+    set nx [dict get $sizing q1_nx]
+    set count [dict get $sizing q1_count]
+    set op [hbt_operating_point $nx [expr {[dict get $sizing i1] / $count}] tt $folder]
+    set lines [list [format "noise_study: Q1 %d x Nx %d at %.3f mA, tt" $count $nx [expr {[dict get $sizing i1] * 1e3}]]]
+    foreach frequency {1e9 17.35e9} {
+        set study [noise_contributions $op $count $frequency]
+        lappend lines [format "noise_study: %.2f GHz  NF_min %.3f dB  Rn %.2f ohm" [expr {$frequency / 1e9}] \
+            [dict get $study all nfmin_db] [dict get $study all rn]]
+        dict for {source share} [dict get $study shares] {
+            lappend lines [format "noise_study:   %-5s F_min - 1 %6.1f %%  Rn %6.1f %%" $source \
+                [dict get $share fmin] [dict get $share rn]]
+        }
+    }
+    return [join $lines \n]
+}
+
 # tclsh stelix/design/noise_match.tcl --jcopt CSV --write PATH ?--budget A?
+# tclsh stelix/design/noise_match.tcl --study SIZING
 proc stelix::noise_match_main {arguments} {
+    if {[lindex $arguments 0] eq "--study"} {
+        if {[llength $arguments] != 2} {
+            error "usage: tclsh stelix/design/noise_match.tcl --study SIZING"
+        }
+        puts [noise_study [lindex $arguments 1] build/design/noise_study]
+        return
+    }
     variable lna_budget
     set options [dict create --jcopt build/design/jcopt.csv --write build/design/noise_match.tcl \
         --budget [dict get $lna_budget i1] --corner tt]

@@ -13,4 +13,12 @@ Vc1     c1  vss dc {v_c1}
 Ve1     e1  vss dc {v_e1}
 Vc2     c2  vss dc {v_c2}
 Vc3     c3  vss dc {v_c3}
+* bias HBT nets, each V_CE 0.1 V, under every RF device's
+Vqa     bias_nb vss     dc 0.1
+Vqb     bias_cb bias_ne dc 0.1
+Vqbe    bias_ne vss     dc 0.2
+Vqr1    bias_c1 vss     dc 0.1
+Vqr2    bias_c2 vss     dc 0.1
+Vd1     bias_x1 vss     dc 0.1
+Vd2     bias_x2 bias_x1 dc 0.1
 .ends

@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------
+# lna.test  LNA schematic against its rows and review cases
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] .. blocks lna schematic.tcl]
+
+set lna_runs [dict create]
+
+# signoff sim of one bench on the schematic, once for each set of
+# arguments. Returns a dict from run folder to its figures.
+proc lna_sim {bench corner {at ""} {netlist ""}} {
+    set key [list $bench $corner $at $netlist]
+    if {![dict exists $::lna_runs $key]} {
+        set command [list signoff sim signoff/lna.toml $bench --schematic --corner $corner]
+        if {$at ne ""} {
+            lappend command --at $at
+        }
+        if {$netlist ne ""} {
+            lappend command -D netlist=$netlist
+        }
+        set failed [catch {exec {*}$command 2>@1} output]
+        set runs [dict create]
+        if {!$failed} {
+            set folder build/signoff/lna.sim.$bench/spec/$bench
+            foreach log [lsort [glob -nocomplain -directory $folder ${corner}*/run.log]] {
+                set run [file tail [file dirname $log]]
+                dict set runs $run [stelix::bench_figures [stelix::read_text $log]]
+            }
+            if {[dict size $runs] == 0} {
+                set failed 1
+                set output "no run folder under $folder"
+            }
+        }
+        dict set ::lna_runs $key [list $failed $output $runs]
+    }
+    lassign [dict get $::lna_runs $key] failed output runs
+    if {$failed} {
+        error "lna: signoff sim $bench at $corner failed: [string range $output end-400 end]"
+    }
+    return $runs
+}
+
+proc lna_figure {runs run name} {
+    if {![dict exists $runs $run]} {
+        error "lna: no run $run (runs [dict keys $runs])"
+    }
+    return [stelix::bench_figure [dict get $runs $run] $name]
+}
+
+# ==================================================================
+# Netlist
+# ==================================================================
+
+case lna-netlist-current {blocks/lna/lna.spice is what schematic.tcl writes from sizing.tcl} -body {
+    expr {[lna::netlist [lna::read_sizing blocks/lna/sizing.tcl]] eq [stelix::read_text blocks/lna/lna.spice]}
+} -result 1
+
+case lna-netlist-no-multiplier {no instance of the LNA carries m=} -body {
+    regexp -line -nocase {^X.*\ym=} [stelix::read_text blocks/lna/lna.spice]
+} -result 0
+
+case lna-sizing-missing-key {a sizing file without L_E stops the writer} -body {
+    set path [tcltest::makeFile "set sizing {form pi q1_nx 1}" lna_short_sizing.tcl]
+    lna::read_sizing $path
+} -returnCodes error -match glob -result {*holds no q1_count*}
+
+case lna-sizing-missing-file {a missing sizing file stops the writer} -body {
+    lna::read_sizing tests/cases/nothing_here.tcl
+} -returnCodes error -match glob -result {*no sizing file*}
+
+# Every HBT group of the netlist has its V_CE line in sp.sp, so that
+# vce_max_v sees each one.
+case lna-sp-every-hbt {sp.sp reads V_CE of every HBT group of the LNA} -body {
+    set bench [stelix::read_text benches/sp.sp]
+    set sizing [lna::read_sizing blocks/lna/sizing.tcl]
+    set pairs {{c1 e1} {c2 vss} {c3 c2}}
+    lappend pairs {*}[dict get [stelix::bias_elements [dict get $sizing bias]] hbts]
+    set missing {}
+    foreach pair $pairs {
+        lassign $pair collector emitter
+        set text [expr {$emitter eq "vss" ? "v(xdut.$collector)\n" : "v(xdut.$collector) - v(xdut.$emitter)\n"}]
+        if {[string first $text $bench] < 0} {
+            lappend missing $pair
+        }
+    }
+    set missing
+} -result {}
+
+case lna-sp-every-hbt-netlist {every npn13G2 of the netlist sits in one of those groups} -body {
+    set sizing [lna::read_sizing blocks/lna/sizing.tcl]
+    set pairs {{c1 e1} {c2 vss} {c3 c2}}
+    lappend pairs {*}[dict get [stelix::bias_elements [dict get $sizing bias]] hbts]
+    set strays {}
+    foreach line [split [stelix::read_text blocks/lna/lna.spice] \n] {
+        if {![regexp {^(X\S+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+npn13G2\y} $line - name collector emitter]} continue
+        if {[list $collector $emitter] ni $pairs} {
+            lappend strays $name
+        }
+    }
+    set strays
+} -result {}
+
+# ==================================================================
+# Review cases on the schematic
+# ==================================================================
+
+# R3: the first stage's inductive load gives a negative input
+# resistance below the band, which R_d and the loss path must hold off
+# at the fastest corner.
+case lna-stab-fast-cold {mu at fast_cold stays at or above 1, with its frequency printed (R3)} -body {
+    set runs [lna_sim stab fast_cold]
+    set mu [lna_figure $runs fast_cold mu_min]
+    set frequency [lna_figure $runs fast_cold mu_freq_ghz]
+    puts "    mu_min $mu at $frequency GHz, fast_cold"
+    expr {$mu >= 1.0 && $frequency >= 0.1 && $frequency <= 60.3}
+} -result 1
+
+# R7: gain at slow_hot, spirals at 85 C, at both supplies
+foreach {vdd least} {2.5 18 2.25 15} {
+    case lna-gain-slow-hot-$vdd "S21 at slow_hot and $vdd V holds $least dB (R7)" -body {
+        set runs [lna_sim sp slow_hot vdd=2.5,2.25]
+        set s21 [lna_figure $runs slow_hot_vdd_$vdd s21_min_db]
+        puts "    s21_min_db $s21 at slow_hot, $vdd V"
+        expr {$s21 >= $least}
+    } -result 1
+}
+
+# R5: V_CE of every HBT at 2.5 V, and the cascode headroom at 2.25 V
+foreach corner {tt slow_hot fast_cold} {
+    case lna-vce-max-$corner "every HBT keeps V_CE at or under 1.6 V at $corner, 2.5 V (R5)" -body {
+        set runs [lna_sim sp $corner vdd=2.5,2.25]
+        set vce [lna_figure $runs ${corner}_vdd_2.5 vce_max_v]
+        puts "    vce_max_v $vce at $corner, 2.5 V"
+        expr {$vce <= 1.6}
+    } -result 1
+
+    case lna-vce-cascode-$corner "Q2 and Q3 keep 0.7 V each at $corner, 2.25 V (R5)" -body {
+        set runs [lna_sim sp $corner vdd=2.5,2.25]
+        set q2 [lna_figure $runs ${corner}_vdd_2.25 vce_q2_v]
+        set q3 [lna_figure $runs ${corner}_vdd_2.25 vce_q3_v]
+        puts "    vce_q2_v $q2 vce_q3_v $q3 at $corner, 2.25 V"
+        expr {$q2 >= 0.7 && $q3 >= 0.7}
+    } -result 1
+}
+
+# R11: the emitter_length fault halves Q1 in the sizing file alone,
+# leaving the match as designed, and must fail s11_db
+case lna-q1-halved {a copy with Q1's count halved reads s11_max_db above -10 dB (R11)} -body {
+    set sizing [lna::read_sizing blocks/lna/sizing.tcl]
+    set count [dict get $sizing q1_count]
+    dict set sizing q1_count [expr {$count / 2}]
+    set folder [file normalize build/tests/lna]
+    file mkdir $folder
+    lna::write $sizing $folder/lna_q1_halved.spice
+    set runs [lna_sim sp tt "" $folder/lna_q1_halved.spice]
+    set s11 [lna_figure $runs tt s11_max_db]
+    puts "    s11_max_db $s11 with Q1 at $count / 2 instances"
+    expr {$s11 > -10}
+} -result 1
