@@ -46,9 +46,13 @@ Its findings are listed below.
        is the L-match at the lower density where Re{Zs_opt} falls to 40.3 ohm
        within the budget (about 29 emitters). The other is the pi form with a
        shunt C_b at the Q1 base at J_C,opt. Both are tabled.
-     - not built yet (tcltest of the sizing, S11 at most -15 dB and NF within
-       0.3 dB of the stage's NF_min from sp.sp and noise.sp on the schematic
-       at tt)
+     - built. ``make size`` sizes and refines both forms with five Q2 and
+       Q3 sizes each and keeps one (Section 7, ``doc/noise_match.rst``).
+       ``design-sopt-s11-*`` and ``design-sopt-equations-*`` simulate the
+       first stage of each form at 2.0 and 1.2 mA and find S_opt within 0.1
+       of conj(S11) and of the equations. The rows s11_db/schematic and
+       nf_db/schematic of ``signoff run signoff/lna.toml`` hold the kept
+       design
    * - **R2** The noise and power match is underdetermined. At a fixed
        density every npn13G2 parameter scales with the emitter count, so
        Ys_opt = conj(Y_in) fixes only the product of count and L_E, and a
@@ -57,8 +61,10 @@ Its findings are listed below.
      - The emitter count is the current budget divided by the current per
        emitter at the density. L_E then sets Re{Y_in} = Re{Ys_opt}, and the
        input network closes the reactance.
-     - not built yet (tcltest at two current budgets, where the count must
-       scale and S_opt must lie within 0.1 of the conjugate of S11 at both)
+     - built, with L_E set from the real parts of the impedances (Section
+       7, D1). ``design-count-*`` holds the count against the budget at 2.0
+       and 1.2 mA, and ``design-sopt-s11-*`` holds S_opt within 0.1 of
+       conj(S11) at both
    * - **R3** Q1 is unstable below the band. Its shunt L_1 load is inductive
        there, so the input resistance seen through C_mu goes negative. The
        first stage alone at fast_cold gives mu_min of -0.92 at 6.3 GHz, and
@@ -68,8 +74,10 @@ Its findings are listed below.
        the band, and a resistive path sets the loss at low frequency. The
        stability bench is run on the schematic at fast_cold before layout,
        with a target mu of 1.05.
-     - not built yet (``signoff sim signoff/lna.toml stab --schematic
-       --corner fast_cold``, printing mu_min and its frequency)
+     - built. R_d and the 4 pF bypass de-Q L_1, and a 1 kohm DC return at
+       the output pad keeps mu above 1 far below the band (Section 7, L7).
+       ``lna-stab-fast-cold`` runs ``signoff sim signoff/lna.toml stab
+       --schematic --corner fast_cold`` and prints mu_min and its frequency
    * - **R4** The disabled current exceeds the 10 uA row. With ``en`` low a
        cascode base divider still draws VDD / R_upper. A divider stiff enough
        for the base current of Q3 at slow_hot, with 0.7 V of headroom at
@@ -86,8 +94,10 @@ Its findings are listed below.
      - medium
      - V_B3 comes from the V_BE stack with an rppd segment, so it tracks
        V_BE3. This is the fix of R4.
-     - not built yet (sp.sp vce_max_v and V_CE2 at every corner and crossing,
-       at 2.25, 2.5 and 2.75 V)
+     - built in ``stelix/design/bias.tcl``. ``lna-vce-max-*`` holds
+       vce_max_v at 2.5 V and ``lna-vce-cascode-*`` holds V_CE of Q2 and Q3
+       at 2.25 V at the three corners. The crossings and 2.75 V at every
+       corner are not run here (Section 7, L1)
    * - **R6** The supply current leaves the 6 mA row at the fast and hot
        crossing. A PTAT reference with rppd at bcs scales the current by 1.31
        there, so 4.6 mA at tt becomes 6.03 mA, and one trim step up gives
@@ -113,7 +123,9 @@ Its findings are listed below.
        has 22.0 % more resistance at 85 C (tests ``model-temperature-tcl``
        and ``model-temperature-ngspice``), and the spiral cells hold their Q
        rows at slow_hot in ``signoff run signoff/primitives.toml``. sp.sp at
-       slow_hot on the LNA schematic is not built yet
+       slow_hot on the LNA schematic is built: ``lna-gain-slow-hot-2.5`` and
+       ``lna-gain-slow-hot-2.25`` run sp.sp at slow_hot, with the spirals at
+       85 C, at both supplies
    * - **R8** Extracted spirals cannot be simulated. The kit LVS deck writes
        each spiral as an unprefixed three-node ``inductor`` line that ngspice
        rejects. It forms the device only from the full set of recognition
@@ -151,8 +163,12 @@ Its findings are listed below.
      - The source resistor runs at 290 K (``temp=16.85``), the load is
        ``noisy=0``, and the output noise is divided by the gain and by
        4k x 290 x 50.
-     - not built yet (noise.sp with a matched 3 dB attenuator in place of the
-       LNA, which must read 3.0 dB at the three corners)
+     - built, with both terminations noiseless and the source's 4k x 290 x
+       50 added in the control script, because ngspice 45 adds the model's
+       tnom to a resistor's instance temp= in its noise (Section 7, D6).
+       ``lnabench-noise-290k-*`` reads 3.01 dB for a 3 dB pad at 290 K at the
+       three corners, and ``lnabench-noise-corner-*`` reads 1 + (L - 1) T /
+       290 for a pad at the corner temperature
    * - **R11** The emitter_length fault cannot fail. NF_min moves only from
        0.58 to 0.67 dB over a 4:1 density range and halving Q1 gives about
        2.2 dB NF, so nf_db passes. If the patch acts before the matcher, the
@@ -162,8 +178,9 @@ Its findings are listed below.
      - The patch halves the count of Q1 in the committed sizing file only,
        ``make lna`` never reruns the sizing, and the entry names the single
        item spec:s11_db.
-     - not built yet (``signoff sim sp --schematic`` on a patched copy, which
-       must show s11_max_db above -10 dB before the entry is written)
+     - partly built. ``lna-q1-halved`` writes a copy of the netlist with Q1's
+       count halved in the sizes alone and finds s11_max_db above -10 dB. The
+       fault entry comes with the layout
 
 The first design review also left the CI time budget, the spiral area, the wake
 timing and the guard-ring rule deck unmeasured. These are budgets rather than
@@ -595,3 +612,124 @@ resistance of the 8-segment ladder by 0.48 % over 300 samples. Magic reads
 the kit's nofill layers as obstructions and then leaves out the fringe of
 the metal beside them, by 1.5 to 31 % on the pads. ``sg13g2_typ.itf``
 lists ``oxTopMetal2`` twice.
+
+7 Changes made while sizing the LNA
+===================================
+
+The sizing steps and the schematic depart from the plan in these ways. Each
+is described with its reasons in ``doc/noise_match.rst``.
+
+- **D1** L_E is set so that the real part of the input impedance equals that
+  of Zs_opt. Equal real parts of the admittances have no root for npn13G2,
+  because Re{Y_in} peaks under G_s,opt (2.56 mS at best against 3.49 mS for
+  10 emitters at 0.2 mA an emitter).
+- **D2** The equations hold Y_in with the collector shorted. On the
+  schematic the resonant interstage load moves Q1's input through C_mu and
+  left S11 near -1.5 dB, so each candidate is refined on the schematic at tt
+  by a Nelder-Mead search over the spiral diameters and capacitor sides.
+- **D3** Q2's input is more capacitive than a conjugate shunt-L, series-C
+  match allows, so C_1 starts as a DC block and L_1 resonates the collector
+  node.
+- **D4** An rppd R_2 across L_2 sets the Q3 collector resistance to 250 ohm
+  (output match Q of 2), and a 1 kohm rppd returns the output pad to ground.
+- **D5** RF-path capacitors are cap_rfcmim from 7 to 75 um sides and
+  cap_cmim below, where the series inductance moves C by under 1 %. The
+  input's 90 fF is one cap_rfcmim in the schematic, because the pad metal
+  has no schematic device. The top-up is sized from the extracted pad when
+  the layout is drawn (P1).
+- **D6** noise.sp makes both terminations noiseless and adds the source's
+  4k x 290 x 50 in the control script, because ngspice 45 adds the model's
+  tnom to a resistor's instance temp= in its noise, so temp=16.85 reads 317 K.
+- **D7** Of the candidates, one whose S21 at slow_hot on the schematic
+  reaches 21 dB beats one that does not, and of two that reach it the lower
+  NF at tt wins.
+
+One fresh reviewer read these changes against the plan before the last
+``make size`` run and worked its cases with about 150 short ngspice runs on
+the netlist of the run before, which lacked the fixes of L2, L3, L4 and L8.
+Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 28 24
+
+   * - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - **L1** Q1's V_CE passes 1.6 V at 2.75 V and -40 C for every process:
+       1.619 V (tt), 1.637 V (ss, wcs) and 1.605 V (fast_cold), so
+       vce_max_high_supply_v misses at fast_cold. The I1 x 650 ohm drop
+       across R_f1 is PTAT, and VDD reaches the collector one to one.
+     - high
+     - Not fixed here. The row belongs to the next schematic issue, whose
+       fix is a collector feed that neither follows VDD nor drops a PTAT
+       voltage. Listed under ``lna:spec:vce_max_high_supply_v/schematic``
+       with its figure
+     - item vce_max_high_supply_v/schematic of ``signoff run
+       signoff/lna.toml``
+   * - **L2** ngspice's noise-enabled .sp disagrees with .noise. On the LNA
+       it read 2.40 dB against 1.79 dB at tt. A 3 dB resistive pad reads
+       4.77 dB in .sp at 27 and 85 C, against 3.07 and 3.48 dB from .noise
+       and by hand. The refinement and the choice used the .sp figure.
+     - high
+     - The refinement and the choice take NF from .noise, as noise.sp does.
+       The J_C,opt sweep keeps .sp's NF_min of the bare device, which
+       ``jcopt-nf-*`` holds against .noise with a source at Z_opt within
+       0.001 dB
+     - ``lna-tune-nf-noise-bench`` holds the refinement's NF against
+       noise.sp within 0.05 dB
+   * - **L3** The interstage was tuned below the band. S21 peaked at 14.05
+       GHz (tt), 13.45 GHz (slow_hot) and 14.65 GHz (fast_cold), so the band
+       sat on a slope of about 1.4 dB/GHz.
+     - medium
+     - The refinement adds a penalty for S21 at 15.5 or 19.2 GHz above its
+       band-centre value
+     - ``lna-s21-peak-in-band``
+   * - **L4** L_E sat at the refinement's clamp, the least diameter of its
+       w 10 um turn (110 pH against 208 pH from the equations). With L_E a
+       wire S11 still read -13.9 dB at tt while mu fell to -1.68, so a
+       shorted_le_design fault aimed at s11_db would not fail.
+     - medium
+     - The refinement refuses a spiral under its least diameter instead of
+       clamping it, and L_E is drawn 3 to 6 um wide so that its one-turn
+       floor lies well under it. The shorted_le_design fault must be aimed at
+       the row that its patched run fails, which is written into the reason
+       of ``stelix:fault:shorted_le``
+     - ``lna-tune-least-diameter`` and ``lna-tune-inside-least-diameter``
+   * - **L5** The supply current is 4.66 mA at tt against the 4.4 mA budget,
+       and 6.04 mA (2.25 V) and 6.28 mA (2.75 V) at the fast and hot
+       crossing (ff, bcs, 85 C). Q2 draws 2.06 mA against 1.9 mA, because its
+       V_CE and heating differ from the bias tuning's stand-in.
+     - medium
+     - Not fixed here. The crossing belongs to the corners study, whose row
+       ``stelix:study:crossings`` now names it
+     - corners study, sp.sp at ff, bcs and 85 C
+   * - **L6** The 2.5 kohm R_b1 feed costs 0.14 dB of NF at tt and 0.15 dB at
+       slow_hot.
+     - low
+     - None. The NF row keeps more than 1.5 dB of margin at every corner
+     - noise.sp on a copy with R_b1 noiseless
+   * - **L7** mu_min is set by the output return alone: 1.10 flat from 0.1 to
+       5 GHz, equal to 1/|S22| there. Without it mu is 1.00000 below 5 GHz
+       at the three corners, so the row passed or failed on rounding.
+     - low
+     - The return stays. A loop inside the LNA that the ports cannot see is
+       the kick bench's to find (S4)
+     - ``lna-stab-fast-cold``; kick.sp in the next schematic issue
+   * - **L8** C_1 was one cap_rfcmim of 78.08 um, outside the model's 7 to
+       75 um, because the refinement scaled the side without redrawing.
+     - low
+     - The refinement draws each scaled capacitor again through
+       ``stelix::mim_for``, which splits it into equal units in range
+     - ``lna-rfcmim-range``
+
+The reviewer also found these cases sound on the earlier netlist. Every
+binding row held on the schematic at 2.5 V and the three corners, and S21 at
+2.25 V read 20.58 dB at slow_hot. A source pull with .noise put NF_min 0.11
+to 0.14 dB under the 50 ohm NF, the cost of the S11 compromise. S11 stayed
+under -10 dB from 14.35 to 23.2 GHz at tt. The bias HBTs stayed at or under
+1.46 V in every crossing run, and Q2 and Q3 kept at least 1.01 V at 2.25 V.
+Q1 at 5 of 11 instances read S11 of -6.98 dB at tt, so the emitter_length
+fault fails s11_db as planned. The pad as one cap_rfcmim moved NF by 0.02 to
+0.04 dB against an ideal 90 fF.

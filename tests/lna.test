@@ -157,3 +157,87 @@ case lna-q1-halved {a copy with Q1's count halved reads s11_max_db above -10 dB 
     puts "    s11_max_db $s11 with Q1 at $count / 2 instances"
     expr {$s11 > -10}
 } -result 1
+
+# ==================================================================
+# Refinement on the schematic
+# ==================================================================
+
+proc lna_tune_figures {} {
+    return [lnabench_once_lna tune {
+        stelix::tune_figures lna::netlist [lna::read_sizing blocks/lna/sizing.tcl] tt \
+            [tcltest::makeDirectory lna_tune]
+    }]
+}
+
+proc lnabench_once_lna {key script} {
+    if {![dict exists $::lna_runs $key]} {
+        set failed [catch {uplevel 1 $script} result]
+        dict set ::lna_runs $key [list $failed $result]
+    }
+    lassign [dict get $::lna_runs $key] failed result
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+# The refinement's NF is the .noise figure of benches/noise.sp, not
+# the noise-enabled .sp's, which reads resistor noise high.
+case lna-tune-nf-noise-bench {the refinement's NF equals noise.sp's nf_max at tt within 0.05 dB} -body {
+    set tuned [dict get [lna_tune_figures] nf_max]
+    set bench [lna_figure [lna_sim noise tt] tt nf_max_db]
+    puts "    refinement NF $tuned dB, noise.sp $bench dB"
+    expr {abs($tuned - $bench) <= 0.05}
+} -result 1
+
+case lna-s21-peak-in-band {S21 at the band centre exceeds S21 at 15.5 and at 19.2 GHz at tt} -body {
+    set figures [lna_tune_figures]
+    dict with figures {}
+    puts "    S21 $s21_below / $s21_centre / $s21_above dB at 15.5 / 17.35 / 19.2 GHz"
+    expr {$s21_centre > $s21_below && $s21_centre > $s21_above}
+} -result 1
+
+case lna-rfcmim-range {every cap_rfcmim of the netlist lies within the kit model's 7 to 75 um} -body {
+    set outside {}
+    foreach line [split [stelix::read_text blocks/lna/lna.spice] \n] {
+        if {![regexp {^(X\S+).*\ycap_rfcmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line - name w l]} continue
+        if {$w < 7 || $w > 75 || $l < 7 || $l > 75} {
+            lappend outside $name
+        }
+    }
+    set outside
+} -result {}
+
+case lna-tune-least-diameter {the refinement refuses a spiral under its least diameter, and does not clamp it} -body {
+    set sizing [lna::read_sizing blocks/lna/sizing.tcl]
+    stelix::tune_apply $sizing {{l_e d}} {-3.0}
+} -returnCodes error -match glob -result {*l_e falls under the least diameter*}
+
+case lna-tune-inside-least-diameter {a spiral just over its least diameter is drawn as asked} -body {
+    set sizing [lna::read_sizing blocks/lna/sizing.tcl]
+    set element [dict get $sizing l_e]
+    set least [stelix::spiral_least_diameter [dict get $element w] [dict get $element s] [dict get $element turns]]
+    set factor [expr {log(($least + 0.05) / [dict get $element d])}]
+    set drawn [dict get [stelix::tune_apply $sizing {{l_e d}} [list $factor]] l_e d]
+    expr {abs($drawn - ($least + 0.05)) < 0.006}
+} -result 1
+
+# ==================================================================
+# Gain budget by stage
+# ==================================================================
+
+case lna-budget-sum {the stage gains of budget.sp add up to its S21 at tt} -body {
+    set runs [lna_sim budget tt]
+    set sum 0.0
+    foreach name {input_db first_db interstage_db cascode_db output_db} {
+        set sum [expr {$sum + [lna_figure $runs tt $name]}]
+    }
+    expr {abs($sum - [lna_figure $runs tt total_db]) < 1e-3}
+} -result 1
+
+case lna-budget-against-sp {budget.sp's S21 at 17.35 GHz equals the .sp figure of the refinement within 0.05 dB} -body {
+    set total [lna_figure [lna_sim budget tt] tt total_db]
+    set centre [dict get [lna_tune_figures] s21_centre]
+    puts "    budget.sp $total dB, .sp $centre dB at 17.35 GHz"
+    expr {abs($total - $centre) <= 0.05}
+} -result 1

@@ -78,11 +78,10 @@ proc lna::netlist {sizing} {
 
     lappend lines "" "* output match"
     lappend lines [spiral_line XL2 c3 vdd $l_2]
-    if {[dict exists $sizing r_2]} {
-        lappend lines [rppd_line XR2 c3 vdd $r_2]
-    }
+    lappend lines [rppd_line XR2 c3 vdd $r_2]
     lappend lines {*}[mim_lines XC2A c3 out $c_2a]
     lappend lines {*}[mim_lines XC2B out vss $c_2b]
+    lappend lines [rppd_line XRout out vss $r_out]
 
     lappend lines "" "* supply bypass"
     lappend lines {*}[mim_lines XCdd vdd vss $c_dd]
@@ -100,7 +99,7 @@ proc lna::read_sizing {path} {
     set sizing {}
     source $path
     foreach key {form q1_nx q1_count l_e l_b c_pad c_in l_1 r_f1 c_f1 r_d c_d c_1
-            q2_nx q2_count q3_nx q3_count l_2 c_2a c_2b c_dd bias} {
+            q2_nx q2_count q3_nx q3_count l_2 r_2 c_2a c_2b r_out c_dd bias} {
         if {![dict exists $sizing $key]} {
             error "lna: $path holds no $key"
         }

@@ -15,6 +15,10 @@ namespace eval stelix {
     variable lna_vce1   1.2
     variable lna_vce2   1.25
 
+    # Widths of the one-turn L_E (um). Narrow lines keep the one-turn
+    # floor well under L_E, so that the refinement can move it both ways.
+    variable lna_emitter_widths {3 4 5 6}
+
     # wire from the Q1 emitters to L_E (um), which L_E includes
     variable lna_emitter_feed {length 30.0 width 10.0 thickness 3.0}
 
@@ -30,6 +34,10 @@ namespace eval stelix {
 
     # least shunt capacitance at the output pad (F), the pad's own
     variable lna_output_shunt 40e-15
+
+    # DC return of the output pad (ohm). It also keeps |S22| under 1
+    # far below the band, where the blocked ports alone leave mu at 1.
+    variable lna_output_return 1000.0
 
     # rppd sheet resistance, head resistance per um of width, and the
     # width grown by the kit model (ohm, ohm um, um)
@@ -129,10 +137,12 @@ proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
     variable lna_vce1
     variable lna_vce2
     variable lna_emitter_feed
+    variable lna_emitter_widths
     variable lna_bypass
     variable lna_output_shunt
     variable interstage_block
     variable lna_output_q
+    variable lna_output_return
     variable source_resistance
     variable pad_capacitance
     variable design_frequency
@@ -184,7 +194,7 @@ proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
     dict with lna_emitter_feed {}
     set feed [bar_inductance [expr {$length * 1e-6}] [expr {$width * 1e-6}] [expr {$thickness * 1e-6}]]
     set spiral_le [expr {[dict get $stage l_e] - $feed}]
-    set l_e [spiral_for L_E $spiral_le 1]
+    set l_e [spiral_for L_E $spiral_le 1 $lna_emitter_widths]
 
     # output: cascode output with the interstage as its source
     set ysource2 [complex_inverse [complex_add [list 0.0 [expr {-1.0 / ($w * $c_1)}]] \
@@ -215,6 +225,7 @@ proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
     dict set sizing r_2 [rppd_for R_2 $r_2 2.0]
     dict set sizing c_2a [mim_for C_2A [dict get $output c_2a]]
     dict set sizing c_2b [mim_for C_2B [dict get $output c_2b]]
+    dict set sizing r_out [rppd_for R_out $lna_output_return 1.0]
     dict set sizing c_dd [mim_for C_dd [dict get $lna_bypass c_dd] 0]
     dict set sizing bias [dict create q1_nx [dict get $stage nx] q1_count [dict get $stage instances] i1 $i1 \
         q2_nx $q2_nx q2_count $q2_count i2 $i2 q3_nx $q3_nx q3_count $q3_count vce2 $lna_vce2]

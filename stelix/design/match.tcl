@@ -195,7 +195,7 @@ proc stelix::spiral_diameter {inductance w turns {most 400.0}} {
 
 # The geometry of best Q at the band centre with its self-resonance
 # above the margin. turns limits the choice (L_E is one turn).
-proc stelix::spiral_for {name inductance {turns_allowed ""}} {
+proc stelix::spiral_for {name inductance {turns_allowed ""} {widths ""}} {
     variable spiral_widths
     variable spiral_space
     variable spiral_turns
@@ -205,13 +205,16 @@ proc stelix::spiral_for {name inductance {turns_allowed ""}} {
     if {$turns_allowed eq ""} {
         set turns_allowed $spiral_turns
     }
+    if {$widths eq ""} {
+        set widths $spiral_widths
+    }
     if {!($inductance > 0)} {
         error "stelix: $name of $inductance H cannot be drawn"
     }
     set best {}
     set floor {}
     foreach turns $turns_allowed {
-        foreach w $spiral_widths {
+        foreach w $widths {
             set least [spiral_least_diameter $w $spiral_space $turns]
             set at_least [dict get [spiral_at_band $w $spiral_space $least $turns] inductance]
             if {$floor eq "" || $at_least < $floor} {
@@ -294,7 +297,7 @@ namespace eval stelix {
     }
 }
 
-# Element figures of the drawn geometry, after the refinement moved it
+# Spiral figures of the drawn geometry, after the refinement moved it
 proc stelix::match_finish {sizing} {
     foreach key {l_e l_b l_1 l_2} {
         set element [dict get $sizing $key]
@@ -302,19 +305,6 @@ proc stelix::match_finish {sizing} {
         set band [spiral_at_band $w $s $d $turns]
         dict set element inductance [dict get $band inductance]
         dict set element q [dict get $band q]
-        dict set sizing $key $element
-    }
-    foreach key {c_pad c_in c_b c_1 c_2a c_2b c_f1 c_d c_dd} {
-        if {![dict exists $sizing $key]} continue
-        set element [dict get $sizing $key]
-        set side [dict get $element w]
-        variable mim_area
-        variable mim_perimeter
-        variable rfmim_range
-        if {[dict get $element device] eq "cap_rfcmim" && $side < [lindex $rfmim_range 0]} {
-            dict set element device cap_cmim
-        }
-        dict set element capacitance [expr {[dict get $element units] * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
         dict set sizing $key $element
     }
     return $sizing

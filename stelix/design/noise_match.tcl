@@ -276,7 +276,7 @@ proc stelix::noise_parameters {port} {
 proc stelix::noise_factor {parameters ys} {
     lassign $ys gs bs
     dict with parameters {}
-    return [expr {1 + ($gn + ($gs * $gs + $bs * $bs) * $rn + 2 * ($gs * $cr + $bs * $ci)) / $gs}]
+    return [expr {1 + ($gn + ($gs * $gs + $bs * $bs) * $rn + 2 * ($gs * $cr - $bs * $ci)) / $gs}]
 }
 
 proc stelix::reflection {z {z0 50.0}} {
@@ -540,6 +540,9 @@ proc stelix::emitter_inductance {op count frequency {low 2e-12} {high 2e-9} {yl 
         set low $next
         set dlow $dnext
     }
+    if {!$found && [real_part_gap $op $count $frequency $high $yl] >= 0} {
+        set found 1
+    }
     if {!$found} {
         error "stelix: Re{Z_in} stays under Re{Zs_opt} up to L_E $high H"
     }
@@ -560,27 +563,38 @@ proc stelix::emitter_inductance {op count frequency {low 2e-12} {high 2e-9} {yl 
 # Noise source study
 # ==================================================================
 #
-# The second reference's Table II: each source of the Pi model is
-# switched off alone, and its share of F_min - 1 and of R_n is the
-# part that goes with it.
+# The second reference's Table II and Fig. 2: the sources of the Pi
+# model are switched off one after another in its order (r_bi, r_bx,
+# r_e, r_c, then the collector shot noise i_n2), and each step's fall
+# of F_min - 1 and of R_n is that source's share. The base shot noise
+# i_n1 holds what is left at the end, so the shares sum to 100 %. The
+# substrate resistors, which the reference's model lacks, go after r_c.
 
 namespace eval stelix {
     variable noise_sources {rbi rbx re rc rsub ib ic}
+    variable noise_study_order {rbi rbx re rc rsub ic}
 }
 
 proc stelix::noise_contributions {op count frequency} {
     variable noise_sources
+    variable noise_study_order
     set all [hbt_noise $op $count $frequency 0 $noise_sources]
     set excess [expr {[dict get $all fmin] - 1}]
     set rn [dict get $all rn]
     set shares [dict create]
-    foreach source $noise_sources {
-        set kept [lsearch -all -inline -not -exact $noise_sources $source]
-        set without [hbt_noise $op $count $frequency 0 $kept]
+    set kept $noise_sources
+    set previous $all
+    foreach source $noise_study_order {
+        set kept [lsearch -all -inline -not -exact $kept $source]
+        set next [hbt_noise $op $count $frequency 0 $kept]
         dict set shares $source [dict create \
-            fmin [expr {100 * ([dict get $all fmin] - [dict get $without fmin]) / $excess}] \
-            rn   [expr {100 * ($rn - [dict get $without rn]) / $rn}]]
+            fmin [expr {100 * ([dict get $previous fmin] - [dict get $next fmin]) / $excess}] \
+            rn   [expr {100 * ([dict get $previous rn] - [dict get $next rn]) / $rn}]]
+        set previous $next
     }
+    dict set shares ib [dict create \
+        fmin [expr {100 * ([dict get $previous fmin] - 1) / $excess}] \
+        rn   [expr {100 * [dict get $previous rn] / $rn}]]
     return [dict create all $all shares $shares]
 }
 
@@ -631,8 +645,11 @@ proc stelix::read_dict_file {path variable} {
     if {![file exists $path]} {
         error "stelix: no file $path"
     }
-    set $variable {}
+    unset -nocomplain $variable
     source $path
+    if {![info exists $variable]} {
+        error "stelix: $path sets no $variable"
+    }
     if {[catch {dict size [set $variable]}]} {
         error "stelix: $path does not hold a dict $variable"
     }

@@ -11,8 +11,8 @@ namespace eval stelix {
 
     # evaluations of one Nelder-Mead run, and the runs, each restarted
     # from the best point of the one before with a fresh simplex
-    variable tune_evaluations 120
-    variable tune_restarts    3
+    variable tune_evaluations 100
+    variable tune_restarts    2
 }
 
 # ==================================================================
@@ -117,65 +117,99 @@ proc stelix::tune_variables {form} {
 
 proc stelix::tune_apply {sizing variables point} {
     variable spiral_largest
+    variable mim_area
+    variable mim_perimeter
+    variable rfmim_range
     foreach variable $variables factor $point {
         lassign $variable key field
         set element [dict get $sizing $key]
         set value [expr {[dict get $element $field] * exp($factor)}]
         if {$field eq "d"} {
             set least [spiral_least_diameter [dict get $element w] [dict get $element s] [dict get $element turns]]
-            set value [expr {max($value, $least)}]
+            if {$value < $least} {
+                error "stelix: $key falls under the least diameter $least um"
+            }
             set outer [dict get [spiral_model [dict get $element w] [dict get $element s] $value [dict get $element turns]] outer_diameter]
             if {$outer > $spiral_largest} {
                 error "stelix: $key grows past $spiral_largest um"
             }
             dict set element d [format %.2f $value]
         } else {
-            set value [expr {max($value, 1.2)}]
-            dict set element w [format %.2f $value]
-            dict set element l [format %.2f $value]
+            # the capacitance of the scaled side, drawn again so that
+            # cap_rfcmim keeps to its range by splitting
+            set side [expr {max($value, 1.2)}]
+            set capacitance [expr {[dict get $element units] * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
+            set element [mim_for $key $capacitance [expr {[dict get $element device] eq "cap_rfcmim" || $side >= [lindex $rfmim_range 0]}]]
         }
         dict set sizing $key $element
     }
     return $sizing
 }
 
-# sp deck of the tuning runs at 2.5 V, three points over the band
-proc stelix::tune_deck {netlist corner} {
-    return "* match refinement
+# Decks of the tuning runs at 2.5 V. The sp deck sweeps 15.5 to 19.2
+# GHz in 50 MHz steps, which land on the band edges and centre, and
+# the noise deck finds NF from .noise as benches/noise.sp does.
+# ngspice's noise-enabled .sp reads resistor noise high and ignores the
+# temperature, so its NF is not used. Each deck holds one LNA, because
+# the operating point of two takes three times as long.
+proc stelix::tune_deck {netlist corner analysis} {
+    set deck "* match refinement, $analysis
 [spice_header $corner]
 $netlist
 Vdd vdd 0 dc 2.5
 Ven en 0 dc 2.5
 Vt1 trim1 0 dc 0
 Vt0 trim0 0 dc 0
-V1 pin 0 dc 0 ac 1 portnum 1 z0 50
+"
+    if {$analysis eq "sp"} {
+        append deck "V1 pin 0 dc 0 ac 1 portnum 1 z0 50
 V2 pout 0 dc 0 ac 1 portnum 2 z0 50
 Xdut pin pout vdd 0 en trim1 trim0 lna
 .control
 set num_threads = 1
-sp lin 3 17.15g 17.55g 1
+sp lin 75 15.5g 19.2g
 let s11 = mag(s_1_1)
 let s22 = mag(s_2_2)
 let s21 = db(s_2_1)
-let sopt = mag(SOpt)
-let nf = 10 * log10(real(NF))
-let s11_max = vecmax(s11)
-let s22_max = vecmax(s22)
-let s21_min = vecmin(s21)
-let sopt_centre = sopt\[1\]
-let nf_max = vecmax(nf)
+let band = (frequency ge 17.149e9) * (frequency le 17.551e9)
+let s11_max = vecmax(s11 * band)
+let s22_max = vecmax(s22 * band)
+let s21_min = vecmin(s21 * band + 1e3 * (1 - band))
+let s21_centre = s21\[37\]
+let s21_below = s21\[0\]
+let s21_above = s21\[74\]
 echo \"s11_max = \$&s11_max\"
 echo \"s22_max = \$&s22_max\"
 echo \"s21_min = \$&s21_min\"
-echo \"sopt_centre = \$&sopt_centre\"
+echo \"s21_centre = \$&s21_centre\"
+echo \"s21_below = \$&s21_below\"
+echo \"s21_above = \$&s21_above\"
+.endc
+.end"
+    } else {
+        append deck "Vsource src 0 dc 0 ac 1
+Rsource src nin 50 noisy=0
+Rload nout 0 50 noisy=0
+Xnoise nin nout vdd 0 en trim1 trim0 lna
+.control
+set num_threads = 1
+noise v(nout) vsource lin 3 17.15g 17.55g
+setplot previous
+let factor = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
+let nf_max = vecmax(10 * log10(factor))
 echo \"nf_max = \$&nf_max\"
 .endc
 .end"
+    }
+    return $deck
 }
 
 proc stelix::tune_figures {writer sizing corner folder} {
-    set output [spice_run $folder tune [tune_deck [{*}$writer $sizing] $corner]]
-    return [spice_figures $output {s11_max s22_max s21_min sopt_centre nf_max}]
+    set netlist [{*}$writer $sizing]
+    set figures [spice_figures [spice_run $folder tune_sp [tune_deck $netlist $corner sp]] \
+        {s11_max s22_max s21_min s21_centre s21_below s21_above}]
+    set noise [spice_figures [spice_run $folder tune_noise [tune_deck $netlist $corner noise]] nf_max]
+    return [dict merge $figures $noise]
 }
 
 proc stelix::tune_cost {writer sizing variables corner folder point} {
@@ -189,9 +223,12 @@ proc stelix::tune_cost {writer sizing variables corner folder point} {
         return 1e3
     }
     dict with figures {}
+
+    # the S21 peak must lie between the two outer points
+    set tilt [expr {max(0.0, $s21_below - $s21_centre) + max(0.0, $s21_above - $s21_centre)}]
     return [expr {$nf_max + 50 * max(0.0, $s11_max - $tune_s11_bound)
         + 20 * max(0.0, $s22_max - $tune_s22_bound)
-        + 0.5 * max(0.0, $tune_gain_floor - $s21_min)}]
+        + 0.5 * max(0.0, $tune_gain_floor - $s21_min) + 0.5 * $tilt}]
 }
 
 # refined sizing and the figures before and after

@@ -1,0 +1,285 @@
+=====================================
+Stelix LNA sizing and noise match
+=====================================
+
+1 Design
+========
+
+The LNA is sized by code in four steps, each of which writes a file that the
+next one reads. ``make size`` runs them and rewrites the committed
+``blocks/lna/sizing.tcl``; ``make lna`` only reads that file and writes the
+schematic netlist ``blocks/lna/lna.spice``.
+
+The steps are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - step
+     - does
+     - writes
+   * - ``stelix/design/jcopt.tcl``
+     - sweeps the collector current density of npn13G2 (Nx 1, 4 and 10) and
+       npn13G2l at 17.35 GHz with ``benches/design/jcopt.sp``
+     - ``build/design/jcopt.csv``
+   * - ``stelix/design/noise_match.tcl``
+     - forms R_n, G_n, C_r, C_i, NF_min and Ys_opt of Q1 from a small-signal
+       Pi model of its operating point, sets the emitter count from the
+       current budget and L_E from the real parts, for both input forms
+     - ``build/design/noise_match.tcl``
+   * - ``stelix/design/match.tcl``
+     - sizes the input, interstage and output networks of both forms with
+       each of five Q2 and Q3 sizes, turns every inductance into a spiral,
+       refines each candidate on the schematic and keeps one
+     - ``blocks/lna/sizing.tcl``
+   * - ``blocks/lna/schematic.tcl``
+     - writes the LNA with its bias from the sizes
+     - ``blocks/lna/lna.spice``
+
+The figures in this document come from the ``make size`` run of 2026-12-22
+unless a section names another run.
+
+2 Optimum collector current density
+===================================
+
+``jcopt.sp`` holds V_CE at 1.2 V and steps the collector current over 25
+points from 0.3 to 30 mA/um2 of drawn emitter area (0.07 x 0.9 um for each
+npn13G2 emitter). At each point the noise-enabled ``.sp`` analysis gives
+NF_min, R_n and S_opt, which the bench refers to 290 K, and |h21| at 5 GHz
+gives f_T. The least NF_min is refined by a parabola in ln J through the
+three least points and the bench is run again there. The result of
+``tclsh stelix/design/jcopt.tcl --write build/design/jcopt.csv --corner tt
+--corner slow_hot --corner fast_cold`` is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 12 12 10 10 12 10
+
+   * - corner
+     - device
+     - J_C,opt mA/um2
+     - I_C per emitter mA
+     - NF_min dB
+     - R_n ohm
+     - S_opt
+     - f_T GHz
+   * - tt
+     - npn13G2 Nx 1
+     - 3.14
+     - 0.198
+     - 0.587
+     - 244.9
+     - 0.972 at 2.0 deg
+     - 154
+   * - tt
+     - npn13G2 Nx 4
+     - 3.05
+     - 0.192
+     - 0.591
+     - 63.6
+     - 0.896 at 7.8 deg
+     - 153
+   * - tt
+     - npn13G2 Nx 10
+     - 2.99
+     - 0.189
+     - 0.594
+     - 26.1
+     - 0.767 at 19.3 deg
+     - 153
+   * - tt
+     - npn13G2l Nx 1, le 2.5 um
+     - 2.85
+     - 0.499
+     - 0.545
+     - 79.1
+     - 0.923 at 5.5 deg
+     - 153
+   * - slow_hot
+     - npn13G2 Nx 10
+     - 2.73
+     - 0.172
+     - 0.994
+     - 39.1
+     - 0.739 at 21.4 deg
+     - 107
+   * - fast_cold
+     - npn13G2 Nx 10
+     - 3.27
+     - 0.206
+     - 0.303
+     - 15.4
+     - 0.798 at 17.1 deg
+     - 233
+
+J_C,opt lies near 3 mA/um2, or 0.19 mA an emitter, for every emitter count,
+so the sizing takes the Nx 10 figure for Q1 whatever instances it draws.
+f_T is still rising at 30 mA/um2 (338 GHz at tt), so the optimum noise density
+lies far below the f_T peak. ``tests/jcopt.test`` checks NF_min against a
+``.noise`` run with an ideal source at Z_opt (0.591042 against 0.591044 dB)
+and f_T against g_m / 2 pi (C_pi + C_mu) from the operating point.
+
+3 Noise parameters of Q1
+========================
+
+``stelix::hbt_operating_point`` biases one npn13G2 at the wanted collector
+current and reads the VBIC conductances and capacitances of the operating
+point (g_m, g_pi, g_mu, g_x for r_bi, C_be, C_bc, C_bep, C_bcp), the overlap
+capacitances and the access resistances r_bx, r_e and r_cx + r_ci of the
+card, the last three scaled to the device temperature including its
+self-heating. ``stelix::hbt_pi_elements`` builds the Pi model of the second
+reference (Microwave noise sources contributions to SiGe:C/Si and
+InP/InGaAs HBT's performances, Section 2) from them, with r_e and the split
+of the base resistance into r_bx and r_bi kept, and adds the kit
+subcircuit's substrate network. A nodal solve gives the two-port's Y
+parameters and the correlation of its short-circuit noise currents, which
+are turned into the chain form, and R_n, G_n and C_r + j C_i = <e_n i_n*>
+follow, normalised to 4 k 290. NF_min, G_s,opt and B_s,opt then follow from
+equations 2 to 4 of The Design of a 17.35 GHz LNA and Mixer (Section III-A).
+
+At 2 mA in one npn13G2 Nx 10 at tt the model's Y parameters lie within 4.3 %
+of ngspice's (``tests/design.test``, cases ``design-device-*``), NF_min reads
+0.563 dB against 0.595 dB and S_opt 0.700 + j0.259 against 0.721 + j0.251.
+
+The emitter count of Q1 is its current budget over the current an emitter at
+the chosen density, drawn as at least four instances (the kit draws each
+instance's area with a 10 % spread). L_E is then set so that the real part
+of the input impedance equals that of Zs_opt. The plan asks for equal real
+parts of the admittances, but for npn13G2 Re{Y_in} peaks under G_s,opt
+(at 0.2 mA an emitter, 10 emitters, it reaches 2.56 mS at 200 pH against a
+G_s,opt of 3.49 mS), so that condition has no root. The impedances have
+one, because Re{Z_in} grows as about omega_T L_E.
+
+Step 2 gives the first stage of each form, listed below for the 2.0 mA
+budget at tt (``build/design/noise_match.tcl``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 14 20 16
+
+   * - form
+     - Q1
+     - per emitter mA
+     - L_E pH
+     - Zs_opt ohm
+     - NF_min dB
+   * - pi
+     - 11 x Nx 1
+     - 0.182
+     - 207.9
+     - 126.1 + j132.0
+     - 0.532
+   * - L-match
+     - 4 x Nx 7
+     - 0.071
+     - 124.9
+     - 40.7 + j60.2
+     - 0.609
+
+The check of step 2 is a second simulation. ``tests/design.test`` simulates
+Q1 with the ideal input network of each form, at 2.0 and 1.2 mA, and finds
+the simulated S_opt at the 50 ohm port within 0.1 of conj(S11) and of the
+equations' value at both budgets (cases ``design-sopt-s11-*`` and
+``design-sopt-equations-*``). The test loads the collector with 25 ohm for
+the pi form and 10 ohm for the L-match form, and L_E is found for that load,
+because a simultaneous match exists only with a low load impedance.
+
+4 Input forms and the choice
+============================
+
+The 90 fF pad across the 50 ohm source leaves 40.30 - j19.77 ohm behind it,
+so an L-match that starts with the pad only reaches 40.3 ohm. The L-match
+form (pad, C_in, L_B) therefore runs Q1 at the density where Re{Zs_opt}
+falls to 40.3 ohm within the 2.0 mA budget, 0.071 mA an emitter in 28
+emitters. The pi form (pad, C_in, L_B and C_b at the base) runs Q1 at
+J_C,opt and steps 40.3 ohm up to Re{Zs_opt} with C_b.
+
+The interstage is a shunt L_1 at the Q1 collector and a series C_1 to Q2.
+Q2's input is more capacitive than a conjugate match of that topology
+allows, so C_1 is sized as a DC block and L_1 resonates the collector node.
+An rppd R_d in series with the 4 pF bypass of L_1 de-Qs L_1 below the band,
+and a 1 pF bypass without R_d holds the band. The output is a shunt L_2 at
+the Q3 collector, a series C_2A and a shunt C_2B at the pad. Q3 alone is tens
+of kohm, so an rppd R_2 across L_2 sets the collector resistance to
+50 (1 + Q^2) ohm with Q = 2. A 1 kohm rppd from the output pad to ground is
+its DC return and keeps |S22| under 1 far below the band, where the blocked
+ports alone leave mu at 1.000001.
+
+The equations hold Y_in with the collector shorted. On the schematic the
+resonant interstage load moves Q1's input through C_mu, and left S11 at
+about -1.5 dB. Each candidate is therefore refined on the whole schematic at
+tt by a Nelder-Mead search (``stelix/design/tune.tcl``) that scales the
+spiral diameters of L_E, L_B, L_1 and L_2 and the sides of C_1, C_2A and C_b
+(pi) or C_in (L-match). It minimises the largest in-band NF from ``.noise``
+plus penalties past |S11| 0.16, |S22| 0.2, S21 under 24 dB, and S21 at 15.5
+or 19.2 GHz above its band-centre value. A spiral may not fall under its
+least diameter or grow past 160 um.
+
+A candidate whose S21 at slow_hot on the schematic reaches 21 dB (the 19 dB
+extracted target of the plan and 2 dB for the layout) beats one that does
+not; of two that reach it the lower NF at tt wins, and of two that do not the
+higher S21. The candidates are listed below.
+
+FORMS_TABLE
+
+5 Noise sources of Q1
+=====================
+
+The second reference's study (Table II) is repeated for Q1 at its bias, 11 x
+npn13G2 Nx 1 at 2.0 mA in all and V_CE 1.2 V at tt, on the Pi model of
+Section 3 without L_E. The sources are switched off one after another in the
+reference's order (r_bi, r_bx, r_e, r_c, then the collector shot noise
+i_n2), and each step's fall of F_min - 1 and of R_n is that source's share.
+The base shot noise i_n1 holds what is left. The kit's substrate resistors,
+which the reference's model lacks, are switched off after r_c and hold
+under 0.1 %. The result of ``tclsh stelix/design/noise_match.tcl --study
+blocks/lna/sizing.tcl`` is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - source
+     - F_min - 1, 1 GHz
+     - R_n, 1 GHz
+     - F_min - 1, 17.35 GHz
+     - R_n, 17.35 GHz
+   * - r_bi
+     - 17.0 %
+     - 32.1 %
+     - 23.5 %
+     - 31.9 %
+   * - r_bx
+     - 7.9 %
+     - 12.7 %
+     - 17.0 %
+     - 12.6 %
+   * - r_e
+     - 9.6 %
+     - 13.8 %
+     - 16.7 %
+     - 13.7 %
+   * - r_c
+     - 0.0 %
+     - 0.0 %
+     - 6.7 %
+     - 0.1 %
+   * - i_n2, collector shot noise
+     - 62.2 %
+     - 41.5 %
+     - 34.5 %
+     - 41.5 %
+   * - i_n1, base shot noise
+     - 3.3 %
+     - 0.0 %
+     - 1.6 %
+     - 0.0 %
+
+NF_min is 0.275 dB at 1 GHz and 0.554 dB at 17.35 GHz, and R_n is 19.5 ohm
+at both. As in the reference, r_bi leads the resistors and r_e is not
+negligible (17 % of F_min - 1 and 14 % of R_n at 17.35 GHz), which is why
+the equations keep it. Unlike the reference's SiGe device, whose base shot
+noise gives a third of F_min - 1 at 1 GHz, npn13G2 has a current gain near
+700 at this bias, so its base shot noise is small and its collector shot
+noise leads at both frequencies. r_c matters only at 17.35 GHz.
