@@ -18,9 +18,13 @@ run signoff/primitives.toml``: the guard ring, the common-centroid npn13G2
 pair, the HBT current mirror, the cap_cmim array, the rppd ladder, the
 TopMetal2 pad and the octagonal TopMetal2 spiral with its lumped model and
 its own extraction. The spiral covers R8 and R9 for its own cells and parts
-of R7 and S1. Every other row reads "not built yet" and names the test or
-run that is planned to cover it. Sections 5 and 6 keep the changes that the
-primitives made to the plan and the cases found in them.
+of R7 and S1. The LNA is sized by ``make size`` and exists as a schematic
+with its bias, held to the rows by ``signoff run signoff/lna.toml`` at
+schematic level, which covers R1, R2, R3, R5, R7 and R10 and part of R11.
+Every other row reads "not built yet" and names the test or run that is
+planned to cover it. Sections 5 and 6 keep the changes that the primitives
+made to the plan and the cases found in them, and Section 7 those of the
+sizing.
 
 2 Findings of the first design review
 =====================================
@@ -625,7 +629,7 @@ is described with its reasons in ``doc/noise_match.rst``.
   10 emitters at 0.2 mA an emitter).
 - **D2** The equations hold Y_in with the collector shorted. On the
   schematic the resonant interstage load moves Q1's input through C_mu and
-  left S11 near -1.5 dB, so each candidate is refined on the schematic at tt
+  left |S11| between 0.63 and 0.89 before refinement, so each candidate is refined on the schematic at tt
   by a Nelder-Mead search over the spiral diameters and capacitor sides.
 - **D3** Q2's input is more capacitive than a conjugate shunt-L, series-C
   match allows, so C_1 starts as a DC block and L_1 resonates the collector

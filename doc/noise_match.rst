@@ -38,7 +38,8 @@ The steps are listed below.
      - ``blocks/lna/lna.spice``
 
 The figures in this document come from the ``make size`` run of 2026-12-22
-unless a section names another run.
+unless a section names another run. Sections 5 and 6 come from
+``signoff sim signoff/lna.toml`` on the netlist that run wrote.
 
 2 Optimum collector current density
 ===================================
@@ -207,8 +208,8 @@ its DC return and keeps |S22| under 1 far below the band, where the blocked
 ports alone leave mu at 1.000001.
 
 The equations hold Y_in with the collector shorted. On the schematic the
-resonant interstage load moves Q1's input through C_mu, and left S11 at
-about -1.5 dB. Each candidate is therefore refined on the whole schematic at
+resonant interstage load moves Q1's input through C_mu, and left |S11|
+between 0.63 and 0.89 (-4.0 to -1.0 dB) before refinement. Each candidate is therefore refined on the whole schematic at
 tt by a Nelder-Mead search (``stelix/design/tune.tcl``) that scales the
 spiral diameters of L_E, L_B, L_1 and L_2 and the sides of C_1, C_2A and C_b
 (pi) or C_in (L-match). It minimises the largest in-band NF from ``.noise``
@@ -221,9 +222,236 @@ extracted target of the plan and 2 dB for the layout) beats one that does
 not; of two that reach it the lower NF at tt wins, and of two that do not the
 higher S21. The candidates are listed below.
 
-FORMS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 16 18 16 16
 
-5 Noise sources of Q1
+   * - form
+     - Q2
+     - Q3
+     - S21 slow_hot dB
+     - NF tt dB
+     - |S11| tt
+   * - pi
+     - 1 x Nx 10
+     - 1 x Nx 8
+     - 24.48
+     - 2.15
+     - 0.159
+   * - pi
+     - 2 x Nx 10
+     - 1 x Nx 8
+     - 23.81
+     - 2.06
+     - 0.159
+   * - pi
+     - 2 x Nx 10
+     - 1 x Nx 10
+     - 23.79
+     - 2.05
+     - 0.158
+   * - pi, kept
+     - 3 x Nx 10
+     - 1 x Nx 8
+     - 22.63
+     - 1.96
+     - 0.157
+   * - pi
+     - 3 x Nx 10
+     - 1 x Nx 10
+     - 22.17
+     - 1.97
+     - 0.158
+   * - L-match
+     - 1 x Nx 10
+     - 1 x Nx 8
+     - 15.35
+     - 3.33
+     - 0.160
+   * - L-match
+     - 2 x Nx 10
+     - 1 x Nx 8
+     - 16.55
+     - 2.91
+     - 0.159
+   * - L-match
+     - 2 x Nx 10
+     - 1 x Nx 10
+     - 15.62
+     - 3.25
+     - 0.160
+   * - L-match
+     - 3 x Nx 10
+     - 1 x Nx 8
+     - 18.10
+     - 2.41
+     - 0.097
+   * - L-match
+     - 3 x Nx 10
+     - 1 x Nx 10
+     - 17.96
+     - 2.56
+     - 0.150
+
+Every pi candidate reaches the 21 dB floor and no L-match candidate does.
+The L-match form's first stage runs at 0.071 mA an emitter, where f_T is
+lower, and its 28 emitters load the interstage with more capacitance, so the
+refinement cannot hold S21 while it matches the input. The pi candidate of
+least NF at tt, with Q2 as three npn13G2 Nx 10 and Q3 as one Nx 8, is kept.
+Its refinement took |S11| from 0.63 to 0.157 at the cost of 0.04 dB of NF
+(1.92 to 1.96 dB at tt) in 201 evaluations.
+
+5 Kept design
+=============
+
+The sizes of ``blocks/lna/sizing.tcl`` are listed below. Inductances and Q
+are the spiral model's at 17.35 GHz and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - element
+     - drawn
+     - value
+   * - Q1
+     - 11 x npn13G2 Nx 1
+     - 2.0 mA, 0.182 mA an emitter
+   * - L_E
+     - one turn, w 6 um, d 82.23 um
+     - 192.6 pH, Q 19.0; 12.8 pH of feed wire comes on top in the layout
+   * - L_B
+     - two turns, w 8 um, d 84.02 um
+     - 724.5 pH, Q 22.9
+   * - C_in, C_b
+     - cap_rfcmim 25.77 um, cap_cmim 6.04 um
+     - 1.00 pF, 55.7 fF
+   * - pad and top-up
+     - cap_rfcmim 7.69 um
+     - 90 fF
+   * - L_1
+     - two turns, w 6 um, d 55.29 um
+     - 439.1 pH, Q 18.3
+   * - C_1
+     - cap_rfcmim 30.55 um
+     - 1.40 pF
+   * - R_f1, R_d
+     - rppd 2 x 4.74 um, rppd 10 x 0.89 um
+     - 650 ohm, 30 ohm
+   * - C_f1, C_d
+     - cap_cmim 25.77 um, cap_cmim 51.59 um
+     - 1.0 pF, 4.0 pF
+   * - Q2, Q3
+     - 3 x npn13G2 Nx 10, 1 x npn13G2 Nx 8
+     - 1.9 mA target
+   * - L_2
+     - two turns, w 10 um, d 88.43 um
+     - 767.4 pH, Q 24.7
+   * - R_2, R_out
+     - rppd 2 x 1.66 um, rppd 1 x 3.6 um
+     - 250 ohm, 1 kohm
+   * - C_2A, C_2B
+     - cap_rfcmim 8.41 um, cap_cmim 5.11 um
+     - 107 fF, 40 fF
+
+The schematic's figures from ``signoff sim signoff/lna.toml BENCH
+--schematic`` at each corner are listed below (2.5 V unless marked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - S21, least in band
+     - 25.81 dB
+     - 22.63 dB
+     - 28.57 dB
+   * - S21 at 2.25 V
+     - 25.55 dB
+     - 22.21 dB
+     - 28.42 dB
+   * - NF, largest in band
+     - 1.96 dB
+     - 2.59 dB
+     - 1.37 dB
+   * - S11, largest in band
+     - -16.10 dB
+     - -16.05 dB
+     - -11.56 dB
+   * - S22, largest in band
+     - -14.91 dB
+     - -19.20 dB
+     - -11.03 dB
+   * - supply current
+     - 4.63 mA
+     - 5.06 mA
+     - 4.00 mA
+   * - mu, least from 0.1 to 60.3 GHz
+     - 1.105 at 3.80 GHz
+     - 1.095 at 3.31 GHz
+     - 1.116 at 4.27 GHz
+   * - largest V_CE
+     - 1.269 V
+     - 1.311 V
+     - 1.469 V
+   * - largest V_CE at 2.75 V
+     - 1.473 V
+     - 1.426 V
+     - 1.616 V
+
+The largest V_CE at 2.75 V misses 1.6 V at fast_cold on Q1, whose R_f1 drop
+is PTAT. That row is listed in ``signoff/pending``.
+
+6 Gain by stage
+===============
+
+``benches/budget.sp`` splits the gain at 17.35 GHz into voltage ratios
+between the Q1 base, the Q1 collector, the Q2 base and the Q3 collector,
+which add up to S21. Its results from ``signoff sim signoff/lna.toml budget
+--schematic`` are listed below, with the spirals at the corner temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - stage
+     - tt
+     - slow_hot
+     - fast_cold
+   * - input match, EMF / 2 to Q1 base
+     - 0.94 dB
+     - 1.25 dB
+     - 2.29 dB
+   * - first stage, Q1 base to collector
+     - 15.15 dB
+     - 12.27 dB
+     - 16.00 dB
+   * - interstage, Q1 collector to Q2 base
+     - -0.83 dB
+     - -0.79 dB
+     - -0.86 dB
+   * - cascode, Q2 base to Q3 collector
+     - 17.85 dB
+     - 16.72 dB
+     - 18.89 dB
+   * - output match, Q3 collector to the 50 ohm load
+     - -7.05 dB
+     - -6.53 dB
+     - -7.68 dB
+   * - S21 at 17.35 GHz
+     - 26.06 dB
+     - 22.93 dB
+     - 28.63 dB
+
+From tt to slow_hot the first stage loses 2.9 dB, as f_T falls from 153 to
+107 GHz at J_C,opt, and the cascode 1.1 dB, while the passive stages move by
+under 0.6 dB. ``lna-budget-against-sp`` holds the total at tt against the
+.sp figure within 0.05 dB.
+
+7 Noise sources of Q1
 =====================
 
 The second reference's study (Table II) is repeated for Q1 at its bias, 11 x

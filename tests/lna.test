@@ -18,7 +18,13 @@ proc lna_sim {bench corner {at ""} {netlist ""}} {
         if {$netlist ne ""} {
             lappend command -D netlist=$netlist
         }
+        # signoff sim exits 1 when a row is missed, which a patched copy
+        # is meant to do, so only a run that printed no figures fails
         set failed [catch {exec {*}$command 2>@1} output]
+        if {$failed && [string match "*Not a sign-off.*" $output]
+                && ![string match "*ngspice: ERROR*" $output]} {
+            set failed 0
+        }
         set runs [dict create]
         if {!$failed} {
             set folder build/signoff/lna.sim.$bench/spec/$bench

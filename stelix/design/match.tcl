@@ -454,13 +454,8 @@ proc stelix::match_main {arguments} {
     puts "match: kept the [dict get $best form] form, wrote [dict get $options --write]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
-        && ![info exists ::stelix_match_main]} {
-    set ::stelix_match_main 1
-    lappend auto_path [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    package require stelix
-    if {[catch {stelix::match_main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+# tclsh stelix/design/match.tcl ..., from the project root
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [info script]] main.tcl]
+    stelix_step_main [info script] stelix::match_main
 }

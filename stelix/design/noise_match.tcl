@@ -707,13 +707,8 @@ proc stelix::noise_match_main {arguments} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
-        && ![info exists ::stelix_noise_match_main]} {
-    set ::stelix_noise_match_main 1
-    lappend auto_path [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    package require stelix
-    if {[catch {stelix::noise_match_main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+# tclsh stelix/design/noise_match.tcl ..., from the project root
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [info script]] main.tcl]
+    stelix_step_main [info script] stelix::noise_match_main
 }

@@ -10,7 +10,7 @@ Vc1     c1  vss dc {v_c1}
 Ve1     e1  vss dc {v_e1}
 Vc2     c2  vss dc {v_c2}
 Vc3     c3  vss dc {v_c3}
-* bias HBT nets, each V_CE 0.1 V, under every RF device's
+* bias HBT nets at 0.1 V of V_CE, below every RF device
 Vqa     bias_nb vss     dc 0.1
 Vqb     bias_cb bias_ne dc 0.1
 Vqbe    bias_ne vss     dc 0.2

@@ -153,7 +153,33 @@ open ring side and a mirror row whose reference and output units no longer
 share a centroid, which lvs cannot see. These faults run only the test file
 that guards them (`tclsh tests/all.tcl layout`, for example).
 
-## 5 Repository
+## 5 LNA
+
+The 17.35 GHz LNA is sized by code from the noise-parameter equations of
+the reference paper, at the collector current density of least NF_min from
+an ngspice sweep, and refined on its schematic (`doc/noise_match.rst`). The
+kept design has the pi input form, Q1 as 11 npn13G2 of one emitter at 2.0
+mA, and a cascode of three npn13G2 Nx 10 under one Nx 8. Its bias
+(`stelix/design/bias.tcl`) is a PTAT reference with start-up, one mirror
+for each stage, a V_BE stack for the cascode base, an enable and a decoded
+2-bit trim. The pins are listed below.
+
+| pin | role |
+|-----|------|
+| `in`, `out` | RF ports, DC-blocked; `out` returns to ground through 1 kohm |
+| `vdd`, `vss` | 2.5 V supply and ground, which is also the substrate |
+| `en` | high enables the bias; low stops the reference and pulls the base feeds low |
+| `trim1`, `trim0` | reference trim; the internal code is the pins XOR 01, so pins 00 give the middle code |
+
+`signoff run signoff/lna.toml` holds the schematic to every row through its
+`ROW/schematic` items, because the layout is not drawn yet. As `make` ran
+it on 2026-12-22 it ended in SIGNOFF OPEN. S21, NF, S11, the supply current,
+S21 at 2.25 V, mu and V_CE at 2.5 V hold on the schematic at the three
+corners. V_CE at 2.75 V reads 1.616 V at fast_cold and is listed, and the
+rows whose benches are not built yet (mc, wake and kick) are listed too.
+The enable and trim pins are driven at 2.5 V for now.
+
+## 6 Repository
 
 The folders are listed below.
 
