@@ -247,3 +247,28 @@ case lna-budget-against-sp {budget.sp's S21 at 17.35 GHz equals the .sp figure o
     puts "    budget.sp $total dB, .sp $centre dB at 17.35 GHz"
     expr {abs($total - $centre) <= 0.05}
 } -result 1
+
+# ==================================================================
+# Choice of the candidate
+# ==================================================================
+
+proc lna_score {gain nf} {
+    return [dict create s21_slow_hot_db $gain nf_tt_db $nf s11_tt 0.15]
+}
+
+foreach {label first second expected} {
+    floor-both-lower-nf      {21.5 2.0}   {23.0 2.2}   1
+    floor-both-lower-nf-swap {23.0 2.2}   {21.5 2.0}   0
+    floor-one-reaches        {21.0 3.0}   {20.99 1.0}  1
+    floor-one-reaches-swap   {20.99 1.0}  {21.0 3.0}   0
+    floor-neither-gain       {20.5 3.0}   {20.0 1.0}   1
+    floor-neither-gain-swap  {20.0 1.0}   {20.5 3.0}   0
+} {
+    case lna-choice-$label "match_better on S21 $first against $second" -body {
+        stelix::match_better [lna_score {*}$first] [lna_score {*}$second]
+    } -result $expected
+}
+
+case lna-choice-garbled {a score without its S21 stops the choice} -body {
+    stelix::match_better [dict create nf_tt_db 2.0] [lna_score 22.0 2.0]
+} -returnCodes error -match glob -result {*s21_slow_hot_db*}

@@ -137,7 +137,7 @@ proc stelix::tune_apply {sizing variables point} {
         } else {
             # the capacitance of the scaled side, drawn again so that
             # cap_rfcmim keeps to its range by splitting
-            set side [expr {max($value, 1.2)}]
+            set side $value
             set capacitance [expr {[dict get $element units] * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
             set element [mim_for $key $capacitance [expr {[dict get $element device] eq "cap_rfcmim" || $side >= [lindex $rfmim_range 0]}]]
         }
