@@ -15,17 +15,19 @@ tcltest::configure -verbose {error} -tmpdir [file join $root build tests]
 lappend auto_path [file join $root stelix]
 package require stelix
 
-set passed {}
-set failed {}
+# Case bodies run at global level, so these names must not be
+# ones that a body may set.
+set case_passed {}
+set case_failed {}
 
 proc case {name description args} {
     set failures $::tcltest::numTests(Failed)
     set skips $::tcltest::numTests(Skipped)
     uplevel 1 [list tcltest::test $name $description {*}$args]
     if {$::tcltest::numTests(Failed) > $failures || $::tcltest::numTests(Skipped) > $skips} {
-        lappend ::failed $name
+        lappend ::case_failed $name
     } else {
-        lappend ::passed $name
+        lappend ::case_passed $name
     }
 }
 
@@ -73,7 +75,7 @@ foreach line [split [read $handle] \n] {
 close $handle
 
 set fatal 0
-foreach name $failed {
+foreach name $case_failed {
     if {$name in $misses} {
         puts "listed miss: $name"
     } else {
@@ -82,11 +84,11 @@ foreach name $failed {
     }
 }
 foreach name $misses {
-    if {$name in $passed} {
+    if {$name in $case_passed} {
         puts "FAILED: $name passes but signoff/pending still lists it as a miss"
         set fatal 1
     }
 }
 
-puts "[llength $passed] passed, [llength $failed] failed"
+puts "[llength $case_passed] passed, [llength $case_failed] failed"
 exit $fatal

@@ -547,9 +547,9 @@ case bias-hand-rppd {rcomp1 and rs_q1 within 0.5 % of their values} -body {
 case bias-no-startup {without the injector the wake figure fails} -body {
     set deck [stelix::bias_deck $bias_tuned(2p0) slow_hot -analysis wake -temp -40 -vdd 2.25]
     set deck [regsub -line {^Xbias_mp_st .*$} $deck {}]
-    set failed [catch {stelix::spice_run [file join build tests bias_2p0] no_startup $deck} message]
+    set stopped [catch {stelix::spice_run [file join build tests bias_2p0] no_startup $deck} message]
     set output [stelix::read_text [file join build tests bias_2p0 no_startup.log]]
     regexp -line {^deviation_end = (\S+)} $output - deviation
-    list $failed [string match {*settled*failed*} $message] [expr {$deviation > 0.9}] \
+    list $stopped [string match {*settled*failed*} $message] [expr {$deviation > 0.9}] \
         [catch {stelix::bias_figures $output wake}]
 } -result {1 1 1 1}
