@@ -508,6 +508,6 @@ NF_min is 0.275 dB at 1 GHz and 0.554 dB at 17.35 GHz, and R_n is 19.5 ohm
 at both. As in the reference, r_bi leads the resistors and r_e is not
 negligible (17 % of F_min - 1 and 14 % of R_n at 17.35 GHz), which is why
 the equations keep it. Unlike the reference's SiGe device, whose base shot
-noise gives a third of F_min - 1 at 1 GHz, npn13G2 has a current gain near
-700 at this bias, so its base shot noise is small and its collector shot
+noise gives a third of F_min - 1 at 1 GHz, npn13G2 has a current gain of
+804 at this bias, so its base shot noise is small and its collector shot
 noise leads at both frequencies. r_c matters only at 17.35 GHz.

@@ -663,7 +663,8 @@ proc stelix::noise_study {sizing_path folder} {
     set nx [dict get $sizing q1_nx]
     set count [dict get $sizing q1_count]
     set op [hbt_operating_point $nx [expr {[dict get $sizing i1] / $count}] tt $folder]
-    set lines [list [format "noise_study: Q1 %d x Nx %d at %.3f mA, tt" $count $nx [expr {[dict get $sizing i1] * 1e3}]]]
+    set lines [list [format "noise_study: Q1 %d x Nx %d at %.3f mA, tt, current gain %.0f" $count $nx \
+        [expr {[dict get $sizing i1] * 1e3}] [expr {[dict get $op ic] / [dict get $op ib]}]]]
     foreach frequency {1e9 17.35e9} {
         set study [noise_contributions $op $count $frequency]
         lappend lines [format "noise_study: %.2f GHz  NF_min %.3f dB  Rn %.2f ohm" [expr {$frequency / 1e9}] \
