@@ -272,3 +272,44 @@ foreach {label first second expected} {
 case lna-choice-garbled {a score without its S21 stops the choice} -body {
     stelix::match_better [dict create nf_tt_db 2.0] [lna_score 22.0 2.0]
 } -returnCodes error -match glob -result {*s21_slow_hot_db*}
+
+# ==================================================================
+# Noise source study
+# ==================================================================
+#
+# A series resistor R at the device temperature T adds R T / 290 to
+# R_n, so the resistors' shares of R_n at 1 GHz follow by hand from
+# the operating point, and the shares of each column add up to 100 %.
+
+proc lna_study {} {
+    return [lnabench_once_lna study {
+        set sizing [lna::read_sizing blocks/lna/sizing.tcl]
+        set count [dict get $sizing q1_count]
+        set op [stelix::hbt_operating_point [dict get $sizing q1_nx] \
+            [expr {[dict get $sizing i1] / $count}] tt [tcltest::makeDirectory lna_study]]
+        list $op $count [stelix::noise_contributions $op $count 1e9]
+    }]
+}
+
+foreach resistor {rbi rbx re} {
+    case lna-study-$resistor "the $resistor share of R_n at 1 GHz is $resistor T / 290 over R_n" -body {
+        lassign [lna_study] op count study
+        set hand [expr {100 * [dict get $op $resistor] / $count * [dict get $op tdev] / 290.0
+            / [dict get $study all rn]}]
+        expr {abs([dict get $study shares $resistor rn] - $hand) < 0.01 * $hand}
+    } -result 1
+}
+
+foreach column {fmin rn} {
+    case lna-study-sum-$column "the shares of $column add up to 100 %" -body {
+        set sum 0.0
+        dict for {source share} [dict get [lindex [lna_study] 2] shares] {
+            set sum [expr {$sum + [dict get $share $column]}]
+        }
+        expr {abs($sum - 100) < 1e-6}
+    } -result 1
+}
+
+case lna-study-missing {the study of a missing sizing file stops} -body {
+    stelix::noise_study tests/cases/nothing_here.tcl [tcltest::makeDirectory lna_study_missing]
+} -returnCodes error -match glob -result {*no file*}
