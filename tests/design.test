@@ -474,14 +474,16 @@ foreach {label capacitance result} [list \
     } -result $result
 }
 
-# l = (R - 2 x 35 / w) (w + 0.006) / 260 = 4.7449 um, on a 10 nm grid
+# l = (R - 70 / w) (w + 0.012) / 260 = 4.7592 um, on a 10 nm grid.
+# The 12 nm of width is what ngspice's rppd reads: 647.55 ohm for w 2,
+# l 4.74 um against 647.52 by this form.
 case design-rppd-hand {650 ohm at w 2 um} -body {
     dict get [stelix::rppd_for R 650.0 2.0] l
-} -result 4.74
+} -result 4.76
 
 foreach {label resistance result} {
-    past     197.8  {stelix: R of 197.8 ohm needs an rppd under 0.5 um long at w 1 um}
-    inside   198.1  accepted
+    past     198.3  {stelix: R of 198.3 ohm needs an rppd under 0.5 um long at w 1 um}
+    inside   198.6  accepted
     negative -100.0 {stelix: R of -100.0 ohm needs an rppd under 0.5 um long at w 1 um}
 } {
     case design-rppd-least-$label "rppd_for of $resistance ohm at w 1 um" -body {

@@ -46,15 +46,10 @@ proc lnabench_signoff {bench stand_in corner} {
     return [lnabench_text build/signoff/lnabench_attenuator.sim.$bench/spec/$bench/$corner/run.log]
 }
 
-# stelix::spice_run with a check of its own for Error lines of the
-# control script, which stelix::spice_run lets through for now (case
-# lnabench-spice-run-control-error)
+# stelix::spice_run in a run folder of the label; it fails on Error
+# lines of the control script (case lnabench-spice-run-control-error)
 proc lnabench_spice {label name deck} {
-    set output [stelix::spice_run [tcltest::makeDirectory lnabench_$label] $name $deck]
-    if {[regexp -line {^\s*Error\y.*$} $output line]} {
-        error "lnabench: ngspice error in $label: $line"
-    }
-    return $output
+    return [stelix::spice_run [tcltest::makeDirectory lnabench_$label] $name $deck]
 }
 
 proc lnabench_figure {output name} {

@@ -180,12 +180,17 @@ proc stelix::bias_values {sizes} {
 # Element lines
 # ==================================================================
 
-# rppd length (um) of a resistance at tt, on a 10 nm step
-proc stelix::rppd_length {resistance width} {
+# rppd body length (um) of a resistance at tt, unrounded
+proc stelix::rppd_body_length {resistance width} {
     variable rppd_sheet
     variable rppd_heads
     variable rppd_width_bias
-    set length [expr {($resistance - $rppd_heads / $width) * ($width + $rppd_width_bias) / $rppd_sheet}]
+    return [expr {($resistance - $rppd_heads / $width) * ($width + $rppd_width_bias) / $rppd_sheet}]
+}
+
+# rppd length (um) of a resistance at tt, on a 10 nm step
+proc stelix::rppd_length {resistance width} {
+    set length [rppd_body_length $resistance $width]
     if {$length < 0.5} {
         error "stelix: [format %.1f $resistance] ohm needs an rppd of $width um shorter than 0.5 um"
     }

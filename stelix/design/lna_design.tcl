@@ -38,25 +38,15 @@ namespace eval stelix {
     # DC return of the output pad (ohm). It also keeps |S22| under 1
     # far below the band, where the blocked ports alone leave mu at 1.
     variable lna_output_return 1000.0
-
-    # rppd sheet resistance, head resistance per um of width, and the
-    # width grown by the kit model (ohm, ohm um, um)
-    variable rppd_sheet 260.0
-    variable rppd_head  35.0
-    variable rppd_grow  0.006
 }
 
 # rppd of resistance r at width w (um), b = 0
 proc stelix::rppd_for {name resistance {w 1.0}} {
-    variable rppd_sheet
-    variable rppd_head
-    variable rppd_grow
-    set body [expr {$resistance - 2 * $rppd_head / $w}]
-    set l [expr {round($body * ($w + $rppd_grow) / $rppd_sheet * 100.0) / 100.0}]
+    set l [rppd_body_length $resistance $w]
     if {$l < 0.5} {
         error [format "stelix: %s of %.1f ohm needs an rppd under 0.5 um long at w %g um" $name $resistance $w]
     }
-    return [dict create w $w l $l resistance $resistance]
+    return [dict create w $w l [format %.2f $l] resistance $resistance]
 }
 
 # ==================================================================

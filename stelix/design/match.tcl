@@ -49,7 +49,7 @@ proc stelix::pad_impedance {{capacitance ""}} {
     if {$capacitance eq ""} {
         set capacitance $pad_capacitance
     }
-    return [complex_inverse [list [expr {1.0 / $source_resistance}] [expr {[omega] * $capacitance}]]]
+    return [pad_impedance_at $capacitance [omega]]
 }
 
 # L-match form: pad, C_in and L_B in series. The pad sets the real
@@ -246,6 +246,13 @@ proc stelix::spiral_for {name inductance {turns_allowed ""} {widths ""}} {
 # Capacitors
 # ==================================================================
 
+# capacitance (F) of units square MIM units of side (um)
+proc stelix::mim_capacitance {side {units 1}} {
+    variable mim_area
+    variable mim_perimeter
+    return [expr {$units * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
+}
+
 # Square MIM unit(s) for capacitance. Above the cap_rfcmim lower size
 # the kit's RF model is used, whose series inductance matters at
 # 17.35 GHz; under it the kit's cap_cmim. Large values are split into
@@ -273,8 +280,7 @@ proc stelix::mim_for {name capacitance {rf 1}} {
         error [format "stelix: %s of %.2f fF is under the least cap_cmim" $name [expr {$capacitance * 1e15}]]
     }
     set device [expr {$rf && $side >= $least ? "cap_rfcmim" : "cap_cmim"}]
-    set drawn [expr {$units * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
-    return [dict create device $device w $side l $side units $units capacitance $drawn]
+    return [dict create device $device w $side l $side units $units capacitance [mim_capacitance $side $units]]
 }
 
 # ==================================================================
@@ -316,9 +322,7 @@ proc stelix::match_candidate {writer form stage cascode folder} {
     variable lna_cascode
     set lna_cascode $cascode
     set sizing [lna_design $form [dict get $stage per_emitter] tt $folder]
-    if {[info commands stelix::bias_tune] ne ""} {
-        dict set sizing bias [bias_tune [dict get $sizing bias] tt $folder]
-    }
+    dict set sizing bias [bias_tune [dict get $sizing bias] tt $folder]
     set sizing [match_finish [lna_tune $writer $sizing tt $folder]]
     set typical [dict get $sizing tuning after]
     set hot [tune_figures $writer $sizing slow_hot $folder]

@@ -117,8 +117,6 @@ proc stelix::tune_variables {form} {
 
 proc stelix::tune_apply {sizing variables point} {
     variable spiral_largest
-    variable mim_area
-    variable mim_perimeter
     variable rfmim_range
     foreach variable $variables factor $point {
         lassign $variable key field
@@ -137,9 +135,8 @@ proc stelix::tune_apply {sizing variables point} {
         } else {
             # the capacitance of the scaled side, drawn again so that
             # cap_rfcmim keeps to its range by splitting
-            set side $value
-            set capacitance [expr {[dict get $element units] * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
-            set element [mim_for $key $capacitance [expr {[dict get $element device] eq "cap_rfcmim" || $side >= [lindex $rfmim_range 0]}]]
+            set capacitance [mim_capacitance $value [dict get $element units]]
+            set element [mim_for $key $capacitance [expr {[dict get $element device] eq "cap_rfcmim" || $value >= [lindex $rfmim_range 0]}]]
         }
         dict set sizing $key $element
     }
