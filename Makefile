@@ -11,7 +11,7 @@ SOURCES   := $(wildcard stelix/*.tcl stelix/layout/*) cells/build.tcl cells/prim
 SPIRALS   := $(patsubst cells/%.spice,%,$(wildcard cells/stx_spiral_*.spice))
 EXTRACTED := $(SPIRALS:%=build/pex/%.spice)
 
-.PHONY: all cells pex size lna signoff test clean
+.PHONY: all cells pex size lna control signoff test clean
 
 all: signoff
 
@@ -65,14 +65,29 @@ blocks/lna/lna.spice: blocks/lna/sizing.tcl blocks/lna/schematic.tcl stelix/desi
 lna: blocks/lna/lna.spice
 
 # ------------------------------------------------------------------
+# Tile register for d_cosim
+# ------------------------------------------------------------------
+#
+# vlnggen exits 0 even when Verilator or g++ fails, so the rule
+# removes the old library first and checks that a new one exists.
+
+build/control/control.so: blocks/lna/control.v
+	rm -rf build/control/control.so build/control/control_obj_dir
+	mkdir -p build/control
+	cd build/control && ngspice vlnggen ../../blocks/lna/control.v > vlnggen.log 2>&1
+	test -f $@ || { tail -30 build/control/vlnggen.log; exit 1; }
+
+control: build/control/control.so
+
+# ------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------
 
-signoff: cells pex models/inductor2.lib lna
+signoff: cells pex models/inductor2.lib lna control
 	signoff run signoff/primitives.toml
 	signoff run signoff/lna.toml
 
-test: kpex models/inductor2.lib
+test: kpex models/inductor2.lib control
 	tclsh tests/all.tcl
 
 clean:
