@@ -40,6 +40,9 @@ namespace eval stelix {
         logic_p   {2    0.45 1}
         clamp_n   {2    0.45 1}
         clamp_p   {2    0.45 1}
+        receiver  {4    0.45 2}
+        load      {0.5  20   1}
+        pulldown  {0.5  80   1}
     }
 
     # rppd width (um) by use
@@ -234,6 +237,29 @@ proc stelix::bias_inverter {name in out} {
         [bias_mos ${name}_n nmos $out $in vss vss logic_n]]
 }
 
+# Input stage of a pin. The receiver pulls bias_in_NAME low against a
+# load of about 1 uA, so its trip point is near the NMOS threshold and
+# 1.2 V logic reads high. out follows the pin at full swing and outb
+# is its complement. A gated stage (gate bias_enb) turns its load and
+# its pull-down off and holds bias_in_NAME low while disabled, so that
+# no pin level leaves a path from vdd or from the pin's driver.
+proc stelix::bias_input {name pin out outb {gate ""}} {
+    set node bias_in_$name
+    set lines {}
+    if {$gate eq ""} {
+        lappend lines [bias_mos pd_$name nmos $pin vdd vss vss pulldown]
+        lappend lines [bias_mos ld_$name pmos $node vss vdd vdd load]
+    } else {
+        lappend lines [bias_mos pd_$name nmos $pin bias_en vss vss pulldown]
+        lappend lines [bias_mos ld_$name pmos $node $gate vdd vdd load]
+        lappend lines [bias_mos rst_$name nmos $node $gate vss vss logic_n]
+    }
+    lappend lines [bias_mos rx_$name nmos $node $pin vss vss receiver]
+    lappend lines {*}[bias_inverter inv_$name $node $out]
+    lappend lines {*}[bias_inverter buf_$name $out $outb]
+    return $lines
+}
+
 proc stelix::bias_nor {name a b out} {
     return [list \
         [bias_mos ${name}_pa pmos bias_${name}_m $a vdd vdd logic_p] \
@@ -271,7 +297,7 @@ proc stelix::bias_elements {sizes} {
     # Start-up. The injector feeds QA until the sense output lifts
     # bias_st over the weak pull-down.
     lappend lines {*}[bias_output sense bias_st $fingers_sense $r_degen_sense]
-    lappend lines [bias_mos pd_st nmos bias_st en vss vss weak]
+    lappend lines [bias_mos pd_st nmos bias_st bias_en vss vss weak]
     lappend lines [bias_mos mp_st pmos bias_nb bias_st vdd vdd injector]
 
     # Q1 and Q2 mirrors. The follower holds the reference device's
@@ -297,22 +323,25 @@ proc stelix::bias_elements {sizes} {
     lappend lines [bias_npn d1 bias_x1 bias_x1 vss]
     lappend lines [bias_cmim c3 b3 vss $c_cascode]
 
+    # input stages of the pins
+    lappend lines {*}[bias_input en en bias_en bias_enb]
+    lappend lines {*}[bias_input t1 trim1 bias_t1 bias_t1n bias_enb]
+    lappend lines {*}[bias_input t0 trim0 bias_t0 bias_t0n bias_enb]
+
     # enable
-    lappend lines {*}[bias_inverter inv_en en bias_enb]
-    lappend lines [bias_mos off_pg pmos bias_pg en vdd vdd clamp_p]
-    lappend lines [bias_mos off_st pmos bias_st en vdd vdd clamp_p]
+    lappend lines [bias_mos off_pg pmos bias_pg bias_en vdd vdd clamp_p]
+    lappend lines [bias_mos off_st pmos bias_st bias_en vdd vdd clamp_p]
     foreach n {1 2} {
         lappend lines [bias_mos off_g$n nmos bias_g$n bias_enb vss vss clamp_n]
         lappend lines [bias_mos off_f$n nmos bias_f$n bias_enb vss vss clamp_n]
     }
 
-    # trim decoder, internal code = pins XOR 01
-    lappend lines {*}[bias_inverter inv_t1 trim1 bias_trim1n]
-    lappend lines {*}[bias_inverter inv_t0 trim0 bias_trim0n]
-    lappend lines {*}[bias_nor nor0 trim1 bias_trim0n bias_sel0]
-    lappend lines {*}[bias_nor nor1 trim1 trim0 bias_sel1]
-    lappend lines {*}[bias_nor nor2 bias_trim1n bias_trim0n bias_sel2]
-    lappend lines {*}[bias_nor nor3 bias_trim1n trim0 bias_sel3]
+    # Trim decoder, internal code = pins XOR 01. While disabled the
+    # trim stages read pins 11, code 2, and the core is off.
+    lappend lines {*}[bias_nor nor0 bias_t1 bias_t0n bias_sel0]
+    lappend lines {*}[bias_nor nor1 bias_t1 bias_t0 bias_sel1]
+    lappend lines {*}[bias_nor nor2 bias_t1n bias_t0n bias_sel2]
+    lappend lines {*}[bias_nor nor3 bias_t1n bias_t0 bias_sel3]
 
     # collector and emitter of each HBT group
     set hbts {
