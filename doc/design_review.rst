@@ -19,12 +19,12 @@ pair, the HBT current mirror, the cap_cmim array, the rppd ladder, the
 TopMetal2 pad and the octagonal TopMetal2 spiral with its lumped model and
 its own extraction. The spiral covers R8 and R9 for its own cells and parts
 of R7 and S1. The LNA is sized by ``make size`` and exists as a schematic
-with its bias, held to the rows by ``signoff run signoff/lna.toml`` at
-schematic level, which covers R1, R2, R3, R5, R7 and R10 and part of R11.
-Every other row reads "not built yet" and names the test or run that is
-planned to cover it. Sections 5 and 6 keep the changes that the primitives
-made to the plan and the cases found in them, and Section 7 those of the
-sizing.
+with its bias, enable and trim, held to the rows by ``signoff run
+signoff/lna.toml`` at schematic level, which covers R1 to R5, R7, R10, S3
+and S5 and part of R11. Every other row reads "not built yet" and names the
+test or run that is planned to cover it. Sections 5 and 6 keep the changes
+that the primitives made to the plan and the cases found in them, Section 7
+those of the sizing and Section 8 those of the enable and trim control.
 
 2 Findings of the first design review
 =====================================
@@ -90,8 +90,9 @@ Its findings are listed below.
      - The base of Q3 is fed from a V_BE-referenced stack that the reference
        supplies, so it stops with the reference. No divider or ladder conducts
        with ``en`` low.
-     - not built yet (wake.sp idd_off_ua at the three corners, and sp.sp V_CE
-       of Q2 at 2.25 V and slow_hot)
+     - built. ``wake.sp`` prints idd_off_ua, held to the off_current_ua row
+       at the three corners on the schematic (Section 8), and
+       ``lna-vce-cascode-*`` holds V_CE of Q2 at 2.25 V
    * - **R5** A fixed cascode divider ratio has no window. Holding V_CE3 at
        1.6 V at 2.5 V and fast_cold leaves V_CE2 only 22 mV above 0.7 V at
        2.25 V and fast_cold, and at slow and cold V_CE3 reaches 1.61 V.
@@ -251,9 +252,11 @@ built. The cases are listed below.
      - wake_ns is measured against the supply current of the enabled
        operating point and fails when that current is never reached. wake.sp
        is run at slow, -40 C and 2.25 V in the crossings study.
-     - not built yet (wake.sp with the new measure at the three corners and
-       at slow, -40 C, 2.25 V, and a tcltest in which a reference without its
-       start-up path must fail wake_ns)
+     - built. ``wake.sp`` measures against the enabled operating point and
+       prints no wake_ns when the run ends outside 1 % or that point draws
+       under 1 mA. ``wake-no-startup`` runs a copy without the injector at
+       slow_hot, -40 C and 2.25 V and finds no wake_ns; the ``wake-lines-*``
+       cases hold the measure (Section 8)
    * - **S4** mu at the two ports can pass while the LNA oscillates between
        its stages. The mu test assumes that the LNA has no growing internal
        mode with 50 ohm at both ports, so a loop through the bias, supply or
@@ -271,12 +274,18 @@ built. The cases are listed below.
        devices conducting, against the 10 uA off row. The state of the
        register at power-up is undefined. The case holds.
      - high
-     - The register is drawn inside ``lna`` from sg13_hv gates, resets to
-       disabled with trim code 01, and has its input levels stated in the
-       datasheet. d_cosim drives only its inputs.
-     - not built yet (wake.sp from power-up with the drawn register, off
-       current at the stated input levels, and LVS of ``lna`` with the
-       register)
+     - The pins are static, each with an input stage of sg13_hv devices that
+       reads 1.2 V and 2.5 V logic and a pull-down, so that an open pin reads
+       low, and the internal trim code is the pin code XOR 01. The tile's
+       register ``blocks/lna/control.v`` resets to ``en`` low and pins 00 and
+       drives the pins in the benches through d_cosim at 1.2 V levels.
+     - built as the architecture now has it: static pins with input stages
+       inside ``lna`` and the register outside it (Section 8).
+       ``wake-pins-off-*`` holds the off current with each pin low, open, at
+       1.2 V and at 2.5 V, ``wake-raw-trim-pins`` shows that the off row
+       catches 2.5 V gates on the pins, ``control-*`` run the register under
+       Icarus and ``pins-lna`` holds the input levels. LVS of ``lna`` waits
+       for its layout
 
 4 V_CE over temperature with a PTAT reference
 =============================================
@@ -737,3 +746,120 @@ under -10 dB from 14.35 to 23.2 GHz at tt. The bias HBTs stayed at or under
 Q1 at 5 of 11 instances read S11 of -6.98 dB at tt, so the emitter_length
 fault fails s11_db as planned. The pad as one cap_rfcmim moved NF by 0.02 to
 0.04 dB against an ideal 90 fF.
+
+8 Enable, trim and the tile register
+====================================
+
+The enable and the trim were built with these departures from the plan.
+They are described with their figures in ``doc/lna_control.rst``.
+
+- **C1** Each pin has an input stage inside ``lna``. An NMOS receiver of
+  4 / 0.45 um pulls its node low against a PMOS load of about 1 uA, so the
+  trip point follows the NMOS threshold, and two inverters give the
+  full-swing signal and its complement. Every former use of a raw pin now
+  takes the internal signal.
+- **C2** The trim stages' loads and pull-downs are switched by the internal
+  enable, and a reset device holds each stage while disabled. The ``en``
+  pull-down is always on. An open trim pin therefore floats while the LNA is
+  disabled, which no state of the register gives.
+- **C3** The off current of ``wake.sp`` is the greatest supply current of
+  the four disabled register words 000 to 011, read in the transient before
+  the enable edge, rather than that of the reset state alone.
+- **C4** The trim and input-level rows of the project are stretch rows in
+  ``signoff/lna.toml``, held at every corner by ``tests/trim.test`` and
+  ``tests/pins.test``. A row that fails for want of a layout must be listed
+  in ``signoff/pending``, and the locked list admits only the rows of the
+  specification there.
+
+One fresh reviewer read the control design against the specification
+before it was built, and worked its cases with about 25 short ngspice runs
+on a copy of the netlist with the proposed input stages, and with a
+register built by vlnggen. Its findings are listed below. The figures are
+the reviewer's runs unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 28 24
+
+   * - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - **E1** An off current read in the reset state alone cannot see S5.
+       The netlist before this work drew 0.41 nA at fast_cold with ``en``
+       low and pins 00, but 202 uA with both trim pins at 1.2 V and 96 uA
+       with pins 10.
+     - high
+     - ``wake.sp`` loads the disabled words 001, 010 and 011 after reset and
+       prints the greatest of the four currents as idd_off_ua (C3). On the
+       earlier netlist it reads 202.5 uA at fast_cold
+       (``signoff sim signoff/lna.toml wake --schematic --corner fast_cold``)
+     - ``wake-raw-trim-pins``, ``wake-off-*``, ``wake-pins-off-*``
+   * - **E2** The pull-downs draw more than the stated 1 uA, and while
+       disabled they draw it from the register. At 1.2 V a w 0.5 l 40 um
+       device takes 2.0 uA at tt and 2.9 uA at fast_cold, -40 C.
+     - medium
+     - The pull-downs are w 0.5 l 80 um, 0.72 to 1.42 uA at 1.2 V over the
+       corners at -40 and 85 C, and those of the trim pins are off while
+       disabled (C2). With
+       ``en`` low the pin sources then give at most 5e-8 uA. An open trim
+       pin charged high discharges through its pull-down after the enable,
+       which for 1 pF of pin takes 1 to 3 us, and gives a wrong code until
+       then. No register state leaves a pin open, so this is accepted
+     - ``wake-pins-off-*`` prints the pin sources' current, and
+       ``trim-lna-pulldown`` the pull-downs' current
+   * - **E3** The trim ladder lies in QB's emitter, so it trims only the
+       PTAT part of the reference. A reference of PTAT plus V_BE / R, flat to
+       +-10 % over temperature, has a PTAT share of about 40 % at 27 C, so a
+       6 % step there moves the total by about 2.4 %. The need for that
+       reference is simulated: with fast devices at 85 C the netlist draws
+       6.14 mA at code 1. The rest is reasoning.
+     - high
+     - None here. The reference is today's PTAT core, whose steps are 5.3 to
+       6.6 % of the code 1 current. The temperature-flat reference must trim
+       a scale that both parts share, and the trim rows hold whatever it is
+     - ``trim-lna-*``; the crossings study
+   * - **E4** A wake measure by ``meas ... cross=last`` errors on a dead
+       reference, which voids the run and with it the off current. The
+       enabled current read as ``$&idd_on`` is gone once the next analysis
+       starts.
+     - medium
+     - The crossing is found by vector arithmetic and printed only when the
+       run ends inside 1 % and the enabled point draws at least 1 mA. The
+       enabled current is kept in a variable after the first operating point
+     - ``wake-no-startup``, ``wake-lines-end-outside``,
+       ``wake-lines-floor-*``
+   * - **E5** Verilator starts every register at zero, so the d_cosim bench
+       passes a register whose reset never acts. A register built that way by
+       vlnggen read en 0 and pins 00 throughout.
+     - medium
+     - None in the bench. The Icarus testbench checks the outputs with
+       ``!==`` under reset from time 0 and resets a loaded word
+       asynchronously
+     - ``control-icarus``, ``control-fault-reset_word``
+   * - **E6** The trip points lie at 0.49 to 0.71 V over the corners with
+       no hysteresis, about 70 mV inside the 0.42 and 0.78 V that 1.2 V
+       logic is often given.
+     - low
+     - The levels are measured over the corners at -40 and 85 C and 2.25
+       and 2.75 V by ``pins.sp`` and stated in the datasheet, held to 0.3 and
+       0.9 V against rail-to-rail 1.2 V logic. The pins are static, so no
+       hysteresis is added
+     - ``pins-lna``, ``pins-rows-*``
+   * - **E7** A transient that started enabled would pass wake_ns at once.
+       This is reasoning.
+     - low
+     - The off current comes from the same transient before the enable edge
+       (C3), so such a run fails the off row
+     - ``wake-off-row-*``
+
+The reviewer also found these cases sound. From the disabled state at -40 C
+and 2.25 V the reference started 249, 277 and 306 ns after the enable edge
+at fast, typical and slow devices, and with the input stages and 1.2 V
+levels the same. The injector was off in the enabled state, its gate within
+30 mV of vdd. With ``en`` low or open and each trim pin low, open, at 1.2 V
+or at 2.5 V the supply drew 0.3 to 1.9 nA. ``en`` at 1.2 V gave the same
+supply current as at 2.5 V, and pins 00 or open gave code 1. The trim steps
+rose at every point run. A netlist without the injector reached 3.49 mA at
+its operating point while its transient stayed at 50 nA.
+

@@ -9,21 +9,22 @@ This release holds every primitive of the LNA: the substrate guard ring, the
 common-centroid npn13G2 pair, the HBT current mirror, the cap_cmim array, the
 rppd ladder, the TopMetal2 signal pad and the octagonal TopMetal2 spiral with
 its lumped model and its own extraction. The LNA is sized by code and exists
-as a schematic with its bias, signed off at schematic level; its layout and
-the mixer follow.
+as a schematic with its bias, enable and trim, signed off at schematic
+level, together with the tile register that drives its control pins; its
+layout and the mixer follow.
 
 ## 1 Set-up
 
-The project runs on a machine with Magic, KLayout, ngspice, Python 3.12, the
-IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which
-the project needs and does not ship. `make kpex` installs KLayout-PEX 0.6.12
+The project runs on a machine with Magic, KLayout, ngspice, Verilator, Icarus
+Verilog, g++, Python 3.12, the IHP SG13G2 kit under `$PDK_ROOT` and the
+sign-off command `signoff`, which the project needs and does not ship. `make kpex` installs KLayout-PEX 0.6.12
 into `build/venv/kpex` from Python 3.12 (`KPEX_PYTHON`, by default
 `/root/.pyenv/versions/3.12.1/bin/python3.12`). Two commands cover the work:
 
 | command     | what it does                                                    |
 |-------------|-----------------------------------------------------------------|
-| `make`      | draws every cell into `build/gds/`, extracts the spirals into `build/pex/`, writes `blocks/lna/lna.spice` and runs `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` |
-| `make test` | installs KLayout-PEX if needed and runs the test suite `tests/all.tcl`, whose last line is `N passed, N failed` |
+| `make`      | draws every cell into `build/gds/`, extracts the spirals into `build/pex/`, writes `blocks/lna/lna.spice`, builds the tile register's d_cosim library `build/control/control.so` and runs `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` |
+| `make test` | installs KLayout-PEX and builds the register library if needed, and runs the test suite `tests/all.tcl`, whose last line is `N passed, N failed` |
 | `make size` | reruns the LNA sizing steps and rewrites `blocks/lna/sizing.tcl` (about 12 minutes on 8 cores); `make` only reads it |
 
 Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
@@ -151,7 +152,11 @@ capacitor array left floating and the ladder's tap labels moved one joint.
 The test suite catches the pair's dummies moved in from the row ends, an
 open ring side and a mirror row whose reference and output units no longer
 share a centroid, which lvs cannot see. These faults run only the test file
-that guards them (`tclsh tests/all.tcl layout`, for example).
+that guards them (`tclsh tests/all.tcl layout`, for example). Five more
+patches under `tests/faults/` are applied to copies by the test suite
+itself: three faults of the tile register, which its Icarus testbench must
+fail, and two of the LNA's bias (no start-up injector, a trim decoder on
+the raw pins), which the wake bench must fail.
 
 ## 5 LNA
 
@@ -162,22 +167,45 @@ kept design has the pi input form, Q1 as 11 npn13G2 of one emitter at 2.0
 mA, and a cascode of three npn13G2 Nx 10 under one Nx 8. Its bias
 (`stelix/design/bias.tcl`) is a PTAT reference with start-up, one mirror
 for each stage, a V_BE stack for the cascode base, an enable and a decoded
-2-bit trim. The pins are listed below.
+2-bit trim. Each control pin has an input stage that reads 1.2 V and 2.5 V
+logic and a pull-down, so that an open pin reads low (`doc/lna_control.rst`).
+The pins are listed below.
 
 | pin | role |
 |-----|------|
 | `in`, `out` | RF ports, DC-blocked; `out` returns to ground through 1 kohm |
 | `vdd`, `vss` | 2.5 V supply and ground, which is also the substrate |
-| `en` | high enables the bias; low stops the reference and pulls the base feeds low |
-| `trim1`, `trim0` | reference trim; the internal code is the pins XOR 01, so pins 00 give the middle code |
+| `en` | high enables the bias; low or open stops the reference and pulls the base feeds low |
+| `trim1`, `trim0` | reference trim; the internal code is the pins XOR 01, so pins 00 or open give the middle code |
 
 `signoff run signoff/lna.toml` holds the schematic to every row through its
 `ROW/schematic` items, because the layout is not drawn yet. As `make` ran
 it on 2026-12-22 it ended in SIGNOFF OPEN. S21, NF, S11, the supply current,
 S21 at 2.25 V, mu and V_CE at 2.5 V hold on the schematic at the three
-corners. V_CE at 2.75 V reads 1.616 V at fast_cold and is listed, and the
-rows whose benches are not built yet (mc, wake and kick) are listed too.
-The enable and trim pins are driven at 2.5 V for now.
+corners, and so do the off current and both wake rows. V_CE at 2.75 V
+reads 1.616 V at fast_cold and is listed, and the rows whose benches are
+not built yet (mc and kick) are listed too.
+
+The tile register `blocks/lna/control.v` loads the word {`en`, `trim1`,
+`trim0`} on a strobe and resets to 000. `benches/wake.sp` runs it under
+d_cosim from the library that `make` builds, with 1.2 V bridges onto the
+pins. It prints the off current over the four disabled words and the wake
+time from the `en` edge to within 1 % of the enabled operating point's
+supply current. `benches/trim.sp` prints the supply current at the four
+trim codes and `benches/pins.sp` the input levels. The figures of that run
+are listed below, and `doc/lna_control.rst` gives them by corner.
+
+| figure | limit | tt | slow_hot | fast_cold |
+|---|---|---:|---:|---:|
+| off current, 2.5 V | at most 10 uA | 0.58 nA | 1.94 nA | 0.41 nA |
+| wake, 2.5 V | at most 1000 ns | 258 ns | 286 ns | 217 ns |
+| wake, -40 C and 2.25 V | at most 1000 ns | 282 ns | 313 ns | 254 ns |
+| trim step, % of code 1 | 4 to 8 % | 5.63 to 6.56 | 5.73 to 6.42 | 5.30 to 6.27 |
+
+VIL is 0.454 V and VIH 0.708 V over the three corners at -40 and 85 C and
+2.25 and 2.75 V. The RF benches (`sp.sp`, `noise.sp`, `stab.sp`) drive the
+pins at 2.5 V, and `tests/trim.test` shows that the LNA draws the same
+current within 0.1 % with its pins at 1.2 V.
 
 ## 6 Repository
 
@@ -186,11 +214,11 @@ The folders are listed below.
 | folder     | contents |
 |------------|----------|
 | `stelix/`  | the Tcl package, with the generators in `layout/`, the spiral and pad models in `model/` and the LNA sizing steps and bias in `design/` |
-| `blocks/lna/` | the generated sizes `sizing.tcl`, the schematic writer `schematic.tcl` and the generated netlist `lna.spice` |
+| `blocks/lna/` | the generated sizes `sizing.tcl`, the schematic writer `schematic.tcl`, the generated netlist `lna.spice` and the tile register `control.v` |
 | `models/`  | `inductor2.lib`, generated by `stelix/model/spiral.tcl` |
 | `extract/` | the own extraction of cells with spirals, and the KLayout-PEX install |
 | `cells/`   | parameter sets, build script and schematics of the signed-off cells |
 | `benches/` | ngspice benches, with `design/` for the sizing sweeps |
 | `signoff/` | sign-off configurations, the copied specification and `pending` |
-| `doc/`     | datasheets of the primitives, the LNA sizing and noise match (`noise_match.rst`) and the design review table |
-| `tests/`   | `all.tcl`, test files, `cases/` of own inputs, `fixtures/` from other tools, `faults/` |
+| `doc/`     | datasheets of the primitives, the LNA sizing and noise match (`noise_match.rst`), the enable and trim control (`lna_control.rst`) and the design review table |
+| `tests/`   | `all.tcl`, test files, the register's Icarus testbench `control_tb.v`, `cases/` of own inputs, `fixtures/` from other tools, `faults/` |
