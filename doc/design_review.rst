@@ -554,8 +554,9 @@ LNA's sizing and bias, which are not built yet.
      - The ladder cell stays as a primitive. The reference design must size
        the segments and tap places and pass every code through one equal
        switch, so that its resistance is a common offset.
-     - not built yet (trim.sp at three corners, each step 6 +- 1 %).
-       Listed under ``stelix:control:bias``
+     - built. ``trim.sp`` gives steps of 5.30 to 6.56 % of the code 1
+       supply current at the three corners, and ``trim-lna-*`` hold the
+       project's trim rows, 4 to 8 % a step (Section 8)
    * - **F6** A ratio row held to a tenth of the mismatch would fail on
        routing alone: a TopMetal2 crossing of 2 x 12 um on b adds about
        1.4 fF (0.23 % of 600 fF), against a 40-seed ratio sigma of 0.072 %.

@@ -192,3 +192,15 @@ case trim-lna-pulldown {each pull-down draws 0.3 to 3 uA from a pin at 1.2 V} -b
     puts "    pull-downs draw [format %.3f [tcl::mathfunc::min {*}$read]] to [format %.3f [tcl::mathfunc::max {*}$read]] uA at 1.2 V"
     set faults
 } -result {}
+
+# Second simulation: the en pin's current at tt against the pull-down
+# device alone, drain at 1.2 V and gate at 2.5 V
+case trim-lna-pulldown-device {the en pin current at tt is its pull-down's within 1 %} -body {
+    set lna [dict get [stelix::bench_figures [stelix::read_text build/tests/trim_pulldown/tt_27.log]] pulldown_en_ua]
+    set line [lsearch -inline [split [stelix::read_text blocks/lna/lna.spice] \n] {Xbias_pd_en *}]
+    set deck [join [list "* en pull-down alone" [stelix::spice_header tt] \
+        [string map {" en vdd vss vss " " d g 0 0 "} $line] "Vd d 0 1.2" "Vg g 0 2.5" \
+        .control "set num_threads = 1" op "let device = -i(vd) * 1e6" "echo \"device_ua = \$&device\"" .endc .end] \n]
+    set device [dict get [stelix::spice_figures [stelix::spice_run [tcltest::makeDirectory trim_pulldown] device $deck] device_ua] device_ua]
+    expr {abs($lna / $device - 1) < 0.01 ? "ok" : "pin $lna uA, device $device uA"}
+} -result ok
