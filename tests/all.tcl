@@ -39,6 +39,58 @@ proc error_code_of {script} {
     return [list [lindex [dict get $options -errorcode] 2] $message]
 }
 
+# signoff sim of a bench of signoff/lna.toml on the schematic, with
+# options -corner, -at and -netlist. signoff exits 1 when a row is
+# missed, which stand-ins and patched copies are meant to do, so this
+# returns whether it failed, what it printed and a dict from each run
+# folder to its log, and leaves the verdict to the caller.
+proc lna_signoff_sim {bench args} {
+    set options [dict merge {-corner "" -at "" -netlist ""} $args]
+    set command [list signoff sim signoff/lna.toml $bench --schematic]
+    if {[dict get $options -corner] ne ""} {
+        lappend command --corner [dict get $options -corner]
+    }
+    if {[dict get $options -at] ne ""} {
+        lappend command --at [dict get $options -at]
+    }
+    if {[dict get $options -netlist] ne ""} {
+        lappend command -D netlist=[dict get $options -netlist]
+    }
+    set failed [catch {exec {*}$command 2>@1} output]
+    set logs [dict create]
+    set folder build/signoff/lna.sim.$bench/spec/$bench
+    foreach log [lsort [glob -nocomplain -directory $folder [dict get $options -corner]*/run.log]] {
+        dict set logs [file tail [file dirname $log]] [stelix::read_text $log]
+    }
+    return [list $failed $output $logs]
+}
+
+# "ok", or what was read against what was expected; a figure that was
+# not printed reads "none"
+proc near {read expected tolerance} {
+    if {$read ne "none" && abs($read - $expected) <= $tolerance} {
+        return ok
+    }
+    return "read $read, expected $expected within $tolerance"
+}
+
+# lines of a bench between "* MARKER begin" and "* MARKER end", which
+# tests run on vectors of their own
+proc bench_lines {bench marker} {
+    if {![regexp "\n\\* $marker begin\n(.*?)\n\\* $marker end\n" [stelix::read_text $bench] - lines]} {
+        error "$bench: no lines between * $marker begin and * $marker end"
+    }
+    return $lines
+}
+
+# Head of a deck on the LNA schematic at 2.5 V with 50 ohm ports, for
+# operating points at pin levels of a test's own
+proc lna_deck_head {title corner {temp ""}} {
+    return [list "* $title" [stelix::spice_header $corner $temp] \
+        ".include [file normalize blocks/lna/lna.spice]" \
+        "Xdut in out vdd 0 en trim1 trim0 lna" "Vsupply vdd 0 2.5" "Rin in 0 50" "Rout out 0 50"]
+}
+
 # ==================================================================
 # Run every test file
 # ==================================================================

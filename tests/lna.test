@@ -11,30 +11,21 @@ set lna_runs [dict create]
 proc lna_sim {bench corner {at ""} {netlist ""}} {
     set key [list $bench $corner $at $netlist]
     if {![dict exists $::lna_runs $key]} {
-        set command [list signoff sim signoff/lna.toml $bench --schematic --corner $corner]
-        if {$at ne ""} {
-            lappend command --at $at
-        }
-        if {$netlist ne ""} {
-            lappend command -D netlist=$netlist
-        }
-        # signoff sim exits 1 when a row is missed, which a patched copy
-        # is meant to do, so only a run that printed no figures fails
-        set failed [catch {exec {*}$command 2>@1} output]
+        # a patched copy is meant to miss rows, so only a run that
+        # printed no figures fails
+        lassign [lna_signoff_sim $bench -corner $corner -at $at -netlist $netlist] failed output logs
         if {$failed && [string match "*Not a sign-off.*" $output]
                 && ![string match "*ngspice: ERROR*" $output]} {
             set failed 0
         }
         set runs [dict create]
         if {!$failed} {
-            set folder build/signoff/lna.sim.$bench/spec/$bench
-            foreach log [lsort [glob -nocomplain -directory $folder ${corner}*/run.log]] {
-                set run [file tail [file dirname $log]]
-                dict set runs $run [stelix::bench_figures [stelix::read_text $log]]
+            dict for {run log} $logs {
+                dict set runs $run [stelix::bench_figures $log]
             }
             if {[dict size $runs] == 0} {
                 set failed 1
-                set output "no run folder under $folder"
+                set output "no run folder for $bench at $corner"
             }
         }
         dict set ::lna_runs $key [list $failed $output $runs]

@@ -56,13 +56,6 @@ proc lnabench_figure {output name} {
     return [stelix::bench_figure [stelix::spice_figures $output [list $name]] $name]
 }
 
-# "ok", or what was read against what was expected
-proc lnabench_near {read expected tolerance} {
-    if {abs($read - $expected) <= $tolerance} {
-        return ok
-    }
-    return "read $read, expected $expected within $tolerance"
-}
 
 # ==================================================================
 # Resistor noise temperature in ngspice 45
@@ -106,7 +99,7 @@ foreach temp {85 -40} {
     ] {
         case lnabench-resistor-$name-$temp "at $temp C, $description" -body {
             set output [lnabench_once resistors_$temp {lnabench_resistor_deck $temp}]
-            lnabench_near [lnabench_figure $output t_${name}_k] $expected 0.01
+            near [lnabench_figure $output t_${name}_k] $expected 0.01
         } -result ok
     }
 }
@@ -126,12 +119,12 @@ foreach {corner temp} {tt 27 slow_hot 85 fast_cold -40} {
     foreach figure {nf_max_db nf_min_db} {
         case lnabench-noise-290k-$figure-$corner "$figure of the 290 K pad at $corner is 3.0103 dB" -body {
             set output [lnabench_once noise_290k_$corner {lnabench_signoff noise attenuator $corner}]
-            lnabench_near [lnabench_figure $output $figure] $cold 0.005
+            near [lnabench_figure $output $figure] $cold 0.005
         } -result ok
 
         case lnabench-noise-corner-$figure-$corner "$figure of the pad at $temp C is [format %.4f $warm] dB" -body {
             set output [lnabench_once noise_corner_$corner {lnabench_signoff noise attenuator_corner $corner}]
-            lnabench_near [lnabench_figure $output $figure] $warm 0.01
+            near [lnabench_figure $output $figure] $warm 0.01
         } -result ok
     }
 }
@@ -158,14 +151,14 @@ foreach {figure expected} [list \
 ] {
     case lnabench-sp-lpad-$figure "$figure of the L-pad is [format %.4f $expected]" -body {
         set output [lnabench_once sp_lpad_q1 {lnabench_run lpad_q1 sp lnabench_lpad tt [lindex $lnabench_orders 1]}]
-        lnabench_near [lnabench_figure $output $figure] $expected [expr {$figure eq "idd_ma" ? 1e-4 : 0.01}]
+        near [lnabench_figure $output $figure] $expected [expr {$figure eq "idd_ma" ? 1e-4 : 0.01}]
     } -result ok
 }
 
 foreach {largest parameters values} $lnabench_orders {
     case lnabench-sp-vce-max-$largest "vce_max_v is the V_CE of $largest, the largest of three" -body {
         set output [lnabench_once sp_lpad_$largest {lnabench_run lpad_$largest sp lnabench_lpad tt $parameters}]
-        lnabench_near [lnabench_figure $output vce_max_v] [tcl::mathfunc::max {*}$values] 1e-6
+        near [lnabench_figure $output vce_max_v] [tcl::mathfunc::max {*}$values] 1e-6
     } -result ok
 
     case lnabench-sp-vce-each-$largest "vce_q1_v to vce_q3_v are read from their own nets, $largest largest" -body {
@@ -223,7 +216,7 @@ foreach {element end frequency} {l last 17.55e9 c first 17.15e9} {
 
         case lnabench-sp-pick-$figure-$end "$figure of the series $element stand-in is its value at the $end point" -body {
             set output [lnabench_once sp_series_$element {lnabench_run series_$element sp lnabench_series_$element tt $lnabench_hold}]
-            lnabench_near [lnabench_figure $output $figure] $expected 0.01
+            near [lnabench_figure $output $figure] $expected 0.01
         } -result ok
     }
 }
@@ -238,12 +231,12 @@ foreach {element end frequency} {l last 17.55e9 c first 17.15e9} {
 # The matched pad of loss 2 has mu = 1 / |S21|^2 = 2.
 case lnabench-stab-lpad {mu_min of the L-pad is 5/3} -body {
     set output [lnabench_once stab_lpad {lnabench_run stab_lpad stab lnabench_lpad tt $lnabench_hold}]
-    lnabench_near [lnabench_figure $output mu_min] [expr {5 / 3.0}] 1e-4
+    near [lnabench_figure $output mu_min] [expr {5 / 3.0}] 1e-4
 } -result ok
 
 case lnabench-stab-pad {mu_min of the 290 K pad at fast_cold through signoff is 2} -body {
     set output [lnabench_once stab_pad {lnabench_signoff stab attenuator fast_cold}]
-    list [lnabench_near [lnabench_figure $output mu_min] 2.0 1e-4] \
+    list [near [lnabench_figure $output mu_min] 2.0 1e-4] \
         [expr {[lnabench_figure $output mu_freq_ghz] >= 0.1 && [lnabench_figure $output mu_freq_ghz] <= 60.3}]
 } -result {ok 1}
 
@@ -309,7 +302,7 @@ proc lnabench_lpad_mu {element frequency} {
 }
 
 case lnabench-stab-lpad-hand {the hand mu of the plain L-pad is 5/3} -body {
-    lnabench_near [lnabench_lpad_mu l 0] [expr {5 / 3.0}] 1e-12
+    near [lnabench_lpad_mu l 0] [expr {5 / 3.0}] 1e-12
 } -result ok
 
 # The shunt inductor makes mu fall over the whole sweep and the shunt
@@ -318,21 +311,14 @@ case lnabench-stab-lpad-hand {the hand mu of the plain L-pad is 5/3} -body {
 foreach {element end frequency} [list l last [expr {0.1e9 * 10 ** 2.78}] c first 0.1e9] {
     case lnabench-stab-sweep-$end "mu_min and mu_freq_ghz of the shunt $element L-pad at the $end point" -body {
         set output [lnabench_once stab_shunt_$element {lnabench_run stab_shunt_$element stab lnabench_lpad_shunt_$element tt}]
-        list [lnabench_near [lnabench_figure $output mu_min] [lnabench_lpad_mu $element $frequency] 1e-5] \
-            [lnabench_near [lnabench_figure $output mu_freq_ghz] [expr {$frequency / 1e9}] 1e-3]
+        list [near [lnabench_figure $output mu_min] [lnabench_lpad_mu $element $frequency] 1e-5] \
+            [near [lnabench_figure $output mu_freq_ghz] [expr {$frequency / 1e9}] 1e-3]
     } -result {ok ok}
 }
 
 # ------------------------------------------------------------------
 # mu lines of the bench on given S-parameters
 # ------------------------------------------------------------------
-
-proc lnabench_mu_lines {} {
-    if {![regexp {\n\* mu begin\n(.*?)\n\* mu end\n} [lnabench_text benches/stab.sp] - lines]} {
-        error "benches/stab.sp: no lines between * mu begin and * mu end"
-    }
-    return $lines
-}
 
 # Runs the mu lines on points of {frequency S11 S12 S21 S22}, each S
 # a pair {real imaginary}. An S left out as {} is not defined. Every
@@ -347,7 +333,7 @@ proc lnabench_mu {label points} {
         lappend lines "compose ${name}_im values [lmap point $points {format (%s) [lindex $point $column 1]}]"
         lappend lines "let $name = ${name}_re + j(${name}_im)"
     }
-    lappend lines [lnabench_mu_lines] .endc .end
+    lappend lines [bench_lines benches/stab.sp mu] .endc .end
     return [lnabench_spice mu_$label mu [join $lines \n]]
 }
 
@@ -369,12 +355,12 @@ set lnabench_higher {{-0.30 -0.52} {0.030 0.025}  {1.37 3.76} {0.289 -0.345}}
 
 case lnabench-mu-hand {the mu lines give the hand value 1.09525} -body {
     set output [lnabench_mu hand [list [list 17.35e9 {*}$lnabench_hand]]]
-    lnabench_near [lnabench_figure $output mu_min] 1.09525 2e-5
+    near [lnabench_figure $output mu_min] 1.09525 2e-5
 } -result ok
 
 case lnabench-mu-under-one {a two-port of mu 0.98864 reads under 1} -body {
     set mu [lnabench_figure [lnabench_mu under [list [list 17.35e9 {*}$lnabench_under]]] mu_min]
-    list [expr {$mu < 1}] [lnabench_near $mu 0.98864 2e-5]
+    list [expr {$mu < 1}] [near $mu 0.98864 2e-5]
 } -result {1 ok}
 
 foreach {end order frequency} [list \
@@ -387,8 +373,8 @@ foreach {end order frequency} [list \
             lappend points [list $frequency_hz {*}$sparameters]
         }
         set output [lnabench_mu $end $points]
-        list [lnabench_near [lnabench_figure $output mu_min] 0.98864 2e-5] \
-            [lnabench_near [lnabench_figure $output mu_freq_ghz] $frequency 1e-9]
+        list [near [lnabench_figure $output mu_min] 0.98864 2e-5] \
+            [near [lnabench_figure $output mu_freq_ghz] $frequency 1e-9]
     } -result {ok ok}
 }
 

@@ -25,10 +25,10 @@ proc pins_stand_in {label en trim1 trim0} {
 # supplies
 proc pins_sim {label en trim1 trim0} {
     set netlist [file join build tests [file tail [pins_stand_in $label $en $trim1 $trim0]]]
-    catch {exec signoff sim signoff/lna.toml pins --schematic --corner tt -D netlist=$netlist 2>@1} output
+    lassign [lna_signoff_sim pins -corner tt -netlist $netlist] failed output logs
     set figures {}
-    foreach log [lsort [glob -nocomplain -directory build/signoff/lna.sim.pins/spec/pins tt*/run.log]] {
-        set run [stelix::bench_figures [stelix::read_text $log]]
+    foreach log [dict values $logs] {
+        set run [stelix::bench_figures $log]
         foreach name {vil_v vih_v} {
             if {[dict exists $run $name]} {
                 dict lappend figures $name [format %.3f [dict get $run $name]]
@@ -100,7 +100,7 @@ case pins-missing-stage {a stand-in without bias_t0 leaves the rows unmeasured} 
 # layout items could not be listed as pending, so they are held here,
 # at every corner, -40 and 85 C and 2.25 and 2.75 V.
 case pins-lna {the LNA schematic meets both input rows} -body {
-    catch {exec signoff sim signoff/lna.toml pins --schematic 2>@1} output
+    set output [lindex [lna_signoff_sim pins] 1]
     foreach row {input_low_v input_high_v} {
         if {[regexp "row $row, \[^\n\]*" $output line]} {
             puts "    $line"

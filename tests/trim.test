@@ -2,18 +2,11 @@
 # trim.test  Trim bench: its step lines, rows and stand-ins
 # ------------------------------------------------------------------
 
-proc trim_lines {} {
-    if {![regexp {\n\* steps begin\n(.*?)\n\* steps end\n} [stelix::read_text benches/trim.sp] - lines]} {
-        error "benches/trim.sp: no lines between * steps begin and * steps end"
-    }
-    return $lines
-}
-
 # Runs the step lines on supply currents (mA) at internal codes 0 to 3
 proc trim_steps {label currents} {
     set values [lmap current $currents {format (%s) [expr {$current * 1e-3}]}]
     set lines [list "* step lines of trim.sp, $label" "Rload 1 0 1" .control "set num_threads = 1" op \
-        "compose idd_code values $values" [trim_lines] .endc .end]
+        "compose idd_code values $values" [bench_lines benches/trim.sp steps] .endc .end]
     set output [stelix::spice_run [tcltest::makeDirectory trim_$label] trim [join $lines \n]]
     return [stelix::spice_figures $output {step_min_pct step_max_pct monotonic}]
 }
@@ -38,8 +31,7 @@ proc trim_stand_in {label currents} {
 # signoff sim of trim.sp on a stand-in at tt: what signoff printed
 proc trim_sim {label currents} {
     set netlist [file join build tests [file tail [trim_stand_in $label $currents]]]
-    catch {exec signoff sim signoff/lna.toml trim --schematic --corner tt -D netlist=$netlist 2>@1} output
-    return $output
+    return [lindex [lna_signoff_sim trim -corner tt -netlist $netlist] 1]
 }
 
 # verdicts of the three trim rows in what signoff printed
@@ -102,8 +94,7 @@ foreach {name currents verdicts} {
 
 case trim-rows-no-current {a stand-in that draws no supply current meets no trim row} -body {
     set netlist [tcltest::makeFile ".subckt lna in out vdd vss en trim1 trim0\nRin in vss 50\n.ends" trim_empty.spice]
-    catch {exec signoff sim signoff/lna.toml trim --schematic --corner tt \
-        -D netlist=[file join build tests [file tail $netlist]] 2>@1} output
+    set output [lindex [lna_signoff_sim trim -corner tt -netlist [file join build tests [file tail $netlist]]] 1]
     expr {"met" in [trim_verdicts $output]}
 } -result 0
 
@@ -115,8 +106,8 @@ case trim-rows-no-current {a stand-in that draws no supply current meets no trim
 # layout items could not be listed as pending, so they are held here.
 foreach corner {tt slow_hot fast_cold} {
     case trim-lna-$corner "the LNA schematic meets the three trim rows at $corner" -body {
-        catch {exec signoff sim signoff/lna.toml trim --schematic --corner $corner 2>@1} output
-        set figures [stelix::bench_figures [stelix::read_text build/signoff/lna.sim.trim/spec/trim/$corner/run.log]]
+        lassign [lna_signoff_sim trim -corner $corner] failed output logs
+        set figures [stelix::bench_figures [dict get $logs $corner]]
         puts "    codes 0 to 3: [lmap code {0 1 2 3} {format %.4f [dict get $figures idd_code${code}_ma]}] mA,\
             steps [format %.2f [dict get $figures step_min_pct]] to [format %.2f [dict get $figures step_max_pct]] %, $corner"
         trim_verdicts $output
@@ -127,11 +118,9 @@ foreach corner {tt slow_hot fast_cold} {
 # against pins 00, on the LNA at tt: the supply currents must agree
 # within 0.1 %.
 proc trim_levels_deck {} {
-    set lines [list "* trim codes at 1.2 and 2.5 V" [stelix::spice_header tt] \
-        ".include [file normalize blocks/lna/lna.spice]" \
-        "Xdut in out vdd 0 en trim1 trim0 lna" "Vsupply vdd 0 2.5" "Rin in 0 50" "Rout out 0 50" \
-        "Ven en 0 dc 1.2" "Vtrim1 trim1_s 0 dc 0" "Rtrim1 trim1_s trim1 1" "Vtrim0 trim0_s 0 dc 0" "Rtrim0 trim0_s trim0 1" \
-        .control "set num_threads = 1"]
+    set lines [lna_deck_head "trim codes at 1.2 and 2.5 V" tt]
+    lappend lines "Ven en 0 dc 1.2" "Vtrim1 trim1_s 0 dc 0" "Rtrim1 trim1_s trim1 1" "Vtrim0 trim0_s 0 dc 0" "Rtrim0 trim0_s trim0 1" \
+        .control "set num_threads = 1"
     foreach {code pins} {0 {0 1} 1 {0 0} 2 {1 1} 3 {1 0}} {
         foreach level {1.2 2.5} {
             lassign $pins pin1 pin0
@@ -165,11 +154,9 @@ case trim-lna-levels {1.2 and 2.5 V pins give the same code, and open pins give 
 # Every pin at 1.2 V with the LNA enabled: each pin's source carries
 # its pull-down alone, which must be present and weak.
 proc trim_pulldown_deck {corner temp} {
-    set lines [list "* pull-down currents at $corner, $temp C" [stelix::spice_header $corner $temp] \
-        ".include [file normalize blocks/lna/lna.spice]" \
-        "Xdut in out vdd 0 en trim1 trim0 lna" "Vsupply vdd 0 2.5" "Rin in 0 50" "Rout out 0 50" \
-        "Ven en 0 dc 1.2" "Vtrim1 trim1 0 dc 1.2" "Vtrim0 trim0 0 dc 1.2" \
-        .control "set num_threads = 1" op]
+    set lines [lna_deck_head "pull-down currents at $corner, $temp C" $corner $temp]
+    lappend lines "Ven en 0 dc 1.2" "Vtrim1 trim1 0 dc 1.2" "Vtrim0 trim0 0 dc 1.2" \
+        .control "set num_threads = 1" op
     foreach pin {en trim1 trim0} {
         lappend lines "let pin = -i(v$pin) * 1e6" "echo \"pulldown_${pin}_ua = \$&pin\""
     }
@@ -196,7 +183,8 @@ case trim-lna-pulldown {each pull-down draws 0.3 to 3 uA from a pin at 1.2 V} -b
 # Second simulation: the en pin's current at tt against the pull-down
 # device alone, drain at 1.2 V and gate at 2.5 V
 case trim-lna-pulldown-device {the en pin current at tt is its pull-down's within 1 %} -body {
-    set lna [dict get [stelix::bench_figures [stelix::read_text build/tests/trim_pulldown/tt_27.log]] pulldown_en_ua]
+    set output [stelix::spice_run [tcltest::makeDirectory trim_pulldown] lna_tt [trim_pulldown_deck tt 27]]
+    set lna [dict get [stelix::spice_figures $output pulldown_en_ua] pulldown_en_ua]
     set line [lsearch -inline [split [stelix::read_text blocks/lna/lna.spice] \n] {Xbias_pd_en *}]
     set deck [join [list "* en pull-down alone" [stelix::spice_header tt] \
         [string map {" en vdd vss vss " " d g 0 0 "} $line] "Vd d 0 1.2" "Vg g 0 2.5" \

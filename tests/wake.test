@@ -10,13 +10,7 @@ set wake_runs [dict create]
 proc wake_sim {netlist corner} {
     set key [list $netlist $corner]
     if {![dict exists $::wake_runs $key]} {
-        catch {exec signoff sim signoff/lna.toml wake --schematic --corner $corner \
-            -D netlist=$netlist 2>@1} output
-        set logs [dict create]
-        foreach log [lsort [glob -nocomplain -directory build/signoff/lna.sim.wake/spec/wake ${corner}*/run.log]] {
-            dict set logs [file tail [file dirname $log]] [stelix::read_text $log]
-        }
-        dict set ::wake_runs $key [list $output $logs]
+        dict set ::wake_runs $key [lrange [lna_signoff_sim wake -corner $corner -netlist $netlist] 1 2]
     }
     return [dict get $::wake_runs $key]
 }
@@ -33,24 +27,9 @@ proc wake_figure {logs run name} {
     return [dict get $figures $name]
 }
 
-# "ok", or what was read against what was expected
-proc wake_near {read expected tolerance} {
-    if {$read ne "none" && abs($read - $expected) <= $tolerance} {
-        return ok
-    }
-    return "read $read, expected $expected within $tolerance"
-}
-
 # ==================================================================
 # The wake lines on waveforms of known settling
 # ==================================================================
-
-proc wake_lines {} {
-    if {![regexp {\n\* wake begin\n(.*?)\n\* wake end\n} [stelix::read_text benches/wake.sp] - lines]} {
-        error "benches/wake.sp: no lines between * wake begin and * wake end"
-    }
-    return $lines
-}
 
 # Runs the wake lines on a supply current waveform: times in ns,
 # deviations from the enabled current on (A) as signed shares, the en
@@ -61,7 +40,7 @@ proc wake_measure {label times deviations on {edge 0}} {
     lappend lines "compose idd values [lmap deviation $deviations {format (%s) [expr {(1 + $deviation) * $on}]}]"
     lappend lines "let en_edge = [expr {$edge * 1e-9}]"
     lappend lines "set idd_on = $on"
-    lappend lines [wake_lines] .endc .end
+    lappend lines [bench_lines benches/wake.sp wake] .endc .end
     set output [stelix::spice_run [tcltest::makeDirectory wake_$label] wake [join $lines \n]]
     set figures [stelix::bench_figures $output]
     if {![dict exists $figures wake_ns]} {
@@ -77,11 +56,11 @@ set wake_times {0 1 2 3 4 5 6 7}
 
 case wake-lines-step {a plain rise is timed at its 1 % crossing} -body {
     # 0.02 to 0.005 crosses 0.01 at 2/3 of the step from 3 ns
-    wake_near [wake_measure step $wake_times {-1 -0.5 -0.1 -0.02 -0.005 0 0 0} 4e-3] 3.66667 1e-4
+    near [wake_measure step $wake_times {-1 -0.5 -0.1 -0.02 -0.005 0 0 0} 4e-3] 3.66667 1e-4
 } -result ok
 
 case wake-lines-edge {the time runs from the en edge} -body {
-    wake_near [wake_measure edge $wake_times {-1 -0.5 -0.1 -0.02 -0.005 0 0 0} 4e-3 0.5] 3.16667 1e-4
+    near [wake_measure edge $wake_times {-1 -0.5 -0.1 -0.02 -0.005 0 0 0} 4e-3 0.5] 3.16667 1e-4
 } -result ok
 
 # two excursions after the first entry into the band, the larger one
@@ -91,7 +70,7 @@ foreach {name deviations expected} {
     larger-last  {-1 0 0.015 0 -0.03 0 0 0} 4.66667
 } {
     case wake-lines-last-$name "the last excursion sets the time, $name" -body {
-        wake_near [wake_measure $name $wake_times $deviations 4e-3] $expected 1e-4
+        near [wake_measure $name $wake_times $deviations 4e-3] $expected 1e-4
     } -result ok
 }
 
@@ -102,7 +81,7 @@ foreach {name deviation expected} {
 } {
     case wake-lines-band-$name "a late deviation of $deviation is $name the band" -body {
         set deviations [list -1 -0.005 0 0 $deviation 0 0 0]
-        wake_near [wake_measure band_$name $wake_times $deviations 4e-3] $expected 1e-5
+        near [wake_measure band_$name $wake_times $deviations 4e-3] $expected 1e-5
     } -result ok
 }
 
@@ -118,13 +97,13 @@ foreach {name on expected} {
 } {
     case wake-lines-floor-$name "an enabled current of $on A" -body {
         set read [wake_measure floor_$name $wake_times {-1 -0.5 -0.1 -0.02 -0.005 0 0 0} $on]
-        expr {$read eq "none" ? "none" : [wake_near $read $expected 1e-4]}
+        expr {$read eq "none" ? "none" : [near $read $expected 1e-4]}
     } -result [expr {$name eq "under" ? "none" : "ok"}]
 }
 
 case wake-lines-no-current {the wake lines without a current vector fail} -body {
     set lines [list "* wake lines without idd" "Rload 1 0 1" .control "set num_threads = 1" op \
-        "compose time values 0 1e-9" "let en_edge = 0" "set idd_on = 4e-3" [wake_lines] .endc .end]
+        "compose time values 0 1e-9" "let en_edge = 0" "set idd_on = 4e-3" [bench_lines benches/wake.sp wake] .endc .end]
     stelix::spice_run [tcltest::makeDirectory wake_no_current] wake [join $lines \n]
 } -returnCodes error -match glob -result {*ngspice*idd*}
 
@@ -136,8 +115,8 @@ case wake-lines-no-current {the wake lines without a current vector fail} -body 
 # ln(100) = 460.5 ns, and the stand-in's 1 Mohm leak draws 2.5 uA off
 case wake-hand-rc {an RC current step of 100 ns reads tau ln 100 within 5 %} -body {
     lassign [wake_sim tests/cases/wake_rc.spice tt] output logs
-    list [wake_near [wake_figure $logs tt wake_ns] [expr {100 * log(100)}] [expr {0.05 * 100 * log(100)}]] \
-        [wake_near [wake_figure $logs tt idd_off_ua] 2.5 0.01]
+    list [near [wake_figure $logs tt wake_ns] [expr {100 * log(100)}] [expr {0.05 * 100 * log(100)}]] \
+        [near [wake_figure $logs tt idd_off_ua] 2.5 0.01]
 } -result {ok ok}
 
 # a time constant of 1 us needs 4.6 us, past the end of the run
@@ -194,7 +173,7 @@ foreach {name currents greatest} {
 } {
     case wake-off-$name "idd_off_ua is the greatest of the disabled words $currents uA" -body {
         lassign [wake_sim [wake_off_stand_in $name $currents] tt] output logs
-        wake_near [wake_figure $logs tt idd_off_ua] $greatest 1e-4
+        near [wake_figure $logs tt idd_off_ua] $greatest 1e-4
     } -result ok
 }
 
@@ -254,9 +233,8 @@ case wake-raw-trim-pins {a decoder on the raw trim pins fails the off row at tt}
 # floating nodes, so each node gets 1e15 ohm to ground, which adds
 # under 1 pA in all.
 proc wake_pins_deck {corner} {
-    set lines [list "* off current at every pin level, $corner" [stelix::spice_header $corner] ".option rshunt=1e15" \
-        ".include [file normalize blocks/lna/lna.spice]" \
-        "Xdut in out vdd 0 en trim1 trim0 lna" "Vsupply vdd 0 2.5" "Rin in 0 50" "Rout out 0 50"]
+    set lines [lna_deck_head "off current at every pin level, $corner" $corner]
+    lappend lines ".option rshunt=1e15"
     foreach pin {en trim1 trim0} {
         lappend lines "V$pin ${pin}_s 0 dc 0" "R$pin ${pin}_s $pin 1"
     }
