@@ -38,8 +38,10 @@ The steps are listed below.
      - ``blocks/lna/lna.spice``
 
 The figures in this document come from the ``make size`` run of 2026-12-22
-unless a section names another run. Sections 5 and 6 come from
-``signoff sim signoff/lna.toml`` on the netlist that run wrote.
+with the V_CE1 target at 1.06 V and the 1 pF cascode base bypass, unless a
+section names another run. The figures of the schematic in Sections 5 and 6
+come from ``signoff sim signoff/lna.toml`` on the netlist that ``make lna``
+writes from those sizes.
 
 2 Optimum collector current density
 ===================================
@@ -49,9 +51,12 @@ points from 0.3 to 30 mA/um2 of drawn emitter area (0.07 x 0.9 um for each
 npn13G2 emitter). At each point the noise-enabled ``.sp`` analysis gives
 NF_min, R_n and S_opt, which the bench refers to 290 K, and |h21| at 5 GHz
 gives f_T. The least NF_min is refined by a parabola in ln J through the
-three least points and the bench is run again there. The result of
-``tclsh stelix/design/jcopt.tcl --write build/design/jcopt.csv --corner tt
---corner slow_hot --corner fast_cold`` is listed below.
+three least points and the bench is run again there. The kept design runs
+Q1 at a lower V_CE, 1.106 V at tt and 2.5 V on the schematic (``signoff sim
+signoff/lna.toml sp --schematic``). The sweep has not been rerun at that
+voltage, so its figures are those of a V_CE about 0.1 V above Q1's. The
+result of ``tclsh stelix/design/jcopt.tcl --write build/design/jcopt.csv
+--corner tt --corner slow_hot --corner fast_cold`` is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -201,26 +206,27 @@ Q2's input is more capacitive than a conjugate match of that topology
 allows, so C_1 is sized as a DC block and L_1 resonates the collector node.
 An rppd R_d in series with the 4 pF bypass of L_1 de-Qs L_1 below the band,
 and a 1 pF bypass without R_d holds the band. The output is a shunt L_2 at
-the Q3 collector, a series C_2A and a shunt C_2B at the pad. Q3 alone is tens
-of kohm, so an rppd R_2 across L_2 sets the collector resistance to
+the Q3 collector, a series C_2A and a shunt C_2B at the pad. Q3 alone is
+about 16 kohm, so an rppd R_2 across L_2 sets the collector resistance to
 50 (1 + Q^2) ohm with Q = 2. A 1 kohm rppd from the output pad to ground is
 its DC return and keeps |S22| under 1 far below the band, where the blocked
 ports alone leave mu at 1.000001.
 
 The equations hold Y_in with the collector shorted. On the schematic the
-resonant interstage load moves Q1's input through C_mu, and left |S11|
-between 0.63 and 0.89 (-4.0 to -1.0 dB) before refinement. Each candidate is therefore refined on the whole schematic at
-tt by a Nelder-Mead search (``stelix/design/tune.tcl``) that scales the
-spiral diameters of L_E, L_B, L_1 and L_2 and the sides of C_1, C_2A and C_b
-(pi) or C_in (L-match). It minimises the largest in-band NF from ``.noise``
-plus penalties past |S11| 0.16, |S22| 0.2, S21 under 24 dB, and S21 at 15.5
-or 19.2 GHz above its band-centre value. A spiral may not fall under its
-least diameter or grow past 160 um.
+resonant interstage load moves Q1's input through C_mu, and left |S11| of
+the kept candidate at 0.62 (-4.1 dB) before refinement. Each candidate is
+therefore refined on the whole schematic at tt by a Nelder-Mead search
+(``stelix/design/tune.tcl``) that scales the spiral diameters of L_E, L_B,
+L_1 and L_2 and the sides of C_1, C_2A and C_b (pi) or C_in (L-match). It
+minimises the largest in-band NF from ``.noise`` plus penalties past |S11|
+0.16, |S22| 0.2, S21 under 24 dB, and S21 at 15.5 or 19.2 GHz above its
+band-centre value. A spiral may not fall under its least diameter or grow
+past 160 um.
 
-A candidate whose S21 at slow_hot on the schematic reaches 21 dB (the 19 dB
-extracted target of the plan and 2 dB for the layout) beats one that does
-not; of two that reach it the lower NF at tt wins, and of two that do not the
-higher S21. The candidates are listed below.
+A candidate whose S21 at slow_hot on the schematic reaches 21 dB, 3 dB over
+the specification's least in-band S21 of 18 dB to leave room for the
+layout, beats one that does not. Of two that reach it the lower NF at tt
+wins, and of two that do not the higher S21. The candidates are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -235,70 +241,70 @@ higher S21. The candidates are listed below.
    * - pi
      - 1 x Nx 10
      - 1 x Nx 8
-     - 24.48
-     - 2.15
+     - 24.00
+     - 2.16
      - 0.159
    * - pi
      - 2 x Nx 10
      - 1 x Nx 8
-     - 23.81
-     - 2.06
-     - 0.159
+     - 22.87
+     - 2.05
+     - 0.160
    * - pi
      - 2 x Nx 10
      - 1 x Nx 10
-     - 23.79
-     - 2.05
-     - 0.158
+     - 23.14
+     - 2.07
+     - 0.160
+   * - pi
+     - 3 x Nx 10
+     - 1 x Nx 8
+     - 21.30
+     - 1.98
+     - 0.159
    * - pi, kept
      - 3 x Nx 10
-     - 1 x Nx 8
-     - 22.63
-     - 1.96
-     - 0.157
-   * - pi
-     - 3 x Nx 10
      - 1 x Nx 10
-     - 22.17
-     - 1.97
+     - 21.47
+     - 1.96
+     - 0.160
+   * - L-match
+     - 1 x Nx 10
+     - 1 x Nx 8
+     - 13.99
+     - 3.46
      - 0.158
    * - L-match
-     - 1 x Nx 10
-     - 1 x Nx 8
-     - 15.35
-     - 3.33
-     - 0.160
-   * - L-match
      - 2 x Nx 10
      - 1 x Nx 8
-     - 16.55
-     - 2.91
-     - 0.159
+     - 15.70
+     - 3.14
+     - 0.154
    * - L-match
      - 2 x Nx 10
      - 1 x Nx 10
-     - 15.62
-     - 3.25
-     - 0.160
+     - 9.81
+     - 4.63
+     - 0.165
    * - L-match
      - 3 x Nx 10
      - 1 x Nx 8
-     - 18.10
-     - 2.41
-     - 0.097
+     - 16.97
+     - 2.47
+     - 0.140
    * - L-match
      - 3 x Nx 10
      - 1 x Nx 10
-     - 17.96
-     - 2.56
-     - 0.150
+     - 16.47
+     - 2.65
+     - 0.145
 
 Every pi candidate reaches the 21 dB floor and no L-match candidate does.
 The L-match form's first stage runs at 0.071 mA an emitter, where f_T is
 lower, and its 28 emitters load the interstage with more capacitance, so the
 refinement cannot hold S21 while it matches the input. The pi candidate of
-least NF at tt, with Q2 as three npn13G2 Nx 10 and Q3 as one Nx 8, is kept.
-Its refinement took |S11| from 0.63 to 0.157 at the cost of 0.04 dB of NF
+least NF at tt, with Q2 as three npn13G2 Nx 10 and Q3 as one Nx 10, is kept.
+Its refinement took |S11| from 0.62 to 0.160 at the cost of 0.04 dB of NF
 (1.92 to 1.96 dB at tt) in 201 evaluations.
 
 5 Kept design
@@ -318,44 +324,46 @@ are the spiral model's at 17.35 GHz and 27 C.
      - 11 x npn13G2 Nx 1
      - 2.0 mA, 0.182 mA an emitter
    * - L_E
-     - one turn, w 6 um, d 82.23 um
-     - 192.6 pH, Q 19.0; 12.8 pH of feed wire comes on top in the layout
+     - one turn, w 6 um, d 88.71 um
+     - 211.4 pH, Q 19.3; 12.8 pH of feed wire comes on top in the layout
    * - L_B
-     - two turns, w 8 um, d 84.02 um
-     - 724.5 pH, Q 22.9
+     - two turns, w 8 um, d 82.95 um
+     - 712.6 pH, Q 22.9
    * - C_in, C_b
-     - cap_rfcmim 25.77 um, cap_cmim 6.04 um
-     - 1.00 pF, 55.7 fF
+     - cap_rfcmim 25.77 um, cap_cmim 6.31 um
+     - 1.00 pF, 60.7 fF
    * - pad and top-up
      - cap_rfcmim 7.69 um
      - 90 fF
    * - L_1
-     - two turns, w 6 um, d 55.29 um
-     - 439.1 pH, Q 18.3
+     - two turns, w 6 um, d 57.95 um
+     - 464.3 pH, Q 18.5
    * - C_1
-     - cap_rfcmim 30.55 um
-     - 1.40 pF
+     - cap_rfcmim 24.78 um
+     - 0.93 pF
    * - R_f1, R_d
-     - rppd 2 x 4.74 um, rppd 10 x 0.89 um
-     - 650 ohm, 30 ohm
+     - rppd 2 x 5.30 um, rppd 10 x 0.89 um
+     - 720 ohm, 30 ohm
    * - C_f1, C_d
      - cap_cmim 25.77 um, cap_cmim 51.59 um
      - 1.0 pF, 4.0 pF
    * - Q2, Q3
-     - 3 x npn13G2 Nx 10, 1 x npn13G2 Nx 8
+     - 3 x npn13G2 Nx 10, 1 x npn13G2 Nx 10
      - 1.9 mA target
    * - L_2
-     - two turns, w 10 um, d 88.43 um
-     - 767.4 pH, Q 24.7
+     - two turns, w 10 um, d 91.92 um
+     - 807.3 pH, Q 24.4
    * - R_2, R_out
-     - rppd 2 x 1.66 um, rppd 1 x 3.6 um
+     - rppd 2 x 1.66 um, rppd 1 x 3.62 um
      - 250 ohm, 1 kohm
    * - C_2A, C_2B
-     - cap_rfcmim 8.41 um, cap_cmim 5.11 um
-     - 107 fF, 40 fF
+     - cap_rfcmim 8.22 um, cap_cmim 5.11 um
+     - 103 fF, 40 fF
 
-The schematic's figures from ``signoff sim signoff/lna.toml BENCH
---schematic`` at each corner are listed below (2.5 V unless marked).
+The schematic's figures at each corner are listed below, at 2.5 V unless
+marked. They come from ``signoff sim signoff/lna.toml BENCH --schematic``
+with the sp, noise and stab benches, and the rows at 2.25 and 2.75 V from
+the sp bench with ``--at vdd=2.25`` and ``--at vdd=2.75``.
 
 .. list-table::
    :header-rows: 1
@@ -366,44 +374,46 @@ The schematic's figures from ``signoff sim signoff/lna.toml BENCH
      - slow_hot
      - fast_cold
    * - S21, least in band
-     - 25.81 dB
-     - 22.63 dB
-     - 28.57 dB
+     - 24.68 dB
+     - 21.47 dB
+     - 27.41 dB
    * - S21 at 2.25 V
-     - 25.55 dB
-     - 22.21 dB
-     - 28.42 dB
+     - 24.44 dB
+     - 21.01 dB
+     - 27.28 dB
    * - NF, largest in band
      - 1.96 dB
-     - 2.59 dB
-     - 1.37 dB
+     - 2.60 dB
+     - 1.38 dB
    * - S11, largest in band
-     - -16.10 dB
-     - -16.05 dB
-     - -11.56 dB
+     - -15.93 dB
+     - -16.08 dB
+     - -11.01 dB
    * - S22, largest in band
-     - -14.91 dB
-     - -19.20 dB
-     - -11.03 dB
+     - -18.44 dB
+     - -26.84 dB
+     - -13.03 dB
    * - supply current
-     - 4.63 mA
-     - 5.06 mA
-     - 4.00 mA
+     - 4.36 mA
+     - 4.78 mA
+     - 3.75 mA
    * - mu, least from 0.1 to 60.3 GHz
-     - 1.105 at 3.80 GHz
-     - 1.095 at 3.31 GHz
-     - 1.116 at 4.27 GHz
+     - 1.104 at 3.63 GHz
+     - 1.095 at 3.24 GHz
+     - 1.116 at 4.07 GHz
    * - largest V_CE
-     - 1.269 V
-     - 1.311 V
-     - 1.469 V
+     - 1.250 V
+     - 1.288 V
+     - 1.406 V
    * - largest V_CE at 2.75 V
-     - 1.473 V
-     - 1.426 V
-     - 1.616 V
+     - 1.493 V
+     - 1.451 V
+     - 1.568 V
 
-The largest V_CE at 2.75 V misses 1.6 V at fast_cold on Q1, whose R_f1 drop
-is PTAT. That row is listed in ``signoff/pending``.
+The largest V_CE at 2.75 V stays under the specification's 1.6 V at every
+corner. It is largest at fast_cold, 1.568 V on Q1, because the R_f1 drop
+follows the PTAT stage current and is least there. At tt and slow_hot Q3
+holds the largest V_CE.
 
 6 Gain by stage
 ===============
@@ -422,34 +432,33 @@ which add up to S21. Its results from ``signoff sim signoff/lna.toml budget
      - slow_hot
      - fast_cold
    * - input match, EMF / 2 to Q1 base
-     - 0.94 dB
-     - 1.25 dB
-     - 2.29 dB
+     - 0.76 dB
+     - 1.03 dB
+     - 2.15 dB
    * - first stage, Q1 base to collector
-     - 15.15 dB
-     - 12.27 dB
-     - 16.00 dB
+     - 15.48 dB
+     - 12.70 dB
+     - 16.21 dB
    * - interstage, Q1 collector to Q2 base
-     - -0.83 dB
-     - -0.79 dB
-     - -0.86 dB
+     - -1.51 dB
+     - -1.48 dB
+     - -1.53 dB
    * - cascode, Q2 base to Q3 collector
-     - 17.85 dB
-     - 16.72 dB
-     - 18.89 dB
+     - 17.54 dB
+     - 16.34 dB
+     - 18.65 dB
    * - output match, Q3 collector to the 50 ohm load
-     - -7.05 dB
-     - -6.53 dB
-     - -7.68 dB
+     - -7.34 dB
+     - -6.81 dB
+     - -7.98 dB
    * - S21 at 17.35 GHz
-     - 26.06 dB
-     - 22.93 dB
-     - 28.63 dB
+     - 24.93 dB
+     - 21.78 dB
+     - 27.49 dB
 
-From tt to slow_hot the first stage loses 2.9 dB, as f_T falls from 153 to
-107 GHz at J_C,opt, and the cascode 1.1 dB, while the passive stages move by
-under 0.6 dB. ``lna-budget-against-sp`` holds the total at tt against the
-.sp figure within 0.05 dB.
+From tt to slow_hot the first stage loses 2.8 dB and the cascode 1.2 dB,
+while the passive stages move by under 0.6 dB. ``lna-budget-against-sp``
+holds the total at tt against the .sp figure within 0.05 dB.
 
 7 Noise sources of Q1
 =====================

@@ -230,11 +230,13 @@ case wake-raw-trim-pins {a decoder on the raw trim pins fails the off row at tt}
 # An open pin hangs from its source through 1 Tohm. Prints the supply
 # current and the current that the pin sources give, for each case.
 # With every branch off a first Newton step finds a singular matrix at
-# floating nodes, so each node gets 1e15 ohm to ground, which adds
-# under 1 pA in all.
+# floating nodes, so each node gets 10 Tohm to ground, which adds
+# about 0.05 nA in all. 1000 Tohm left most operating points at
+# fast_cold without a solution and 1 Tohm met singular matrices at
+# slow_hot.
 proc wake_pins_deck {corner} {
     set lines [lna_deck_head "off current at every pin level, $corner" $corner]
-    lappend lines ".option rshunt=1e15"
+    lappend lines ".option rshunt=1e13"
     foreach pin {en trim1 trim0} {
         lappend lines "V$pin ${pin}_s 0 dc 0" "R$pin ${pin}_s $pin 1"
     }

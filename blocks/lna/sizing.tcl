@@ -7,30 +7,30 @@ set sizing {
     q1_per_emitter   0.00018181818181818183
     q2_nx            10
     q2_count         3
-    q3_nx            8
+    q3_nx            10
     q3_count         1
     i2               1.9e-3
-    l_e              {w 6 s 2.1 d 82.23 turns 1 inductance 1.9259105524547743e-10 q 19.007178895736477}
-    l_b              {w 8 s 2.1 d 84.02 turns 2 inductance 7.244839700354596e-10 q 22.88045508166714}
+    l_e              {w 6 s 2.1 d 88.71 turns 1 inductance 2.1139953947369582e-10 q 19.314748855618188}
+    l_b              {w 8 s 2.1 d 82.95 turns 2 inductance 7.126125651703771e-10 q 22.923181687878404}
     c_pad            {device cap_rfcmim w 7.69 l 7.69 units 1 capacitance 8.993455e-14}
     c_in             {device cap_rfcmim w 25.77 l 25.77 units 1 capacitance 1.00026255e-12}
-    c_b              {device cap_cmim w 6.04 l 6.04 units 1 capacitance 5.5688799999999996e-14}
-    l_1              {w 6 s 2.1 d 55.29 turns 2 inductance 4.391225272626356e-10 q 18.254798257559873}
-    c_1              {device cap_rfcmim w 30.55 l 30.55 units 1 capacitance 1.40484175e-12}
-    r_f1             {w 2.0 l 4.74 resistance 650.0}
+    c_b              {device cap_cmim w 6.31 l 6.31 units 1 capacitance 6.073374999999999e-14}
+    l_1              {w 6 s 2.1 d 57.95 turns 2 inductance 4.643282877824398e-10 q 18.532833924949106}
+    c_1              {device cap_rfcmim w 24.78 l 24.78 units 1 capacitance 9.250374000000002e-13}
+    r_f1             {w 2.0 l 5.30 resistance 720.0}
     c_f1             {device cap_cmim w 25.77 l 25.77 units 1 capacitance 1.00026255e-12}
     r_d              {w 10.0 l 0.89 resistance 30.0}
     c_d              {device cap_cmim w 51.59 l 51.59 units 1 capacitance 4.00054655e-12}
-    l_2              {w 10 s 2.1 d 88.43 turns 2 inductance 7.673995265575856e-10 q 24.728550479376366}
+    l_2              {w 10 s 2.1 d 91.92 turns 2 inductance 8.073263939167388e-10 q 24.377947683026925}
     r_2              {w 2.0 l 1.66 resistance 250.0}
-    c_2a             {device cap_rfcmim w 8.41 l 8.41 units 1 capacitance 1.0743775e-13}
+    c_2a             {device cap_rfcmim w 8.22 l 8.22 units 1 capacitance 1.026678e-13}
     c_2b             {device cap_cmim w 5.11 l 5.11 units 1 capacitance 3.9985750000000003e-14}
-    r_out            {w 1.0 l 3.6 resistance 1000.0}
+    r_out            {w 1.0 l 3.62 resistance 1000.0}
     c_dd             {device cap_cmim w 51.59 l 51.59 units 1 capacitance 4.00054655e-12}
-    bias             {q1_nx 1 q1_count 11 i1 2.0e-3 q2_nx 10 q2_count 3 i2 1.9e-3 q3_nx 8 q3_count 1 vce2 1.25}
-    predicted        {nfmin_db 0.532205547428306 rn 16.36074867417315 zs_opt {126.10544238775448 131.9757614230122} l_e_total 2.079101436130535e-10 l_e_feed 1.2757471235508239e-11 zin2 {5.558261670901542 -42.307888145687116} yout1 {0.011002464154272725 0.009607073290497358} yout3 {1.2188575432537258e-5 0.002094944942614153} interstage resonant input {form pi c_in 1.0e-12 l_b 1.1369309397976979e-9 c_b 4.550093172155489e-14} l_1_shunt 3.5340432630911147e-10 output {l_2 8.872623303567223e-10 c_2a 1.0463788513368207e-13 c_2b 40e-15}}
-    tuning           {before {s11_max 0.628745 s22_max 0.0598662 s21_min 23.8228 s21_centre 24.0537 s21_below 24.3965 s21_above 21.5732 nf_max 1.91542} after {s11_max 0.156676 s22_max 0.179711 s21_min 25.8132 s21_centre 26.0549 s21_below 25.8456 s21_above 23.3626 nf_max 1.95943} factors {-0.010712358376130745 -0.32748249941547014 0.0030506831652179814 0.5180153506403102 -0.1092167345395445 0.013302128941225913 0.10321017179946651} evaluations 201}
-    score            {s21_slow_hot_db 22.6292 nf_tt_db 1.95943 s11_tt 0.156676}
-    candidates       {pi {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 24.4767 nf_tt_db 2.14536 s11_tt 0.15934} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 23.8107 nf_tt_db 2.05996 s11_tt 0.158895} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 23.7933 nf_tt_db 2.05027 s11_tt 0.158198} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 22.6292 nf_tt_db 1.95943 s11_tt 0.156676} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 22.1655 nf_tt_db 1.96692 s11_tt 0.158446}} l_match {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 15.3454 nf_tt_db 3.33439 s11_tt 0.160035} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 16.5488 nf_tt_db 2.91266 s11_tt 0.158769} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 15.6229 nf_tt_db 3.25459 s11_tt 0.159731} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 18.0963 nf_tt_db 2.4101 s11_tt 0.0965156} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 17.959 nf_tt_db 2.55576 s11_tt 0.149525}}}
+    bias             {q1_nx 1 q1_count 11 i1 2.0e-3 q2_nx 10 q2_count 3 i2 1.9e-3 q3_nx 10 q3_count 1 vce2 1.25 r_core 2702.4698956866373 r_degen_q2 1674.7350829122015 r_stack 2329.246612630349 r_shift_q1 2586.15509702041 r_shift_q2 6799.222730382918}
+    predicted        {nfmin_db 0.532205547428306 rn 16.36074867417315 zs_opt {126.10544238775448 131.9757614230122} l_e_total 2.079101436130535e-10 l_e_feed 1.2757471235508239e-11 zin2 {5.542109306069802 -42.97729349678378} yout1 {0.011002464154272725 0.009607073290497358} yout3 {6.257023041904937e-5 0.0024917601153701587} interstage resonant input {form pi c_in 1.0e-12 l_b 1.1369309397976979e-9 c_b 4.550093172155489e-14} l_1_shunt 3.5580013978846723e-10 output {l_2 8.513540274783933e-10 c_2a 1.0554696540672653e-13 c_2b 40e-15}}
+    tuning           {before {s11_max 0.623931 s22_max 0.070561 s21_min 22.9595 s21_centre 23.2003 s21_below 23.7053 s21_above 20.6666 nf_max 1.92397} after {s11_max 0.159817 s22_max 0.119683 s21_min 24.6754 s21_centre 24.9289 s21_below 24.8995 s21_above 22.151 nf_max 1.9648} factors {0.06509974040795226 -0.3402259706783418 0.04544429574104332 0.30846398372725503 -0.03987135181443041 -0.014628922246419295 0.1463173322595816} evaluations 201}
+    score            {s21_slow_hot_db 21.4735 nf_tt_db 1.9648 s11_tt 0.159817}
+    candidates       {pi {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 24.0002 nf_tt_db 2.16415 s11_tt 0.158977} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 22.8745 nf_tt_db 2.05121 s11_tt 0.159538} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 23.1384 nf_tt_db 2.07219 s11_tt 0.159692} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 21.297 nf_tt_db 1.9798 s11_tt 0.158608} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 21.4735 nf_tt_db 1.9648 s11_tt 0.159817}} l_match {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 13.99 nf_tt_db 3.45918 s11_tt 0.158207} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 15.7007 nf_tt_db 3.13953 s11_tt 0.154042} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 9.80988 nf_tt_db 4.63311 s11_tt 0.164923} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 16.968 nf_tt_db 2.47474 s11_tt 0.140453} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 16.4654 nf_tt_db 2.64546 s11_tt 0.144791}}}
     noise_match      {nx 1 instances 11 emitters 11 per_emitter 0.00018181818181818183 l_e 2.079101436130535e-10 zs_opt {126.10544238775448 131.9757614230122} rn 16.36074867417315 gn 0.000491016153287127 cr 0.003265102168317667 ci -0.06480223070106705 fmin 1.1303698227962486 nfmin_db 0.532205547428306 gsopt 0.0037846562197702094 bsopt -0.0039608352888742164}
 }

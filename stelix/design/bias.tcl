@@ -24,10 +24,14 @@ namespace eval stelix {
         trim_step         1.06
         r_switch          45
         c_feed            4e-12
-        c_cascode         3e-12
+        c_cascode         1e-12
         vbe_guess         0.80
         vgs_guess         0.87
     }
+
+    # c_cascode holds b3 through the stack's 2 to 3 kohm. At 3 pF a kick
+    # on b3 took about 6 ns to return, against the 10 ns of the ringing
+    # row, while 1 pF still bypasses b3 with about 9 ohm in the band.
 
     # MOS sizes by use: w l (um), fingers
     variable bias_mos {

@@ -10,9 +10,11 @@ namespace eval stelix {
     # density than Q1, Q3 higher still for its f_T.
     variable lna_cascode {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1}
 
-    # DC targets at tt and 2.5 V
+    # DC targets at tt and 2.5 V. The R_f1 drop follows the PTAT stage
+    # current, so it is least at fast_cold, where V_CE1 at 2.75 V must
+    # still stay under 1.6 V; 1.06 V at tt leaves it near 1.57 V there.
     variable lna_supply 2.5
-    variable lna_vce1   1.2
+    variable lna_vce1   1.06
     variable lna_vce2   1.25
 
     # Widths of the one-turn L_E (um). Narrow lines keep the one-turn

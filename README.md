@@ -164,7 +164,7 @@ The 17.35 GHz LNA is sized by code from the noise-parameter equations of
 the reference paper, at the collector current density of least NF_min from
 an ngspice sweep, and refined on its schematic (`doc/noise_match.rst`). The
 kept design has the pi input form, Q1 as 11 npn13G2 of one emitter at 2.0
-mA, and a cascode of three npn13G2 Nx 10 under one Nx 8. Its bias
+mA, and a cascode of three npn13G2 Nx 10 under one Nx 10. Its bias
 (`stelix/design/bias.tcl`) is a PTAT reference with start-up, one mirror
 for each stage, a V_BE stack for the cascode base, an enable and a decoded
 2-bit trim. Each control pin has an input stage that reads 1.2 V and 2.5 V
