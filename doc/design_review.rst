@@ -240,8 +240,12 @@ built. The cases are listed below.
        this allows at most 0.36 of the PTAT slope for the stack and 0.19 for
        R_f1 (1190 and 620 ppm/K), unless the drops at 27 C are lowered. The
        point 2.75 V, -40 C is added to the crossings study.
-     - not built yet (sp.sp vce_max_v at 2.75 V and -40 C, slow and fast, in
-       the crossings study)
+     - partly built. The row vce_max_high_supply_v runs sp.sp at 2.75 V at
+       the three corners. The R_f1 drop is still PTAT, so V_CE1 at tt was
+       lowered from 1.2 to 1.06 V (R_f1 of 720 ohm), which keeps Q1 at
+       1.568 V at fast_cold and 2.75 V and leaves it at 0.58 V at slow_hot
+       and 2.25 V. A drop flat over temperature and 2.75 V at -40 C in the
+       crossings study are not built yet
    * - **S3** A reference that never starts can pass wake_ns. The row
        measures settling against the final value of the supply current, and
        the off state is a stable final value, so a dead reference settles at
@@ -266,8 +270,13 @@ built. The cases are listed below.
        step of at most 1 ps (16 steps per 60 GHz period) receives small kicks
        at the Q1 collector and the Q3 base. The ringing must decay within the
        10 ns run.
-     - not built yet (kick transient at tt, slow_hot and fast_cold, on the
-       schematic and on the extracted netlist)
+     - built on the schematic. ``kick.sp`` is the row ringing_decay at tt,
+       slow_hot and fast_cold. ``kick-fault-negative-r`` adds a negative
+       conductance at the Q1 collector to a copy and reads a ring ratio
+       above 1, and ``kick-hand-tank`` holds the measure against RLC tanks. The
+       first run found no ringing but a 6 ns return of the 3 pF Q3 base
+       bypass, so the bypass is now 1 pF. The extracted netlist waits for
+       the layout
    * - **S5** The enable and trim register exists only as Verilog. The kit
        standard cells run at 1.2 V while the MOS devices of the LNA run at
        2.5 V, so a 1.2 V high leaves a 2.5 V sg13_hv inverter with both
@@ -543,7 +552,9 @@ LNA's sizing and bias, which are not built yet.
        must spread the emitters over more instances of smaller Nx (four
        reference instances against 6 x Nx 5 give about 6.5 %).
      - ``mirror_*_ratio_sigma`` in ``signoff run signoff/primitives.toml``;
-       mc.sp at 2.25 V, not built yet
+       ``mc.sp`` at 2.25 V is the row mc_yield over 40 samples, and a run of
+       300 samples is tabled in ``doc/lna_mc.rst``. The reference and mirror
+       devices are still single instances
    * - **F5** The trim ladder's steps are uneven. One 2 x 10 um segment is
        1327 ohm, 35 ohm of it head resistance. Taps 13, 14 and 15 of 16
        give ideal steps of 6.7, 7.1 and 7.7 %, and with a 10 / 0.45 um
@@ -730,7 +741,7 @@ Its findings are listed below.
      - low
      - The return stays. A loop inside the LNA that the ports cannot see is
        the kick bench's to find (S4)
-     - ``lna-stab-fast-cold``; kick.sp in the next schematic issue
+     - ``lna-stab-fast-cold``; ``kick.sp`` at the three corners (S4)
    * - **L8** C_1 was one cap_rfcmim of 78.08 um, outside the model's 7 to
        75 um, because the refinement scaled the side without redrawing.
      - low
@@ -863,4 +874,30 @@ or at 2.5 V the supply drew 0.3 to 1.9 nA. ``en`` at 1.2 V gave the same
 supply current as at 2.5 V, and pins 00 or open gave code 1. The trim steps
 rose at every point run. A netlist without the injector reached 3.49 mA at
 its operating point while its transient stayed at 50 nA.
+
+9 Changes made by the schematic benches
+=======================================
+
+The kick, Monte Carlo and two-tone benches and the 2.75 V row changed the
+schematic as listed below. The figures come from ``signoff sim
+signoff/lna.toml BENCH --schematic`` on 2026-12-22.
+
+- **C5** V_CE1 at tt and 2.5 V is 1.06 V (R_f1 of 720 ohm) instead of
+  1.2 V. The R_f1 drop is PTAT, so V_CE1 is largest at fast_cold, where it
+  read 1.616 V at 2.75 V and now reads 1.568 V. At slow_hot and 2.25 V it
+  falls to 0.58 V.
+- **C6** The Q3 base bypass is 1 pF instead of 3 pF. The kick found no
+  ringing, but the 3 pF bypass returned to its operating point through the
+  stack with a time constant of about 6 ns, and the ring ratio read 0.23 at
+  slow_hot. It now reads 0.054.
+- **C7** ``make size`` was rerun with both changes. The sizing committed
+  before had been written by an earlier ``match.tcl``, so the rerun also
+  moved the refined sizes and kept Q3 as one npn13G2 Nx 10. S11 at
+  fast_cold is -11.01 dB, 1 dB inside its limit before any layout
+  capacitance.
+- **C8** mc_yield is missed on the schematic at 37 of 40 samples. The three
+  failing samples draw 5.3 to 5.6 mA and have lost their gain. C5 takes
+  headroom from Q1 at 2.25 V while the single-instance reference spreads
+  the stage current, so the yield needs the flat collector drop and the
+  common-centroid reference that the temperature-flat bias is to bring.
 

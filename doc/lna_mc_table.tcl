@@ -1,0 +1,237 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# lna_mc_table.tcl  Mismatch tables of the LNA datasheet
+# ------------------------------------------------------------------
+#
+# tclsh doc/lna_mc_table.tcl FOLDER SAMPLES ?DOCUMENT?
+# FOLDER is the --out folder of a signoff sim run of bench mc, which
+# must hold exactly samples 1 to SAMPLES. The table replaces the block
+# between ".. mc SAMPLES begin" and ".. mc SAMPLES end" in DOCUMENT,
+# doc/lna_mc.rst by default. Paths are from the project root.
+
+package require Tcl 8.6
+package require math::statistics
+package require csv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root stelix]
+package require stelix
+
+proc fail {message} {
+    puts stderr "lna_mc_table: $message"
+    exit 1
+}
+
+# ==================================================================
+# Limits
+# ==================================================================
+
+# the four limits of a pass, from the pass lines of the bench
+proc pass_limits {bench} {
+    set lines [stelix::read_text $bench]
+    set limits [dict create]
+    foreach {name pattern} {
+        s21_min_db {mc_s21_min ge ([-+0-9.eE]+)\)}
+        nf_max_db  {mc_nf_max le ([-+0-9.eE]+)\)}
+        s11_max_db {mc_s11_max le ([-+0-9.eE]+)\)}
+        idd_ma     {mc_idd le ([-+0-9.eE]+)\)}
+    } {
+        if {![regexp $pattern $lines - limit] || ![string is double -strict $limit]} {
+            fail "$bench: no limit for $name in its pass lines"
+        }
+        dict set limits $name $limit
+    }
+    return $limits
+}
+
+# least yield of the mc_yield row
+proc yield_limit {path} {
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} [stelix::read_text $path]] \x01] 1 end] {
+        if {[regexp -line {^name\s*=\s*"mc_yield"\s*$} $block]} {
+            if {![regexp -line {^min\s*=\s*([-+0-9.eE]+)\s*$} $block - limit]} {
+                fail "$path: row mc_yield has no min"
+            }
+            return $limit
+        }
+    }
+    fail "$path: no row mc_yield"
+}
+
+# ==================================================================
+# Samples
+# ==================================================================
+
+set figure_names {s21_min_db nf_max_db s11_max_db idd_ma}
+
+# dict from sample number to its figures, where a sample that printed
+# none maps to an empty dict, and the least and greatest seed
+proc read_samples {folder count} {
+    set samples [dict create]
+    set seeds {}
+    foreach run [glob -nocomplain -directory [file join $folder spec mc] -type d *_sample_*] {
+        if {![regexp {_sample_([0-9]+)$} $run - sample]} {
+            fail "$run: not a sample folder"
+        }
+        if {![regexp -line {^\.option seed=([0-9]+)} [stelix::read_text [file join $run run.sp]] - seed]} {
+            fail "$run: the deck sets no seed"
+        }
+        lappend seeds $seed
+        if {[catch {stelix::bench_figures [stelix::read_text [file join $run run.log]]} figures]} {
+            fail "$run: $figures"
+        }
+        dict set samples $sample $figures
+    }
+    set expected {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend expected $sample
+    }
+    if {[lsort -integer [dict keys $samples]] ne $expected} {
+        fail "$folder: samples [lsort -integer [dict keys $samples]], where 1 to $count were asked for"
+    }
+    set seeds [lsort -integer -unique $seeds]
+    if {[llength $seeds] != $count} {
+        fail "$folder: $count samples with only [llength $seeds] seeds"
+    }
+    return [list $samples [lindex $seeds 0] [lindex $seeds end]]
+}
+
+# Checks each sample's pass against its figures and the limits, and
+# returns the samples that printed no figures
+proc check_samples {samples limits} {
+    set missing {}
+    dict for {sample figures} $samples {
+        set names [concat $::figure_names pass]
+        set present [lmap name $names {dict exists $figures $name}]
+        if {1 ni $present} {
+            lappend missing $sample
+            continue
+        }
+        if {0 in $present} {
+            fail "sample $sample printed only some of $names"
+        }
+        dict with figures {
+            set rule [expr {$s21_min_db >= [dict get $limits s21_min_db] && $nf_max_db <= [dict get $limits nf_max_db]
+                && $s11_max_db <= [dict get $limits s11_max_db] && $idd_ma <= [dict get $limits idd_ma]}]
+        }
+        if {[dict get $figures pass] != $rule} {
+            fail "sample $sample printed pass = [dict get $figures pass] against its figures $figures"
+        }
+    }
+    return [lsort -integer $missing]
+}
+
+# yield and verdict under signoff's rule: every sample must print
+# its pass, and the mean of the passes is held to the least yield
+proc verdict {samples missing least folder} {
+    set passes [lmap sample [dict keys $samples] {
+        expr {$sample in $missing ? 0 : [dict get $samples $sample pass]}
+    }]
+    set yield [math::statistics::mean $passes]
+    set recorded ""
+    foreach line [split [stelix::read_text [file join $folder spec values.csv]] \n] {
+        set fields [csv::split $line]
+        if {[lindex $fields 0] eq "mc_yield"} {
+            set recorded [lindex $fields 2]
+        }
+    }
+    if {[llength $missing]} {
+        if {$recorded ne ""} {
+            fail "$folder: signoff recorded a yield of $recorded with samples $missing unmeasured"
+        }
+        return [list $yield "not measured"]
+    }
+    if {$recorded eq "" || abs($recorded - $yield) > 1e-9} {
+        fail "$folder: signoff recorded a yield of '$recorded', the samples give $yield"
+    }
+    return [list $yield [expr {$yield >= $least ? "met" : "missed"}]]
+}
+
+# ==================================================================
+# Table
+# ==================================================================
+
+proc table {folder count} {
+    set limits [pass_limits benches/mc.sp]
+    set least [yield_limit signoff/lna.limits.toml]
+    lassign [read_samples $folder $count] samples first_seed last_seed
+    set missing [check_samples $samples $limits]
+    lassign [verdict $samples $missing $least $folder] yield verdict
+    set measured {}
+    dict for {sample figures} $samples {
+        if {$sample ni $missing} {
+            lappend measured $figures
+        }
+    }
+    set passed [llength [lsearch -all [lmap figures $measured {dict get $figures pass}] 1]]
+
+    set lines [list ".. generated by doc/lna_mc_table.tcl from $folder, do not edit" ""]
+    lappend lines "The $count samples (seeds $first_seed to $last_seed) give the figures\
+        below, which are generated by doc/lna_mc_table.tcl from the logs of the\
+        run. $passed samples pass, a yield of [format %.4f $yield] against a least\
+        yield of $least."
+    if {[llength $missing]} {
+        set which [expr {[llength $missing] > 1 ? "samples" : "sample"}]
+        lappend lines "" "[llength $missing] of the samples ($which [join $missing {, }]) printed no\
+            figures, so the row is not measured. They are counted as failed in\
+            the yield and left out of the figures."
+    }
+    lappend lines "" ".. list-table::" "   :header-rows: 1" "   :widths: 22 12 12 12 12 12 18" ""
+    lappend lines "   * - figure" "     - limit" "     - mean" "     - sigma" "     - least" "     - greatest" "     - samples failed"
+    foreach {name label unit side} {
+        s21_min_db "S21 least in the band" dB least
+        nf_max_db  "NF greatest in the band" dB most
+        s11_max_db "S11 greatest in the band" dB most
+        idd_ma     "supply current" mA most
+    } {
+        set values [lmap figures $measured {dict get $figures $name}]
+        set limit [dict get $limits $name]
+        set failed 0
+        foreach value $values {
+            if {$side eq "least" ? $value < $limit : $value > $limit} {
+                incr failed
+            }
+        }
+        # a statistic of too few samples is printed as none, never 0
+        set cells [lrepeat 4 none]
+        if {[llength $values] >= 2} {
+            set cells [lmap value [list [math::statistics::mean $values] [math::statistics::stdev $values] \
+                [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]] {format %.3f $value}]
+        }
+        lappend lines "   * - $label ($unit)" "     - [dict get {least {>= } most {<= }} $side]$limit"
+        foreach cell $cells {
+            lappend lines "     - $cell"
+        }
+        lappend lines "     - $failed"
+    }
+    lappend lines "   * - yield" "     - >= $least" "     - [format %.4f $yield]" "     - " "     - " "     - " \
+        "     - [expr {$count - $passed}] ($verdict)"
+    return [join $lines \n]
+}
+
+# ==================================================================
+# Document
+# ==================================================================
+
+if {[llength $argv] ni {2 3} || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 2} {
+    fail "usage: tclsh doc/lna_mc_table.tcl FOLDER SAMPLES ?DOCUMENT?"
+}
+lassign $argv folder count document
+if {$document eq ""} {
+    set document doc/lna_mc.rst
+}
+cd $root
+set text [table $folder $count]
+
+set old [stelix::read_text $document]
+set begin ".. mc $count begin\n"
+set end "\n.. mc $count end"
+set first [string first $begin $old]
+set last [string first $end $old]
+if {$first < 0 || $last < $first} {
+    fail "$document: no block between '[string trim $begin]' and '[string trim $end]'"
+}
+set new [string range $old 0 [expr {$first + [string length $begin] - 1}]]$text\n[string range $old $last end]
+set handle [open $document w]
+puts -nonewline $handle $new
+close $handle
+puts $text

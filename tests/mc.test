@@ -1,0 +1,433 @@
+# ------------------------------------------------------------------
+# mc.test  Mismatch bench: pass lines, stand-ins, row and LNA
+# ------------------------------------------------------------------
+
+package require math::statistics
+package require csv
+
+set mc_runs [dict create]
+
+# Runs the pass lines of mc.sp on band vectors in dB and a supply
+# current in mA. A value nan or inf puts that number at its point, and
+# absent leaves the vector out. Returns whether ngspice reported an
+# error, and the figures printed.
+proc mc_pass {label s21 s11 nf idd} {
+    set lines [list "* pass lines of mc.sp, $label" "Rload 1 0 1" .control "set num_threads = 1" op \
+        "let mc_inf = 1e308 * 10" "let mc_nan = mc_inf - mc_inf"]
+    foreach {name values} [list mc_s21_db $s21 mc_s11_db $s11 mc_nf_db $nf mc_idd_ma $idd] {
+        if {$values eq "absent"} continue
+        lappend lines "compose $name values [lmap value $values {format (%s) [expr {$value in {nan inf} ? 0 : $value}]}]"
+        foreach index [lsearch -all -regexp $values {^(nan|inf)$}] {
+            lappend lines "let $name\[$index\] = mc_[lindex $values $index]"
+        }
+    }
+    lappend lines [bench_lines benches/mc.sp pass] .endc .end
+    set folder [tcltest::makeDirectory mc_pass_$label]
+    set failed [catch {stelix::spice_run $folder pass [join $lines \n]} output]
+    if {$failed} {
+        set output [stelix::read_text [file join $folder pass.log]]
+    }
+    return [list $failed [stelix::bench_figures $output]]
+}
+
+# the five figures of mc_pass to three decimals, or "none" for each
+# one that was not printed; an ngspice error fails the caller
+proc mc_pass_figures {label s21 s11 nf idd} {
+    lassign [mc_pass $label $s21 $s11 $nf $idd] failed figures
+    if {$failed} {
+        error "mc: ngspice reported an error on the pass lines, $label"
+    }
+    return [lmap name {s21_min_db s11_max_db nf_max_db idd_ma pass} {
+        if {![dict exists $figures $name]} {
+            string cat none
+        } else {
+            format %.3f [dict get $figures $name]
+        }
+    }]
+}
+
+# signoff sim of benches of signoff/lna.toml into a folder of its own,
+# with options -corner, -at, -samples and -netlist. Returns whether it
+# failed, what it printed and a dict from BENCH/RUN to each run's log.
+proc mc_signoff {label benches args} {
+    set options [dict merge {-corner "" -at "" -samples "" -netlist ""} $args]
+    set out build/tests/mc_$label
+    set command [list signoff sim signoff/lna.toml {*}$benches --schematic --out $out]
+    foreach {option flag} {-corner --corner -at --at -samples --samples} {
+        if {[dict get $options $option] ne ""} {
+            lappend command $flag [dict get $options $option]
+        }
+    }
+    if {[dict get $options -netlist] ne ""} {
+        lappend command -D netlist=[dict get $options -netlist]
+    }
+    set failed [catch {exec {*}$command 2>@1} output]
+    set logs [dict create]
+    foreach log [lsort -dictionary [glob -nocomplain -directory $out/spec */*/run.log]] {
+        set run [file dirname $log]
+        dict set logs [file tail [file dirname $run]]/[file tail $run] [stelix::read_text $log]
+    }
+    return [list $failed $output $logs $out]
+}
+
+# mc_signoff once for each label
+proc mc_signoff_once {label benches args} {
+    if {![dict exists $::mc_runs $label]} {
+        dict set ::mc_runs $label [mc_signoff $label $benches {*}$args]
+    }
+    return [dict get $::mc_runs $label]
+}
+
+# figure of one run's log, or "none"
+proc mc_figure {logs run name} {
+    if {![dict exists $logs $run]} {
+        error "mc: no run $run (runs [dict keys $logs])"
+    }
+    set figures [stelix::bench_figures [dict get $logs $run]]
+    if {![dict exists $figures $name]} {
+        return none
+    }
+    return [dict get $figures $name]
+}
+
+# verdict of row mc_yield in what signoff printed
+proc mc_row {output} {
+    if {![regexp {row mc_yield, (met|missed|not measured)} $output - verdict]} {
+        error "mc: no verdict for mc_yield in: $output"
+    }
+    return $verdict
+}
+
+# the value of mc_yield that signoff wrote in full to spec/values.csv
+# of a run folder, or "none"
+proc mc_yield {out} {
+    set value none
+    foreach line [split [stelix::read_text $out/spec/values.csv] \n] {
+        set fields [csv::split $line]
+        if {[lindex $fields 0] eq "mc_yield"} {
+            set value [lindex $fields 2]
+        }
+    }
+    return $value
+}
+
+# The stand-in of tests/cases with some lines replaced, as a netlist
+# for -netlist
+proc mc_stand_in {label replacements} {
+    set text [stelix::read_text tests/cases/mc_amplifier.spice]
+    foreach {old new} $replacements {
+        if {[string first $old $text] < 0} {
+            error "mc: mc_amplifier.spice has no line '$old'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    return [file join build tests [file tail [tcltest::makeFile $text mc_$label.spice]]]
+}
+
+# ==================================================================
+# Pass lines on vectors of known worst
+# ==================================================================
+
+# five points a band, the worst of each in the middle
+set mc_s21 {20.5 20 19 22 21}
+set mc_s11 {-14 -13 -12 -15 -16}
+set mc_nf  {2.1 2.3 2.4 2.2 2.0}
+
+case mc-pass-good {the worst of each band and the supply current, and a pass} -body {
+    mc_pass_figures good $mc_s21 $mc_s11 $mc_nf 5
+} -result {19.000 -12.000 2.400 5.000 1.000}
+
+# Just past each limit, with the worst point first and then last, the
+# other points unequal; and just inside, in the middle of the band.
+foreach {name s21 s11 nf idd result} {
+    s21-past-first  {14.999 20 19 22 21}   - - 5  {14.999 -12.000 2.400 5.000 0.000}
+    s21-past-last   {20.5 20 19 22 14.999} - - 5  {14.999 -12.000 2.400 5.000 0.000}
+    s21-inside      {20.5 20 15.001 22 21} - - 5  {15.001 -12.000 2.400 5.000 1.000}
+    nf-past-first   - - {4.001 2.3 2.4 2.2 2.0} 5 {19.000 -12.000 4.001 5.000 0.000}
+    nf-past-last    - - {2.1 2.3 2.4 2.2 4.001} 5 {19.000 -12.000 4.001 5.000 0.000}
+    nf-inside       - - {2.1 2.3 3.999 2.2 2.0} 5 {19.000 -12.000 3.999 5.000 1.000}
+    s11-past-first  - {-9.999 -13 -12 -15 -16} - 5 {19.000 -9.999 2.400 5.000 0.000}
+    s11-past-last   - {-14 -13 -12 -15 -9.999} - 5 {19.000 -9.999 2.400 5.000 0.000}
+    s11-inside      - {-14 -13 -10.001 -15 -16} - 5 {19.000 -10.001 2.400 5.000 1.000}
+    idd-past        - - - 6.001                   {19.000 -12.000 2.400 6.001 0.000}
+    idd-inside      - - - 5.999                   {19.000 -12.000 2.400 5.999 1.000}
+} {
+    foreach band {s21 s11 nf} {
+        if {[set $band] eq "-"} {
+            set $band [set mc_$band]
+        }
+    }
+    case mc-pass-$name "pass lines, $name" -body [list mc_pass_figures $name $s21 $s11 $nf $idd] -result $result
+}
+
+# Missing and garbled input: no figure and no pass. An absent vector
+# is also an ngspice error, which voids a run under signoff.
+foreach {name s21 s11 nf idd result} {
+    no-s21        absent - - 5            {1 {}}
+    no-s11        - absent - 5            {1 {}}
+    no-nf         - - absent 5            {1 {}}
+    no-current    - - - absent            {1 {}}
+    nan-nf        - - {2.1 2.3 nan 2.2 2.0} 5 {0 {}}
+    nan-s11-last  - {-14 -13 -12 -15 nan} - 5 {0 {}}
+    inf-s21-first {inf 20 19 22 21} - - 5 {0 {}}
+    nan-current   - - - nan               {0 {}}
+    short-nf      - - {2.1 2.3 2.4 2.2} 5 {0 {}}
+    two-currents  - - - {5 5}             {0 {}}
+    zero-current  - - - 0                 {0 {}}
+    negative-current - - - -5             {0 {}}
+} {
+    foreach band {s21 s11 nf} {
+        if {[set $band] eq "-"} {
+            set $band [set mc_$band]
+        }
+    }
+    case mc-pass-$name "pass lines print nothing, $name" -body {
+        lassign [mc_pass $name $s21 $s11 $nf $idd] failed figures
+        list $failed [dict keys $figures]
+    } -result $result
+}
+
+# ==================================================================
+# The bench on a stand-in of known figures
+# ==================================================================
+
+case mc-stand-in-hand {S21, S11 and NF of the stand-in at tt agree with the hand values within 0.01 dB} -body {
+    lassign [mc_signoff_once hand mc -corner tt -samples 0 -netlist tests/cases/mc_amplifier.spice] failed output logs
+    list [near [mc_figure $logs mc/tt s21_min_db] 20 0.01] \
+        [near [mc_figure $logs mc/tt s11_max_db] [expr {20 * log10(0.2)}] 0.01] \
+        [near [mc_figure $logs mc/tt nf_max_db] [expr {10 * log10(1 + 2 / 3.0 + 0.01)}] 0.01] \
+        [mc_figure $logs mc/tt pass]
+} -result {ok ok ok 1}
+
+case mc-one-instance {the bench holds one LNA and sets no seed} -body {
+    set circuit [regsub {(?s)\n\.control\n.*} [stelix::read_text benches/mc.sp] {}]
+    list [regexp -all -line -nocase {^x\S*\s.*\slna\s*$} $circuit] [regexp -all -line -nocase {^x} $circuit] \
+        [regexp -nocase {setseed|seed\s*=} [stelix::read_text benches/mc.sp]]
+} -result {1 1 0}
+
+# ==================================================================
+# Row mc_yield through signoff, on stand-ins
+# ==================================================================
+
+# A row with samples and no corners of its own runs at the typical
+# corner only, here 4 samples at tt and 2.25 V with every sample inside.
+case mc-row-met {a stand-in inside every limit meets the row, at tt only} -body {
+    lassign [mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice] failed output logs out
+    list $failed [mc_row $output] [mc_yield $out] [dict keys $logs]
+} -result {0 met 1.0 {mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3 mc/tt_vdd_2.25_sample_4}}
+
+# Gamp of 0.16 S gives S21 = 4.8 (13.6 dB) in every sample
+case mc-row-s21-past {a stand-in under 15 dB of S21 misses the row with a yield of 0} -body {
+    set netlist [mc_stand_in s21_low {"in vss 0.333333333333" "in vss 0.16"}]
+    lassign [mc_signoff_once s21_low mc -samples 4 -netlist $netlist] failed output logs out
+    list $failed [mc_row $output] [mc_yield $out]
+} -result {1 missed 0.0}
+
+# A supply current of about 6 mA, so that the npn13G2's area draw
+# decides each sample. The yield must be the mean of the samples'
+# passes, and each pass must follow its current.
+case mc-row-split {a stand-in near 6 mA: the yield is the share of passing samples} -body {
+    set netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]
+    lassign [mc_signoff_once split mc -samples 8 -netlist $netlist] failed output logs out
+    set passes {}
+    set faults {}
+    dict for {run log} $logs {
+        set pass [mc_figure $logs $run pass]
+        set current [mc_figure $logs $run idd_ma]
+        lappend passes $pass
+        if {$pass != ($current <= 6)} {
+            lappend faults "$run: pass $pass at $current mA"
+        }
+    }
+    set verdict [mc_row $output]
+    set value [mc_yield $out]
+    puts "    stand-in near 6 mA: passes $passes, row $verdict at $value"
+    list [llength $passes] [expr {0 < $value && $value < 1}] [near $value [math::statistics::mean $passes] 1e-12] $verdict $faults
+} -result {8 1 ok missed {}}
+
+# Without its supply draw the stand-in takes no current, which is no
+# figure of the LNA, so no sample prints a pass.
+case mc-row-no-current {a stand-in that draws no supply current leaves the row not measured} -body {
+    set netlist [mc_stand_in no_current {"Rsupply  vdd    vss    1k" "" "Vsense 4" "Vsense 0"}]
+    lassign [mc_signoff_once no_current mc -samples 2 -netlist $netlist] failed output logs out
+    list $failed [mc_row $output] [mc_yield $out] [mc_figure $logs mc/tt_vdd_2.25_sample_1 pass]
+} -result {1 {not measured} none none}
+
+# ==================================================================
+# Table generator on the stand-in runs
+# ==================================================================
+
+# doc/lna_mc_table.tcl on a run folder, writing into a copy of the
+# two table blocks. Returns what it printed, or its error.
+proc mc_table {folder samples} {
+    set document [tcltest::makeFile ".. mc $samples begin\n\n.. mc $samples end\n" mc_table_$samples.rst]
+    return [exec tclsh doc/lna_mc_table.tcl $folder $samples [file join build tests [file tail $document]] 2>@1]
+}
+
+# rows of the table as lists of cells
+proc mc_table_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^   \* - (.*)$} $line - cell]} {
+            lappend rows [list $cell]
+        } elseif {[regexp {^     - ?(.*)$} $line - cell]} {
+            lset rows end [concat [lindex $rows end] [list $cell]]
+        }
+    }
+    return $rows
+}
+
+case mc-table-split {the table counts the stand-in's supply current failures and its yield} -body {
+    mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]
+    lmap row [lrange [mc_table_rows [mc_table build/tests/mc_split 8]] 1 end] {list [lindex $row 0] [lindex $row end]}
+} -result {{{S21 least in the band (dB)} 0} {{NF greatest in the band (dB)} 0} {{S11 greatest in the band (dB)} 0} {{supply current (mA)} 3} {yield {3 (missed)}}}
+
+case mc-table-statistics {mean and sigma of the supply current in the table are those of the logs} -body {
+    lassign [mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
+    set currents [lmap run [dict keys $logs] {mc_figure $logs $run idd_ma}]
+    set read [lrange [lindex [mc_table_rows [mc_table build/tests/mc_split 8]] 4] 2 5]
+    set expected [lmap value [list [math::statistics::mean $currents] [math::statistics::stdev $currents] \
+        [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents]] {format %.3f $value}]
+    expr {$read eq $expected ? "ok" : "read $read, expected $expected"}
+} -result ok
+
+case mc-table-not-measured {samples without figures leave the table's row not measured} -body {
+    mc_signoff_once no_current mc -samples 2 -netlist [mc_stand_in no_current {"Rsupply  vdd    vss    1k" "" "Vsense 4" "Vsense 0"}]
+    lindex [mc_table_rows [mc_table build/tests/mc_no_current 2]] end end
+} -result {2 (not measured)}
+
+case mc-table-wrong-count {a run of 4 samples read as 8 stops the generator} -body {
+    mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice
+    mc_table build/tests/mc_met 8
+} -returnCodes error -match glob -result {*samples 1 2 3 4, where 1 to 8 were asked for*}
+
+case mc-table-pass-against-figures {a sample whose pass contradicts its figures stops the generator} -body {
+    mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice
+    set copy build/tests/mc_met_garbled
+    file delete -force $copy
+    file copy build/tests/mc_met $copy
+    set log $copy/spec/mc/tt_vdd_2.25_sample_3/run.log
+    set text [stelix::read_text $log]
+    regsub -line {^idd_ma = .*$} $text {idd_ma = 6.5} text
+    set handle [open $log w]
+    puts -nonewline $handle $text
+    close $handle
+    mc_table $copy 4
+} -returnCodes error -match glob -result {*sample 3 printed pass = 1 against its figures*}
+
+# ==================================================================
+# The LNA
+# ==================================================================
+
+# tt at 2.5 V with no mismatch: one run of each bench
+case mc-lna-agrees {at tt, 2.5 V and no mismatch the bench agrees with sp.sp and noise.sp} -body {
+    lassign [mc_signoff_once agree {mc sp noise} -corner tt -at vdd=2.5 -samples 0] failed output logs
+    set run tt_vdd_2.5
+    foreach name {s21_min_db s11_max_db nf_max_db idd_ma pass} {
+        set $name [mc_figure $logs mc/$run $name]
+    }
+    puts "    mc at tt, 2.5 V: S21 $s21_min_db dB, S11 $s11_max_db dB, NF $nf_max_db dB, $idd_ma mA, pass $pass"
+    list [near $s21_min_db [mc_figure $logs sp/$run s21_min_db] 0.01] \
+        [near $s11_max_db [mc_figure $logs sp/$run s11_max_db] 0.01] \
+        [near $nf_max_db [mc_figure $logs noise/$run nf_max_db] 0.01] \
+        [near $idd_ma [mc_figure $logs sp/$run idd_ma] [expr {1e-3 * $idd_ma}]]
+} -result {ok ok ok ok}
+
+# A few samples of the row's own conditions. The samples must differ,
+# and the row's value must be the mean of their passes.
+case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the row its yield} -body {
+    lassign [mc_signoff_once samples mc -samples 3] failed output logs out
+    set passes {}
+    set currents {}
+    dict for {run log} $logs {
+        set figures [lmap name {s21_min_db s11_max_db nf_max_db idd_ma pass} {mc_figure $logs $run $name}]
+        puts "    $run: S21, S11, NF, mA, pass: $figures"
+        lappend passes [lindex $figures end]
+        lappend currents [lindex $figures 3]
+    }
+    set verdict [mc_row $output]
+    set value [mc_yield $out]
+    list [dict keys $logs] [llength [lsort -unique $currents]] [near $value [math::statistics::mean $passes] 1e-12] \
+        [expr {$verdict eq ($value >= 0.95 ? "met" : "missed")}]
+} -result {{mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3} 3 ok 1}
+
+# ==================================================================
+# Mismatch of the kit devices
+# ==================================================================
+
+# Many instances of each kit device of the LNA in one run, with the
+# mismatch sections of the kit: the spread of each, as a share of its
+# nominal. rppd is 2 x 4.74 um, the cap_cmim and cap_rfcmim 6.04 um
+# square and the MOS devices 1 x 0.45 um.
+proc mc_kit_deck {count mismatch} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set end [expr {$mismatch ? "_mismatch" : ""}]
+    set lines [list "* kit devices, mismatch $mismatch" ".lib $models/cornerMOShv.lib mos_tt$end" \
+        ".lib $models/cornerRES.lib res_typ$end" ".lib $models/cornerCAP.lib cap_typ$end" \
+        ".lib $models/cornerHBT.lib hbt_typ$end" ".option seed=5" ".temp 27" "Vbase base 0 0.85"]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend lines "Vq$k q$k 0 1.2" "Xq$k q$k base 0 0 npn13G2 Nx=1" \
+            "Vr$k r$k 0 1" "Xr$k r$k 0 0 rppd w=2u l=4.74u b=0" \
+            "Vn$k n$k 0 1" "Xn$k n$k n$k 0 0 sg13_hv_nmos w=1u l=0.45u ng=1" \
+            "Vp$k p$k 0 -1" "Xp$k p$k p$k 0 0 sg13_hv_pmos w=1u l=0.45u ng=1" \
+            "Vc$k c$k 0 dc 0 ac 1" "Xc$k c$k 0 cap_cmim w=6.04u l=6.04u" \
+            "Vf$k f$k 0 dc 0 ac 1" "Xf$k f$k 0 0 cap_rfcmim w=6.04u l=6.04u"
+    }
+    lappend lines .control "set num_threads = 1" op
+    for {set k 0} {$k < $count} {incr k} {
+        foreach {name value} [list q -i(vq$k) r -1/i(vr$k) n -i(vn$k) p i(vp$k)] {
+            lappend lines "let value = $value" "echo \"${name}_$k = \$&value\""
+        }
+    }
+    lappend lines "ac lin 1 1g 1g"
+    for {set k 0} {$k < $count} {incr k} {
+        foreach {name source} [list c vc$k f vf$k] {
+            lappend lines "let value = imag(-i($source)) / (2 * pi * 1e9)" "echo \"${name}_$k = \$&value\""
+        }
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# relative shift of the mean from the nominal, and relative sigma, in
+# % for each device
+proc mc_kit_spread {count} {
+    set folder [tcltest::makeDirectory mc_kit]
+    set nominal [stelix::bench_figures [stelix::spice_run $folder plain [mc_kit_deck 1 0]]]
+    set drawn [stelix::bench_figures [stelix::spice_run $folder drawn [mc_kit_deck $count 1]]]
+    set spread {}
+    foreach device {q r c f n p} {
+        set values {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend values [dict get $drawn ${device}_$k]
+        }
+        set base [dict get $nominal ${device}_0]
+        dict set spread $device [list [expr {100 * ([math::statistics::mean $values] / $base - 1)}] \
+            [expr {100 * [math::statistics::stdev $values] / abs($base)}]]
+    }
+    return $spread
+}
+
+# Expected sigmas: npn13G2 collector current at a fixed V_BE, 10 % as
+# the emitter area; rppd from its r3_cmc local variation, 0.54 % with
+# the contact resistance held; each MIM capacitor 1 % / 6.04. rppd's
+# mean is expected one local sigma high, 0.40 %, because the kit draws
+# its number of standard deviations with a mean of 1.
+case mc-kit-mismatch {every kit device of the LNA draws its own mismatch, with the sigmas of its model} -body {
+    set spread [mc_kit_spread 200]
+    dict for {device pair} $spread {
+        puts "    $device: mean [format %+.3f [lindex $pair 0]] %, sigma [format %.3f [lindex $pair 1]] %"
+    }
+    set faults {}
+    foreach {device low high} {q 8 12 r 0.43 0.65 c 0.13 0.2 f 0.13 0.2 n 1 100 p 1 100} {
+        set sigma [lindex [dict get $spread $device] 1]
+        if {$sigma < $low || $sigma > $high} {
+            lappend faults "$device sigma $sigma %"
+        }
+    }
+    set shift [lindex [dict get $spread r] 0]
+    if {$shift < 0.25 || $shift > 0.55} {
+        lappend faults "rppd mean shift $shift %"
+    }
+    set faults
+} -result {}

@@ -179,12 +179,16 @@ The pins are listed below.
 | `trim1`, `trim0` | reference trim; the internal code is the pins XOR 01, so pins 00 or open give the middle code |
 
 `signoff run signoff/lna.toml` holds the schematic to every row through its
-`ROW/schematic` items, because the layout is not drawn yet. As `make` ran
-it on 2026-12-22 it ended in SIGNOFF OPEN. S21, NF, S11, the supply current,
-S21 at 2.25 V, mu and V_CE at 2.5 V hold on the schematic at the three
-corners, and so do the off current and both wake rows. V_CE at 2.75 V
-reads 1.616 V at fast_cold and is listed, and the rows whose benches are
-not built yet (mc and kick) are listed too.
+`ROW/schematic` items, because the layout is not drawn yet. It ends in
+SIGNOFF OPEN. S21, NF, S11, the supply current, S21 at 2.25 V, mu, V_CE at
+2.5 and 2.75 V, the off current, both wake rows and the ringing row hold on
+the schematic at the three corners (`doc/noise_match.rst`,
+`doc/lna_kick.rst`). mc_yield reads 37 of 40 samples against 95 % and is
+listed with its reason (`doc/lna_mc.rst`). `benches/kick.sp` kicks the Q1
+collector and the Q3 base and prints the ring ratio, `benches/mc.sp` one
+mismatch sample at 2.25 V against the four limits of a pass, and
+`benches/iip3.sp` the two-tone IIP3, a stretch row that reads -20.0 dBm at
+tt (`doc/lna_iip3.rst`).
 
 The tile register `blocks/lna/control.v` loads the word {`en`, `trim1`,
 `trim0`} on a strobe and resets to 000. `benches/wake.sp` runs it under
