@@ -39,27 +39,70 @@ proc error_code_of {script} {
     return [list [lindex [dict get $options -errorcode] 2] $message]
 }
 
-# signoff sim of a bench of signoff/lna.toml on the schematic, with
-# options -corner, -at and -netlist. signoff exits 1 when a row is
-# missed, which stand-ins and patched copies are meant to do, so this
-# returns whether it failed, what it printed and a dict from each run
-# folder to its log, and leaves the verdict to the caller.
-proc lna_signoff_sim {bench args} {
-    set options [dict merge {-corner "" -at "" -netlist ""} $args]
-    set command [list signoff sim signoff/lna.toml $bench --schematic]
-    if {[dict get $options -corner] ne ""} {
-        lappend command --corner [dict get $options -corner]
+# figure NAME of run RUN in a dict from run to log, or "none" when the
+# run printed no such figure; an unknown run is an error
+proc run_figure {logs run name} {
+    if {![dict exists $logs $run]} {
+        error "no run $run (runs [dict keys $logs])"
     }
-    if {[dict get $options -at] ne ""} {
-        lappend command --at [dict get $options -at]
+    set figures [stelix::bench_figures [dict get $logs $run]]
+    if {![dict exists $figures $name]} {
+        return none
+    }
+    return [dict get $figures $name]
+}
+
+# verdict of a row in what signoff printed: met, missed or not
+# measured; a row with no verdict is an error
+proc row_verdict {output row} {
+    if {![regexp "row $row, (met|missed|not measured)" $output - verdict]} {
+        error "no verdict for $row in: $output"
+    }
+    return $verdict
+}
+
+proc row_verdicts {output args} {
+    lmap row $args {row_verdict $output $row}
+}
+
+# The LNA netlist written from a copy of the package and the block with
+# tests/faults/lna_NAME.patch applied
+proc lna_patched_netlist {name} {
+    set copy [file join [tcltest::temporaryDirectory] lna_$name]
+    file delete -force $copy
+    file mkdir [file join $copy blocks]
+    file copy stelix [file join $copy stelix]
+    file copy blocks/lna [file join $copy blocks lna]
+    exec patch -s -p1 -d $copy -i [file normalize tests/faults/lna_$name.patch]
+    set netlist [file join $copy blocks lna lna.spice]
+    exec tclsh [file join $copy blocks lna schematic.tcl] [file join $copy blocks lna sizing.tcl] $netlist
+    return [file join build tests [file tail $copy] blocks lna lna.spice]
+}
+
+# signoff sim of a bench of signoff/lna.toml on the schematic, with
+# options -corner, -at, -netlist, -samples and -out (the run folder,
+# build/signoff/lna.sim.BENCH by default). signoff exits 1 when a row
+# is missed, which stand-ins and patched copies are meant to do, so
+# this returns whether it failed, what it printed and a dict from each
+# run folder to its log, and leaves the verdict to the caller.
+proc lna_signoff_sim {bench args} {
+    set options [dict merge {-corner "" -at "" -netlist "" -samples "" -out ""} $args]
+    set command [list signoff sim signoff/lna.toml $bench --schematic]
+    foreach {option flag} {-corner --corner -at --at -samples --samples -out --out} {
+        if {[dict get $options $option] ne ""} {
+            lappend command $flag [dict get $options $option]
+        }
     }
     if {[dict get $options -netlist] ne ""} {
         lappend command -D netlist=[dict get $options -netlist]
     }
     set failed [catch {exec {*}$command 2>@1} output]
+    set out [dict get $options -out]
+    if {$out eq ""} {
+        set out build/signoff/lna.sim.$bench
+    }
     set logs [dict create]
-    set folder build/signoff/lna.sim.$bench/spec/$bench
-    foreach log [lsort [glob -nocomplain -directory $folder [dict get $options -corner]*/run.log]] {
+    foreach log [lsort -dictionary [glob -nocomplain -directory $out/spec/$bench [dict get $options -corner]*/run.log]] {
         dict set logs [file tail [file dirname $log]] [stelix::read_text $log]
     }
     return [list $failed $output $logs]

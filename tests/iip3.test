@@ -193,9 +193,7 @@ proc iip3_sim {netlist {level ""}} {
         if {[dict size $logs] != 1} {
             error "iip3: [dict size $logs] runs at tt where one was made: $output"
         }
-        if {![regexp {row iip3_dbm, (met|missed|not measured)} $output - verdict]} {
-            error "iip3: no verdict for iip3_dbm in: $output"
-        }
+        set verdict [row_verdict $output iip3_dbm]
         dict set ::iip3_runs $key [list [stelix::bench_figures [lindex [dict values $logs] 0]] $verdict $output]
     }
     return [dict get $::iip3_runs $key]

@@ -15,25 +15,6 @@ proc kick_sim {netlist corner} {
     return [dict get $::kick_runs $key]
 }
 
-# figure of one run of kick_sim, or "none" when it was not printed
-proc kick_figure {logs run name} {
-    if {![dict exists $logs $run]} {
-        error "kick: no run $run (runs [dict keys $logs])"
-    }
-    set figures [stelix::bench_figures [dict get $logs $run]]
-    if {![dict exists $figures $name]} {
-        return none
-    }
-    return [dict get $figures $name]
-}
-
-proc kick_verdict {output} {
-    if {![regexp {row ringing_decay, (met|missed|not measured)} $output - verdict]} {
-        error "kick: no verdict for ringing_decay in: $output"
-    }
-    return $verdict
-}
-
 # figures rounded to four places, "none" for those not printed
 proc kick_format {figures names} {
     lmap name $names {
@@ -207,12 +188,12 @@ case kick-hand-tank {two RLC tanks read exp(-pi f 9 ns / Q) within 10 %, and the
     lassign [kick_sim [kick_tank_stand_in tank] tt] output logs
     set c1 [kick_tank_ratio c1]
     set b3 [kick_tank_ratio b3]
-    puts "    tanks read [lmap name {ring_ratio_c1 ring_ratio_b3 c1_early_mv} {kick_figure $logs tt $name}],\
+    puts "    tanks read [lmap name {ring_ratio_c1 ring_ratio_b3 c1_early_mv} {run_figure $logs tt $name}],\
         expected [format %.4f $c1] [format %.4f $b3] 0.25"
-    list [near [kick_figure $logs tt ring_ratio_c1] $c1 [expr {0.1 * $c1}]] \
-        [near [kick_figure $logs tt ring_ratio_b3] $b3 [expr {0.1 * $b3}]] \
-        [near [kick_figure $logs tt ring_ratio] $c1 [expr {0.1 * $c1}]] \
-        [near [kick_figure $logs tt c1_early_mv] 0.25 0.0125]
+    list [near [run_figure $logs tt ring_ratio_c1] $c1 [expr {0.1 * $c1}]] \
+        [near [run_figure $logs tt ring_ratio_b3] $b3 [expr {0.1 * $b3}]] \
+        [near [run_figure $logs tt ring_ratio] $c1 [expr {0.1 * $c1}]] \
+        [near [run_figure $logs tt c1_early_mv] 0.25 0.0125]
 } -result {ok ok ok ok}
 
 # ==================================================================
@@ -242,7 +223,7 @@ foreach {name c1 b3 verdict} {
 } {
     case kick-row-$name "ratios $c1 at c1 and $b3 at b3 are $verdict" -body {
         lassign [kick_sim [kick_source_stand_in row_$name $c1 $b3] tt] output logs
-        list [kick_format [stelix::bench_figures [dict get $logs tt]] $kick_ratios] [kick_verdict $output]
+        list [kick_format [stelix::bench_figures [dict get $logs tt]] $kick_ratios] [row_verdict $output ringing_decay]
     } -result [list [list [format %.4f $c1] [format %.4f $b3] [format %.4f [expr {max($c1, $b3)}]]] $verdict]
 }
 
@@ -253,27 +234,13 @@ foreach {name nets} {
 } {
     case kick-row-$name "a stand-in without [string range $name 3 end] prints no figure and misses the row" -body {
         lassign [kick_sim [kick_tank_stand_in $name {*}$nets] tt] output logs
-        list [dict size [stelix::bench_figures [dict get $logs tt]]] [kick_verdict $output]
+        list [dict size [stelix::bench_figures [dict get $logs tt]]] [row_verdict $output ringing_decay]
     } -result {0 {not measured}}
 }
 
 # ==================================================================
 # Planted fault: a negative resistance on the interstage node
 # ==================================================================
-
-# The LNA netlist written from a copy of the package and the block with
-# a patch of tests/faults applied
-proc kick_patched_netlist {name} {
-    set copy [file join [tcltest::temporaryDirectory] lna_$name]
-    file delete -force $copy
-    file mkdir [file join $copy blocks]
-    file copy stelix [file join $copy stelix]
-    file copy blocks/lna [file join $copy blocks lna]
-    exec patch -s -p1 -d $copy -i [file normalize tests/faults/lna_$name.patch]
-    set netlist [file join $copy blocks lna lna.spice]
-    exec tclsh [file join $copy blocks lna schematic.tcl] [file join $copy blocks lna sizing.tcl] $netlist
-    return [file join build tests [file tail $copy] blocks lna lna.spice]
-}
 
 # Admittance of c1 to vss at tt from an AC current into c1: the first
 # rising zero of its susceptance from 10 to 30 GHz is the parallel
@@ -291,7 +258,7 @@ proc kick_tank_conductance {label netlist} {
     return [stelix::spice_figures $output {tank_f_ghz tank_g_ms}]
 }
 
-set kick_fault_netlist [kick_patched_netlist interstage_negative_r]
+set kick_fault_netlist [lna_patched_netlist interstage_negative_r]
 
 # The branch must beat the loss of the tank at c1: the LNA's tank has
 # a positive conductance at its resonance and the patched copy's is
@@ -307,10 +274,10 @@ case kick-fault-conductance {the planted branch turns the loss of the tank at c1
 case kick-fault-negative-r {the patched copy keeps its operating point and misses the row at tt} -body {
     lassign [kick_sim $::kick_fault_netlist tt] output logs
     lassign [kick_sim blocks/lna/lna.spice tt] - built
-    set ratio [kick_figure $logs tt ring_ratio]
-    puts "    planted fault: ring_ratio $ratio (c1 [kick_figure $logs tt ring_ratio_c1], b3 [kick_figure $logs tt ring_ratio_b3]) at tt"
-    list [expr {$ratio ne "none" && $ratio > 0.1}] [kick_verdict $output] \
-        [near [kick_figure $logs tt c1_op_v] [kick_figure $built tt c1_op_v] 1e-4]
+    set ratio [run_figure $logs tt ring_ratio]
+    puts "    planted fault: ring_ratio $ratio (c1 [run_figure $logs tt ring_ratio_c1], b3 [run_figure $logs tt ring_ratio_b3]) at tt"
+    list [expr {$ratio ne "none" && $ratio > 0.1}] [row_verdict $output ringing_decay] \
+        [near [run_figure $logs tt c1_op_v] [run_figure $built tt c1_op_v] 1e-4]
 } -result {1 missed ok}
 
 # ==================================================================

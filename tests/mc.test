@@ -46,28 +46,29 @@ proc mc_pass_figures {label s21 s11 nf idd} {
     }]
 }
 
-# signoff sim of benches of signoff/lna.toml into a folder of its own,
-# with options -corner, -at, -samples and -netlist. Returns whether it
-# failed, what it printed and a dict from BENCH/RUN to each run's log.
+# lna_signoff_sim of each bench into a folder of its own, build/tests/
+# mc_LABEL for one bench and mc_LABEL_BENCH for several. Returns whether
+# any failed, what they printed, a dict from BENCH/RUN to each run's log
+# and the folder of the first bench.
 proc mc_signoff {label benches args} {
-    set options [dict merge {-corner "" -at "" -samples "" -netlist ""} $args]
-    set out build/tests/mc_$label
-    set command [list signoff sim signoff/lna.toml {*}$benches --schematic --out $out]
-    foreach {option flag} {-corner --corner -at --at -samples --samples} {
-        if {[dict get $options $option] ne ""} {
-            lappend command $flag [dict get $options $option]
-        }
-    }
-    if {[dict get $options -netlist] ne ""} {
-        lappend command -D netlist=[dict get $options -netlist]
-    }
-    set failed [catch {exec {*}$command 2>@1} output]
+    set failed 0
+    set printed {}
     set logs [dict create]
-    foreach log [lsort -dictionary [glob -nocomplain -directory $out/spec */*/run.log]] {
-        set run [file dirname $log]
-        dict set logs [file tail [file dirname $run]]/[file tail $run] [stelix::read_text $log]
+    set folders {}
+    foreach bench $benches {
+        set out build/tests/mc_$label
+        if {[llength $benches] > 1} {
+            append out _$bench
+        }
+        lassign [lna_signoff_sim $bench {*}$args -out $out] bench_failed output bench_logs
+        set failed [expr {$failed || $bench_failed}]
+        lappend printed $output
+        dict for {run log} $bench_logs {
+            dict set logs $bench/$run $log
+        }
+        lappend folders $out
     }
-    return [list $failed $output $logs $out]
+    return [list $failed [join $printed \n] $logs [lindex $folders 0]]
 }
 
 # mc_signoff once for each label
@@ -76,26 +77,6 @@ proc mc_signoff_once {label benches args} {
         dict set ::mc_runs $label [mc_signoff $label $benches {*}$args]
     }
     return [dict get $::mc_runs $label]
-}
-
-# figure of one run's log, or "none"
-proc mc_figure {logs run name} {
-    if {![dict exists $logs $run]} {
-        error "mc: no run $run (runs [dict keys $logs])"
-    }
-    set figures [stelix::bench_figures [dict get $logs $run]]
-    if {![dict exists $figures $name]} {
-        return none
-    }
-    return [dict get $figures $name]
-}
-
-# verdict of row mc_yield in what signoff printed
-proc mc_row {output} {
-    if {![regexp {row mc_yield, (met|missed|not measured)} $output - verdict]} {
-        error "mc: no verdict for mc_yield in: $output"
-    }
-    return $verdict
 }
 
 # the value of mc_yield that signoff wrote in full to spec/values.csv
@@ -193,10 +174,10 @@ foreach {name s21 s11 nf idd result} {
 
 case mc-stand-in-hand {S21, S11 and NF of the stand-in at tt agree with the hand values within 0.01 dB} -body {
     lassign [mc_signoff_once hand mc -corner tt -samples 0 -netlist tests/cases/mc_amplifier.spice] failed output logs
-    list [near [mc_figure $logs mc/tt s21_min_db] 20 0.01] \
-        [near [mc_figure $logs mc/tt s11_max_db] [expr {20 * log10(0.2)}] 0.01] \
-        [near [mc_figure $logs mc/tt nf_max_db] [expr {10 * log10(1 + 2 / 3.0 + 0.01)}] 0.01] \
-        [mc_figure $logs mc/tt pass]
+    list [near [run_figure $logs mc/tt s21_min_db] 20 0.01] \
+        [near [run_figure $logs mc/tt s11_max_db] [expr {20 * log10(0.2)}] 0.01] \
+        [near [run_figure $logs mc/tt nf_max_db] [expr {10 * log10(1 + 2 / 3.0 + 0.01)}] 0.01] \
+        [run_figure $logs mc/tt pass]
 } -result {ok ok ok 1}
 
 case mc-one-instance {the bench holds one LNA and sets no seed} -body {
@@ -213,14 +194,14 @@ case mc-one-instance {the bench holds one LNA and sets no seed} -body {
 # corner only, here 4 samples at tt and 2.25 V with every sample inside.
 case mc-row-met {a stand-in inside every limit meets the row, at tt only} -body {
     lassign [mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice] failed output logs out
-    list $failed [mc_row $output] [mc_yield $out] [dict keys $logs]
+    list $failed [row_verdict $output mc_yield] [mc_yield $out] [dict keys $logs]
 } -result {0 met 1.0 {mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3 mc/tt_vdd_2.25_sample_4}}
 
 # Gamp of 0.16 S gives S21 = 4.8 (13.6 dB) in every sample
 case mc-row-s21-past {a stand-in under 15 dB of S21 misses the row with a yield of 0} -body {
     set netlist [mc_stand_in s21_low {"in vss 0.333333333333" "in vss 0.16"}]
     lassign [mc_signoff_once s21_low mc -samples 4 -netlist $netlist] failed output logs out
-    list $failed [mc_row $output] [mc_yield $out]
+    list $failed [row_verdict $output mc_yield] [mc_yield $out]
 } -result {1 missed 0.0}
 
 # A supply current of about 6 mA, so that the npn13G2's area draw
@@ -232,14 +213,14 @@ case mc-row-split {a stand-in near 6 mA: the yield is the share of passing sampl
     set passes {}
     set faults {}
     dict for {run log} $logs {
-        set pass [mc_figure $logs $run pass]
-        set current [mc_figure $logs $run idd_ma]
+        set pass [run_figure $logs $run pass]
+        set current [run_figure $logs $run idd_ma]
         lappend passes $pass
         if {$pass != ($current <= 6)} {
             lappend faults "$run: pass $pass at $current mA"
         }
     }
-    set verdict [mc_row $output]
+    set verdict [row_verdict $output mc_yield]
     set value [mc_yield $out]
     puts "    stand-in near 6 mA: passes $passes, row $verdict at $value"
     list [llength $passes] [expr {0 < $value && $value < 1}] [near $value [math::statistics::mean $passes] 1e-12] $verdict $faults
@@ -250,7 +231,7 @@ case mc-row-split {a stand-in near 6 mA: the yield is the share of passing sampl
 case mc-row-no-current {a stand-in that draws no supply current leaves the row not measured} -body {
     set netlist [mc_stand_in no_current {"Rsupply  vdd    vss    1k" "" "Vsense 4" "Vsense 0"}]
     lassign [mc_signoff_once no_current mc -samples 2 -netlist $netlist] failed output logs out
-    list $failed [mc_row $output] [mc_yield $out] [mc_figure $logs mc/tt_vdd_2.25_sample_1 pass]
+    list $failed [row_verdict $output mc_yield] [mc_yield $out] [run_figure $logs mc/tt_vdd_2.25_sample_1 pass]
 } -result {1 {not measured} none none}
 
 # ==================================================================
@@ -284,7 +265,7 @@ case mc-table-split {the table counts the stand-in's supply current failures and
 
 case mc-table-statistics {mean and sigma of the supply current in the table are those of the logs} -body {
     lassign [mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
-    set currents [lmap run [dict keys $logs] {mc_figure $logs $run idd_ma}]
+    set currents [lmap run [dict keys $logs] {run_figure $logs $run idd_ma}]
     set read [lrange [lindex [mc_table_rows [mc_table build/tests/mc_split 8]] 4] 2 5]
     set expected [lmap value [list [math::statistics::mean $currents] [math::statistics::stdev $currents] \
         [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents]] {format %.3f $value}]
@@ -324,13 +305,13 @@ case mc-lna-agrees {at tt, 2.5 V and no mismatch the bench agrees with sp.sp and
     lassign [mc_signoff_once agree {mc sp noise} -corner tt -at vdd=2.5 -samples 0] failed output logs
     set run tt_vdd_2.5
     foreach name {s21_min_db s11_max_db nf_max_db idd_ma pass} {
-        set $name [mc_figure $logs mc/$run $name]
+        set $name [run_figure $logs mc/$run $name]
     }
     puts "    mc at tt, 2.5 V: S21 $s21_min_db dB, S11 $s11_max_db dB, NF $nf_max_db dB, $idd_ma mA, pass $pass"
-    list [near $s21_min_db [mc_figure $logs sp/$run s21_min_db] 0.01] \
-        [near $s11_max_db [mc_figure $logs sp/$run s11_max_db] 0.01] \
-        [near $nf_max_db [mc_figure $logs noise/$run nf_max_db] 0.01] \
-        [near $idd_ma [mc_figure $logs sp/$run idd_ma] [expr {1e-3 * $idd_ma}]]
+    list [near $s21_min_db [run_figure $logs sp/$run s21_min_db] 0.01] \
+        [near $s11_max_db [run_figure $logs sp/$run s11_max_db] 0.01] \
+        [near $nf_max_db [run_figure $logs noise/$run nf_max_db] 0.01] \
+        [near $idd_ma [run_figure $logs sp/$run idd_ma] [expr {1e-3 * $idd_ma}]]
 } -result {ok ok ok ok}
 
 # A few samples of the row's own conditions. The samples must differ,
@@ -340,12 +321,12 @@ case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the
     set passes {}
     set currents {}
     dict for {run log} $logs {
-        set figures [lmap name {s21_min_db s11_max_db nf_max_db idd_ma pass} {mc_figure $logs $run $name}]
+        set figures [lmap name {s21_min_db s11_max_db nf_max_db idd_ma pass} {run_figure $logs $run $name}]
         puts "    $run: S21, S11, NF, mA, pass: $figures"
         lappend passes [lindex $figures end]
         lappend currents [lindex $figures 3]
     }
-    set verdict [mc_row $output]
+    set verdict [row_verdict $output mc_yield]
     set value [mc_yield $out]
     list [dict keys $logs] [llength [lsort -unique $currents]] [near $value [math::statistics::mean $passes] 1e-12] \
         [expr {$verdict eq ($value >= 0.95 ? "met" : "missed")}]

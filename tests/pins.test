@@ -39,14 +39,7 @@ proc pins_sim {label en trim1 trim0} {
 }
 
 proc pins_verdicts {output} {
-    set verdicts {}
-    foreach row {input_low_v input_high_v} {
-        if {![regexp "row $row, (met|missed|not measured)" $output - verdict]} {
-            error "pins: no verdict for $row in: $output"
-        }
-        lappend verdicts $verdict
-    }
-    return $verdicts
+    row_verdicts $output input_low_v input_high_v
 }
 
 # ==================================================================

@@ -36,14 +36,7 @@ proc trim_sim {label currents} {
 
 # verdicts of the three trim rows in what signoff printed
 proc trim_verdicts {output} {
-    set verdicts {}
-    foreach row {trim_monotonic trim_step_least_pct trim_step_greatest_pct} {
-        if {![regexp "row $row, (met|missed|not measured)" $output - verdict]} {
-            error "trim: no verdict for $row in: $output"
-        }
-        lappend verdicts $verdict
-    }
-    return $verdicts
+    row_verdicts $output trim_monotonic trim_step_least_pct trim_step_greatest_pct
 }
 
 # ==================================================================

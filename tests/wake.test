@@ -15,18 +15,6 @@ proc wake_sim {netlist corner} {
     return [dict get $::wake_runs $key]
 }
 
-# figure of one run of wake_sim, or "none" when it was not printed
-proc wake_figure {logs run name} {
-    if {![dict exists $logs $run]} {
-        error "wake: no run $run (runs [dict keys $logs])"
-    }
-    set figures [stelix::bench_figures [dict get $logs $run]]
-    if {![dict exists $figures $name]} {
-        return none
-    }
-    return [dict get $figures $name]
-}
-
 # ==================================================================
 # The wake lines on waveforms of known settling
 # ==================================================================
@@ -115,8 +103,8 @@ case wake-lines-no-current {the wake lines without a current vector fail} -body 
 # ln(100) = 460.5 ns, and the stand-in's 1 Mohm leak draws 2.5 uA off
 case wake-hand-rc {an RC current step of 100 ns reads tau ln 100 within 5 %} -body {
     lassign [wake_sim tests/cases/wake_rc.spice tt] output logs
-    list [near [wake_figure $logs tt wake_ns] [expr {100 * log(100)}] [expr {0.05 * 100 * log(100)}]] \
-        [near [wake_figure $logs tt idd_off_ua] 2.5 0.01]
+    list [near [run_figure $logs tt wake_ns] [expr {100 * log(100)}] [expr {0.05 * 100 * log(100)}]] \
+        [near [run_figure $logs tt idd_off_ua] 2.5 0.01]
 } -result {ok ok}
 
 # a time constant of 1 us needs 4.6 us, past the end of the run
@@ -124,7 +112,7 @@ case wake-never {a stand-in that settles after the run prints no wake_ns} -body 
     set text [string map {"Ctau     rc     vss  100p" "Ctau     rc     vss  1n"} [stelix::read_text tests/cases/wake_rc.spice]]
     set netlist [tcltest::makeFile $text wake_slow.spice]
     lassign [wake_sim [file join build tests [file tail $netlist]] tt] output logs
-    list [wake_figure $logs tt wake_ns] [string match "*row wake_ns, not measured*" $output]
+    list [run_figure $logs tt wake_ns] [string match "*row wake_ns, not measured*" $output]
 } -result {none 1}
 
 # A copy of the project without the register library: signoff must
@@ -173,7 +161,7 @@ foreach {name currents greatest} {
 } {
     case wake-off-$name "idd_off_ua is the greatest of the disabled words $currents uA" -body {
         lassign [wake_sim [wake_off_stand_in $name $currents] tt] output logs
-        near [wake_figure $logs tt idd_off_ua] $greatest 1e-4
+        near [run_figure $logs tt idd_off_ua] $greatest 1e-4
     } -result ok
 }
 
@@ -192,34 +180,20 @@ foreach {name current verdict} {
 # Planted faults of the LNA's bias, on patched copies
 # ==================================================================
 
-# The LNA netlist written from a copy of the package and the block with
-# a patch of tests/faults applied
-proc wake_patched_netlist {name} {
-    set copy [file join [tcltest::temporaryDirectory] lna_$name]
-    file delete -force $copy
-    file mkdir [file join $copy blocks]
-    file copy stelix [file join $copy stelix]
-    file copy blocks/lna [file join $copy blocks lna]
-    exec patch -s -p1 -d $copy -i [file normalize tests/faults/lna_$name.patch]
-    set netlist [file join $copy blocks lna lna.spice]
-    exec tclsh [file join $copy blocks lna schematic.tcl] [file join $copy blocks lna sizing.tcl] $netlist
-    return [file join build tests [file tail $copy] blocks lna lna.spice]
-}
-
 # S3: the operating point reaches the enabled state, the transient
 # from reset does not, so wake_ns is not printed and the row fails.
 case wake-no-startup {without the start-up injector the wake rows fail at slow_hot, -40 C and 2.25 V} -body {
-    lassign [wake_sim [wake_patched_netlist no_startup] slow_hot] output logs
-    list [wake_figure $logs slow_hot_temp_-40_vdd_2.25 wake_ns] \
-        [expr {[wake_figure $logs slow_hot_temp_-40_vdd_2.25 idd_on_ma] > 1}] \
+    lassign [wake_sim [lna_patched_netlist no_startup] slow_hot] output logs
+    list [run_figure $logs slow_hot_temp_-40_vdd_2.25 wake_ns] \
+        [expr {[run_figure $logs slow_hot_temp_-40_vdd_2.25 idd_on_ma] > 1}] \
         [regexp {row wake_cold_low_supply_ns, not measured} $output] \
         [regexp {row off_current_ua, met} $output]
 } -result {none 1 1 1}
 
 # S5: 2.5 V gates on the trim pins are half on at 1.2 V
 case wake-raw-trim-pins {a decoder on the raw trim pins fails the off row at tt} -body {
-    lassign [wake_sim [wake_patched_netlist raw_trim_pins] tt] output logs
-    list [expr {[wake_figure $logs tt idd_off_ua] > 10}] [regexp {row off_current_ua, missed} $output]
+    lassign [wake_sim [lna_patched_netlist raw_trim_pins] tt] output logs
+    list [expr {[run_figure $logs tt idd_off_ua] > 10}] [regexp {row off_current_ua, missed} $output]
 } -result {1 1}
 
 # ==================================================================
