@@ -128,8 +128,10 @@ faults of the register under ``tests/faults/``, each of which it must fail.
 voltage at which its internal signal passes 10 % of vdd, and its high level
 the voltage at which it passes 90 %. VIL is the least low level of the three
 stages and VIH the greatest high level. The table below gives them at each
-corner at -40 and 85 C and at 2.25 and 2.75 V, from ``signoff run
-signoff/lna.toml`` as ``make`` ran it on 2026-12-22.
+corner at -40 and 85 C and at 2.25 and 2.75 V, from ``signoff sim
+signoff/lna.toml pins --schematic`` on the schematic of 2026-12-22 with
+R_f1 of 720 ohm, the one that every later table of this document is run
+on.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +198,8 @@ printed when the 3.2 us run ends outside 1 %, or when the enabled operating
 point draws under 1 mA, which is the dead state of the reference, so that a
 reference that never starts fails the row.
 
-The figures below are from the same run.
+The figures below are from ``signoff sim signoff/lna.toml wake --schematic``
+on that schematic.
 
 .. list-table::
    :header-rows: 1
@@ -209,32 +212,33 @@ The figures below are from the same run.
      - enabled current, 2.5 V
    * - tt
      - 0.58 nA
-     - 258 ns
-     - 282 ns
-     - 4.630 mA
+     - 230 ns
+     - 244 ns
+     - 4.362 mA
    * - slow_hot
-     - 1.94 nA
-     - 286 ns
-     - 313 ns
-     - 5.063 mA
+     - 1.92 nA
+     - 256 ns
+     - 271 ns
+     - 4.777 mA
    * - fast_cold
      - 0.41 nA
-     - 217 ns
-     - 254 ns
-     - 3.999 mA
+     - 191 ns
+     - 220 ns
+     - 3.751 mA
 
 The limits are 10 uA for the off current and 1000 ns for both wake rows.
 ``tests/wake.test`` also runs the LNA with ``en`` low or open and each trim
 pin low, open, at 1.2 V and at 2.5 V, at the three corners. The supply draws
-at most 1.94 nA in any of those 32 cases, and the pin sources give under
-1e-7 uA.
+at most 1.96 nA in any of those 32 cases, and the pin sources give under
+1e-5 uA (``tclsh tests/all.tcl wake``).
 
 5 Trim
 ======
 
 ``benches/trim.sp`` drives ``en`` and the trim pins at 1.2 V and prints the
 supply current at the four internal codes, and each step as a percentage of
-the current at code 1. The currents below are from the same run.
+the current at code 1. The currents below are from ``signoff sim
+signoff/lna.toml trim --schematic`` on that schematic.
 
 .. list-table::
    :header-rows: 1
@@ -247,28 +251,28 @@ the current at code 1. The currents below are from the same run.
      - code 3
      - steps
    * - tt
-     - 4.369 mA
+     - 4.117 mA
+     - 4.362 mA
      - 4.630 mA
-     - 4.916 mA
-     - 5.219 mA
-     - 5.63 to 6.56 %
+     - 4.914 mA
+     - 5.63 to 6.49 %
    * - slow_hot
-     - 4.773 mA
-     - 5.063 mA
-     - 5.375 mA
-     - 5.700 mA
-     - 5.73 to 6.42 %
+     - 4.507 mA
+     - 4.777 mA
+     - 5.067 mA
+     - 5.372 mA
+     - 5.65 to 6.38 %
    * - fast_cold
-     - 3.787 mA
-     - 3.999 mA
-     - 4.235 mA
-     - 4.486 mA
-     - 5.30 to 6.27 %
+     - 3.551 mA
+     - 3.751 mA
+     - 3.973 mA
+     - 4.210 mA
+     - 5.33 to 6.31 %
 
 The project holds the trim monotonic, with every step between 4 and 8 % of
 the code 1 current (rows ``trim_monotonic``, ``trim_step_least_pct`` and
-``trim_step_greatest_pct``). Note that code 3 at slow_hot draws 5.70 mA,
-0.3 mA under the 6 mA limit of the supply current, which the specification
+``trim_step_greatest_pct``). Note that code 3 at slow_hot draws 5.37 mA,
+0.63 mA under the 6 mA limit of the supply current, which the specification
 holds at the default code. The same currents at pin levels of 2.5 V agree
 with those at 1.2 V within 0.1 %, and open pins give code 1
 (``trim-lna-levels``).

@@ -55,7 +55,9 @@ come from the later window.
 
 The levels take some tens of nanoseconds to settle after the tones
 start. The effect of the settling time on the readings at tt was measured
-by moving both windows later, as listed below (1 ps step, -40 dBm).
+by moving both windows later, as listed below (1 ps step, -40 dBm). The
+runs were ``signoff sim signoff/lna.toml iip3 --schematic --corner tt`` on
+copies of the bench with the windows moved, which are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +84,8 @@ by moving both windows later, as listed below (1 ps step, -40 dBm).
      - -55.132 dBm
      - -19.982 dBm
 
-The step was chosen in the same way, with the bench's windows at tt, as
-listed below. At 1 ps the intercept is within 0.04 dB of the 0.5 ps run.
+The step was chosen in the same way, with the bench's windows at tt, on
+copies of the bench with the step changed, as listed below. At 1 ps the intercept is within 0.04 dB of the 0.5 ps run.
 The read-back tone power lies 0.011 dB under the set level at 1 ps, which
 is the loss of the linear interpolation onto the grid.
 
@@ -194,7 +196,8 @@ floor, and the bench prints no ``iip3_dbm``.
 6 Small-signal slopes
 =====================
 
-The LNA was run at tt with -50 and -40 dBm a tone. Over the 10 dB step the
+The LNA was run at tt with -50 and -40 dBm a tone by the case
+``iip3-lna-slopes`` of ``tclsh tests/all.tcl iip3``. Over the 10 dB step the
 output levels rose as listed below. The test holds the fundamentals to a
 slope of 1 +- 0.05 and the IM3 products to 3 +- 0.3.
 

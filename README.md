@@ -196,15 +196,16 @@ d_cosim from the library that `make` builds, with 1.2 V bridges onto the
 pins. It prints the off current over the four disabled words and the wake
 time from the `en` edge to within 1 % of the enabled operating point's
 supply current. `benches/trim.sp` prints the supply current at the four
-trim codes and `benches/pins.sp` the input levels. The figures of that run
+trim codes and `benches/pins.sp` the input levels. The figures of `signoff sim
+signoff/lna.toml BENCH --schematic` on 2026-12-22
 are listed below, and `doc/lna_control.rst` gives them by corner.
 
 | figure | limit | tt | slow_hot | fast_cold |
 |---|---|---:|---:|---:|
-| off current, 2.5 V | at most 10 uA | 0.58 nA | 1.94 nA | 0.41 nA |
-| wake, 2.5 V | at most 1000 ns | 258 ns | 286 ns | 217 ns |
-| wake, -40 C and 2.25 V | at most 1000 ns | 282 ns | 313 ns | 254 ns |
-| trim step, % of code 1 | 4 to 8 % | 5.63 to 6.56 | 5.73 to 6.42 | 5.30 to 6.27 |
+| off current, 2.5 V | at most 10 uA | 0.58 nA | 1.92 nA | 0.41 nA |
+| wake, 2.5 V | at most 1000 ns | 230 ns | 256 ns | 191 ns |
+| wake, -40 C and 2.25 V | at most 1000 ns | 244 ns | 271 ns | 220 ns |
+| trim step, % of code 1 | 4 to 8 % | 5.63 to 6.49 | 5.65 to 6.38 | 5.33 to 6.31 |
 
 VIL is 0.454 V and VIH 0.708 V over the three corners at -40 and 85 C and
 2.25 and 2.75 V. The RF benches (`sp.sp`, `noise.sp`, `stab.sp`) drive the
