@@ -178,8 +178,9 @@ proc lnabench_once_lna {key script} {
     return $result
 }
 
-# The refinement's NF is the .noise figure of benches/noise.sp, not
-# the noise-enabled .sp's, which reads resistor noise high.
+# The refinement's NF is the .noise figure of benches/noise.sp. The
+# noise-enabled .sp refers NF to the circuit temperature instead of
+# 290 K (tests/spnoise.test).
 case lna-tune-nf-noise-bench {the refinement's NF equals noise.sp's nf_max at tt within 0.05 dB} -body {
     set tuned [dict get [lna_tune_figures] nf_max]
     set bench [lna_figure [lna_sim noise tt] tt nf_max_db]

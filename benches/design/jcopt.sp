@@ -60,7 +60,8 @@ Rkelvin kelvin 0 1
 * ------------------------------------------------------------------
 * Sweep. ngspice normalises the .sp noise to 4kT at the circuit
 * temperature, so NF_min and Rn are referred to 290 K here, as the
-* noise bench of the LNA refers its NF.
+* noise bench of the LNA refers its NF. tests/spnoise.test runs the
+* lines between the nf290 markers on a pad of its own.
 * ------------------------------------------------------------------
 .control
 set num_threads = 1
@@ -98,9 +99,11 @@ while k < points
 
   * noise parameters
   sp lin 1 $&f_noise $&f_noise 1
+* nf290 begin
   let fmin = 1 + (10 ^ (real(nfmin) / 10) - 1) * $kelvin / 290
   let nfmin_db = 10 * log10(fmin)
   let rn_ohm = real(rn) * $kelvin / 290
+* nf290 end
   let sopt_mag = mag(sopt)
   let sopt_deg = ph(sopt) * 180 / pi
   echo "nfmin_db_$&k = $&nfmin_db"
