@@ -6,7 +6,8 @@ The 17.35 GHz LNA follows the two-stage topology of The Design of a 17.35 GHz
 LNA and Mixer (Section IV), with a degenerated common-emitter npn13G2 stage (Q1,
 L_E), a cascode stage (Q2, Q3) and octagonal TopMetal2 spirals. Its architecture
 was examined twice against the locked specification before the LNA was built,
-each time by working concrete cases in which the design or its tests would fail.
+and twice more once the schematic was sized, each time by working concrete
+cases in which the design or its tests would fail.
 This document keeps the cases, the fixes taken into the architecture and the
 test or run that must cover each.
 
@@ -17,14 +18,16 @@ Every primitive of the first release is built and signed off by ``signoff
 run signoff/primitives.toml``: the guard ring, the common-centroid npn13G2
 pair, the HBT current mirror, the cap_cmim array, the rppd ladder, the
 TopMetal2 pad and the octagonal TopMetal2 spiral with its lumped model and
-its own extraction. The spiral covers R8 and R9 for its own cells and parts
+the project's extraction (``extract/pex.tcl``). The spiral covers R8 and R9 for its own cells and parts
 of R7 and S1. The LNA is sized by ``make size`` and exists as a schematic
 with its bias, enable and trim, held to the rows by ``signoff run
 signoff/lna.toml`` at schematic level, which covers R1 to R5, R7, R10, S3
 and S5 and part of R11. Every other row reads "not built yet" and names the
 test or run that is planned to cover it. Sections 5 and 6 keep the changes
 that the primitives made to the plan and the cases found in them, Section 7
-those of the sizing and Section 8 those of the enable and trim control.
+those of the sizing, Section 8 those of the enable and trim control, Section
+9 those of the schematic benches and Section 10 the cases of the third
+review and of the changed plan.
 
 2 Findings of the first design review
 =====================================
@@ -693,17 +696,22 @@ Its findings are listed below.
        with its figure
      - item vce_max_high_supply_v/schematic of ``signoff run
        signoff/lna.toml``
-   * - **L2** ngspice's noise-enabled .sp disagrees with .noise. On the LNA
-       it read 2.40 dB against 1.79 dB at tt. A 3 dB resistive pad reads
-       4.77 dB in .sp at 27 and 85 C, against 3.07 and 3.48 dB from .noise
-       and by hand. The refinement and the choice used the .sp figure.
+   * - **L2** The refinement and the choice took NF from ngspice's
+       noise-enabled .sp, which read 2.40 dB on the LNA at tt against 1.79
+       dB from .noise. This record first said that the two disagree on
+       networks with resistors (a 3 dB pad read 4.77 dB in .sp). That is
+       wrong. .sp refers NF to the circuit temperature T, and
+       F290 = 1 + (F_sp - 1) T / 290 reproduces .noise (T6, Section 10). The
+       deck that gave 2.40 and 4.77 dB was not kept, so their cause is not
+       known.
      - high
      - The refinement and the choice take NF from .noise, as noise.sp does.
-       The J_C,opt sweep keeps .sp's NF_min of the bare device, which
-       ``jcopt-nf-*`` holds against .noise with a source at Z_opt within
-       0.001 dB
+       The J_C,opt sweep keeps .sp's NF_min of the bare device and refers it
+       to 290 K by that formula, which ``jcopt-nf-*`` holds against .noise
+       with a source at Z_opt
      - ``lna-tune-nf-noise-bench`` holds the refinement's NF against
-       noise.sp within 0.05 dB
+       noise.sp within 0.05 dB, ``jcopt-nf-hot`` the sweep's NF_min at 85
+       C within 0.05 dB, and ``spnoise-*`` the formula (T6)
    * - **L3** The interstage was tuned below the band. S21 peaked at 14.05
        GHz (tt), 13.45 GHz (slow_hot) and 14.65 GHz (fast_cold), so the band
        sat on a slope of about 1.4 dB/GHz.

@@ -49,8 +49,13 @@ writes from those sizes.
 ``jcopt.sp`` holds V_CE at 1.2 V and steps the collector current over 25
 points from 0.3 to 30 mA/um2 of drawn emitter area (0.07 x 0.9 um for each
 npn13G2 emitter). At each point the noise-enabled ``.sp`` analysis gives
-NF_min, R_n and S_opt, which the bench refers to 290 K, and |h21| at 5 GHz
-gives f_T. The least NF_min is refined by a parabola in ln J through the
+NF_min, R_n and S_opt, and |h21| at 5 GHz gives f_T. ngspice refers the
+``.sp`` noise to the circuit temperature T, so the bench refers NF_min to
+290 K as F = 1 + (F_sp - 1) T / 290 and R_n as R_n T / 290, the referral
+that noise.sp makes for the LNA. The test ``spnoise-pad-converted`` runs
+the bench's own referral lines on a matched rppd pad at 85 C and finds
+.noise within 0.01 dB, and ``jcopt-nf-hot`` finds NF_min at slow_hot
+against .noise with a source at S_opt within 0.05 dB. The least NF_min is refined by a parabola in ln J through the
 three least points and the bench is run again there. The kept design runs
 Q1 at a lower V_CE, 1.106 V at tt and 2.5 V on the schematic (``signoff sim
 signoff/lna.toml sp --schematic``). The sweep has not been rerun at that
@@ -151,8 +156,8 @@ of ngspice's (``tests/design.test``, cases ``design-device-*``), NF_min reads
 The emitter count of Q1 is its current budget over the current an emitter at
 the chosen density, drawn as at least four instances (the kit draws each
 instance's area with a 10 % spread). L_E is then set so that the real part
-of the input impedance equals that of Zs_opt. The plan asks for equal real
-parts of the admittances, but for npn13G2 Re{Y_in} peaks under G_s,opt
+of the input impedance equals that of Zs_opt. Equal real parts of the
+admittances cannot be met, because for npn13G2 Re{Y_in} peaks under G_s,opt
 (at 0.2 mA an emitter, 10 emitters, it reaches 2.56 mS at 200 pH against a
 G_s,opt of 3.49 mS), so that condition has no root. The impedances have
 one, because Re{Z_in} grows as about omega_T L_E.
