@@ -14,12 +14,11 @@ default) at the same pitch. Every unit is the kit's KLayout PCell, read into
 Magic read-only. The units stand 5.1 um apart along x and 2.2 um apart
 along y.
 
-The plan joins the top plates on Metal5, but in SG13G2 the MIM top plate is
-reached only through Vmim and TopMetal1 (the kit's cmim PCell puts PLUS on
-TopMetal1 and MINUS on the Metal5 plate, and Magic extracts cap_cmim between
-the MIM layer and Metal5), so the top plates are joined on TopMetal1, with
-TopMetal2 where a route crosses the dummy ring, and the bottom plates on
-Metal5.
+In SG13G2 the MIM top plate is reached only through Vmim and TopMetal1. The
+kit's cmim PCell puts PLUS on TopMetal1 and MINUS on the Metal5 plate, and
+Magic extracts cap_cmim between the MIM layer and Metal5. The top plates
+are therefore joined on TopMetal1, with TopMetal2 where a route crosses the
+dummy ring, and the bottom plates on Metal5.
 
 One Metal5 sheet lies under every unit and joins all bottom plates. In each
 active column the TopMetal1 plates are strapped across the row gaps at full
@@ -39,10 +38,13 @@ above. With a and b joined, the two signed-off cells give 298 fF and
 The kit's cap_cmim model has 55 mohm in series and no inductance, and
 Magic's extraction adds none, so the array is meant for bypass and ratio
 use. A capacitor in the LNA's signal path reads low at 17.35 GHz in this
-model (25 % for a 25 um unit, against the kit's cap_rfcmim), and must carry
-its series inductance (design review F2). The Metal5 bottom plate and a
-dummy ring on bot add capacitance to the substrate, so bot goes to the
-quieter node (design review F8).
+model (25 % for a 25 um unit, against the kit's cap_rfcmim), so it must be
+drawn as a kit cap_rfcmim or carry its series inductance in the sizing and
+in the extracted netlist. The Metal5 bottom plate and a dummy ring on bot
+add capacitance to the substrate, so bot is placed on the quieter of the
+two nodes. In the LNA that is ground for the bypass and shunt capacitors,
+the pad side of C_in, the Q1 collector side of C_1 and the output node for
+the series capacitor of the output match.
 
 The parameters are listed below.
 
@@ -168,19 +170,19 @@ The bench figures on the extracted cells are listed below. The sigma is over
      - C_a fF, tt
      - C_a fF, slow_hot
      - C_a fF, fast_cold
-     - C_a / C_b, worst
+     - C_a / C_b, three corners
      - sigma C_a / C_b
    * - stx_cmim_array_w7_l7_r1_c4_d1
      - 164.54
      - 179.28
      - 149.81
-     - 1.00051
+     - 1.00042 to 1.00051
      - 0.00134
    * - stx_cmim_array_w10_l10_r4_c4_d1
      - 1260.5
      - 1380.8
      - 1140.3
-     - 1.00007
+     - 1.00006 to 1.00007
      - 0.000511
 
 The model's one-sigma ratio is 0.00143 for two 7 um units a side and

@@ -18,8 +18,10 @@ marker, 10 um below the outer ring, and each ends in a short TopMetal2 stub.
 A ptap ring, 1 um wide, is placed 5 um outside the marker and around the
 stubs, so that the substrate under the spiral is a tied net of the cell. The
 ring is cut by 2 um in the middle of its top side, because a closed ring is a
-shorted turn around the coil (it took the Q of the two-turn cell from 15.8 to
-12.1, finding V3 of the design review).
+shorted turn around the coil. A closed ring took the Q of the two-turn cell
+at 17.35 GHz from 15.8 to 12.1, and neither the model nor KLayout-PEX sees
+that loss. The test ``spiral-ring-open-*`` finds no hole in the merged Activ
+and Metal1 of the ring of each spiral cell.
 
 Diagonals are drawn on the 5 nm grid and rounded outward, so the drawn width
 and space are never under ``w`` and ``s`` anywhere. The landings of the LA
@@ -115,7 +117,8 @@ fault ``spiral_extra_turn`` (one ring more on every spiral of two or more
 turns, with w, s and d unchanged) is caught by signoff's lvs.
 
 The deck writes the device with a third, substrate node. The schematic, the
-own extracted netlist and the model therefore all carry it, as
+netlist that ``extract/pex.tcl`` writes and the model therefore all carry
+it, as
 ``X1 LA LB sub inductor2 w= s= d= nr_r=``.
 
 3 Lumped model
@@ -215,11 +218,17 @@ coupling between a spiral body and wiring routed near it.
 5 Signed-off cells
 ==================
 
-The figures below are from ``signoff run signoff/primitives.toml`` run by
-``make`` on 2026-12-21, which ended in SIGNOFF OPEN with the one tool row of
-the ntap ring. Every spiral is clean in the kit's DRC and matches its
-schematic in LVS. The rows hold L within 5 % of the model at 27 C, Q at
-0.9 of the model's Q at 85 C, and the self-resonance above 35 GHz.
+The bench ``benches/spiral.sp`` drives LA of each extracted cell with LB and
+the ring grounded, and prints L and Q at 17.35 GHz and the self-resonance,
+where Im(Z) falls through zero. The rows hold L within 5 % of the model at
+27 C, Q at 0.9 of the model's Q at 85 C, and the self-resonance above
+35 GHz.
+
+The figures below are from ``signoff run signoff/primitives.toml`` as
+``make`` ran it on 2026-12-22, which ended in SIGNOFF OPEN with only the lvs
+of the device-less ring and pads open, each listed as a tool row in
+``signoff/pending``. Every spiral is clean in the kit's DRC, matches its
+schematic in LVS and meets its rows.
 
 .. list-table::
    :header-rows: 1

@@ -298,7 +298,7 @@ case jcopt-sweep-rows {seven grid rows and one optimum row in density order} -co
         [format %.3f [lindex $densities 0]] [format %.2f [lindex $densities end]]
 } -result {8 1 1 0.300 30.00}
 
-case jcopt-sweep-optimum {J_C,opt, NF_min and f_T near the design review's figures} -constraints jcoptSweep -body {
+case jcopt-sweep-optimum {npn13G2 Nx 4 at tt: J_C,opt 2 to 4.5 mA/um2, NF_min 0.5 to 0.7 dB, f_T 120 to 190 GHz} -constraints jcoptSweep -body {
     set jc [dict get $jcopt_best jc_ma_um2]
     set nf [dict get $jcopt_best nfmin_db]
     set ft [dict get $jcopt_best ft_ghz]
