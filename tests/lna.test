@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# lna.test  LNA schematic against its rows and review cases
+# lna.test  LNA schematic against its rows and design cases
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. blocks lna schematic.tcl]
@@ -98,13 +98,13 @@ case lna-sp-every-hbt-netlist {every npn13G2 of the netlist sits in one of those
 } -result {}
 
 # ==================================================================
-# Review cases on the schematic
+# Design cases on the schematic
 # ==================================================================
 
-# R3: the first stage's inductive load gives a negative input
-# resistance below the band, which R_d and the loss path must hold off
-# at the fastest corner.
-case lna-stab-fast-cold {mu at fast_cold stays at or above 1, with its frequency printed (R3)} -body {
+# The first stage's inductive load gives a negative input resistance
+# below the band, which R_d and the loss path must hold off at the
+# fastest corner.
+case lna-stab-fast-cold {mu at fast_cold stays at or above 1, with its frequency printed} -body {
     set runs [lna_sim stab fast_cold]
     set mu [lna_figure $runs fast_cold mu_min]
     set frequency [lna_figure $runs fast_cold mu_freq_ghz]
@@ -112,9 +112,10 @@ case lna-stab-fast-cold {mu at fast_cold stays at or above 1, with its frequency
     expr {$mu >= 1.0 && $frequency >= 0.1 && $frequency <= 60.3}
 } -result 1
 
-# R7: gain at slow_hot, spirals at 85 C, at both supplies
+# Gain at slow_hot, spirals at 85 C, at both supplies. f_T and the
+# g_m of Q2 fall and the spiral resistance rises there.
 foreach {vdd least} {2.5 18 2.25 15} {
-    case lna-gain-slow-hot-$vdd "S21 at slow_hot and $vdd V holds $least dB (R7)" -body {
+    case lna-gain-slow-hot-$vdd "S21 at slow_hot and $vdd V holds $least dB" -body {
         set runs [lna_sim sp slow_hot vdd=2.5,2.25]
         set s21 [lna_figure $runs slow_hot_vdd_$vdd s21_min_db]
         puts "    s21_min_db $s21 at slow_hot, $vdd V"
@@ -122,16 +123,17 @@ foreach {vdd least} {2.5 18 2.25 15} {
     } -result 1
 }
 
-# R5: V_CE of every HBT at 2.5 V, and the cascode headroom at 2.25 V
+# V_CE of every HBT at 2.5 V, and the cascode headroom at 2.25 V that
+# the V_BE stack of the cascode base must keep at every corner
 foreach corner {tt slow_hot fast_cold} {
-    case lna-vce-max-$corner "every HBT keeps V_CE at or under 1.6 V at $corner, 2.5 V (R5)" -body {
+    case lna-vce-max-$corner "every HBT keeps V_CE at or under 1.6 V at $corner, 2.5 V" -body {
         set runs [lna_sim sp $corner vdd=2.5,2.25]
         set vce [lna_figure $runs ${corner}_vdd_2.5 vce_max_v]
         puts "    vce_max_v $vce at $corner, 2.5 V"
         expr {$vce <= 1.6}
     } -result 1
 
-    case lna-vce-cascode-$corner "Q2 and Q3 keep 0.7 V each at $corner, 2.25 V (R5)" -body {
+    case lna-vce-cascode-$corner "Q2 and Q3 keep 0.7 V each at $corner, 2.25 V" -body {
         set runs [lna_sim sp $corner vdd=2.5,2.25]
         set q2 [lna_figure $runs ${corner}_vdd_2.25 vce_q2_v]
         set q3 [lna_figure $runs ${corner}_vdd_2.25 vce_q3_v]
@@ -140,9 +142,9 @@ foreach corner {tt slow_hot fast_cold} {
     } -result 1
 }
 
-# R11: the emitter_length fault halves Q1 in the sizing file alone,
+# The emitter_length fault halves Q1 in the sizing file alone,
 # leaving the match as designed, and must fail s11_db
-case lna-q1-halved {a copy with Q1's count halved reads s11_max_db above -10 dB (R11)} -body {
+case lna-q1-halved {a copy with Q1's count halved reads s11_max_db above -10 dB} -body {
     set sizing [lna::read_sizing blocks/lna/sizing.tcl]
     set count [dict get $sizing q1_count]
     dict set sizing q1_count [expr {$count / 2}]

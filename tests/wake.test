@@ -180,8 +180,8 @@ foreach {name current verdict} {
 # Planted faults of the LNA's bias, on patched copies
 # ==================================================================
 
-# S3: the operating point reaches the enabled state, the transient
-# from reset does not, so wake_ns is not printed and the row fails.
+# The operating point reaches the enabled state, the transient from
+# reset does not, so wake_ns is not printed and the row fails.
 case wake-no-startup {without the start-up injector the wake rows fail at slow_hot, -40 C and 2.25 V} -body {
     lassign [wake_sim [lna_patched_netlist no_startup] slow_hot] output logs
     list [run_figure $logs slow_hot_temp_-40_vdd_2.25 wake_ns] \
@@ -190,7 +190,7 @@ case wake-no-startup {without the start-up injector the wake rows fail at slow_h
         [regexp {row off_current_ua, met} $output]
 } -result {none 1 1 1}
 
-# S5: 2.5 V gates on the trim pins are half on at 1.2 V
+# 2.5 V gates on the raw trim pins are half on at 1.2 V
 case wake-raw-trim-pins {a decoder on the raw trim pins fails the off row at tt} -body {
     lassign [wake_sim [lna_patched_netlist raw_trim_pins] tt] output logs
     list [expr {[run_figure $logs tt idd_off_ua] > 10}] [regexp {row off_current_ua, missed} $output]
