@@ -37,7 +37,7 @@ build/gds/cells.done: $(SOURCES)
 cells: build/gds/cells.done
 
 # ------------------------------------------------------------------
-# Own extraction of the spiral cells
+# Project extraction of the spiral cells
 # ------------------------------------------------------------------
 
 build/pex/%.spice: build/gds/cells.done cells/%.spice extract/pex.tcl extract/kpex.tcl \
