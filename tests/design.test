@@ -2,6 +2,12 @@
 # design.test  Sizing steps 2 and 3 against hand and ngspice
 # ------------------------------------------------------------------
 
+# complex arithmetic on {real imaginary}
+package require math::complexnumbers
+namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
+    ::math::complexnumbers::* ::math::complexnumbers::/ \
+    ::math::complexnumbers::conj ::math::complexnumbers::mod
+
 set design_frequency 17.35e9
 set design_runs      [dict create]
 
@@ -31,7 +37,7 @@ proc design_case {name} {
 }
 
 proc design_distance {a b} {
-    return [stelix::complex_magnitude [stelix::complex_subtract $a $b]]
+    return [mod [- $a $b]]
 }
 
 proc design_close {a b tolerance} {
@@ -141,7 +147,7 @@ set design_reactive [list [list r p1 y $design_r thermal] [list l y x $design_l]
 
 # noise factor of the reactive case from a source Z_s = 1 / Y_s
 proc design_reactive_factor {ys} {
-    lassign [stelix::complex_inverse $ys] rs xs
+    lassign [/ {1.0 0.0} $ys] rs xs
     set series [expr {($rs + $::design_r) ** 2 + ($xs + $::design_wl) ** 2}]
     return [expr {1 + ($::design_r + $::design_g * $series) / $rs}]
 }
@@ -257,10 +263,10 @@ case design-shunt-l-series-c-hand {hand L and C, and the match is conjugate at t
     set xprime [expr {-sqrt(1875.0)}]
     set hand_c [expr {1.0 / ($w * (10.0 - $xprime))}]
     set hand_l [expr {1.0 / ($w * (-$xprime / 2500.0 + 0.005))}]
-    set branch [stelix::complex_inverse [stelix::complex_add $zload [list 0.0 [expr {-1.0 / ($w * $c)}]]]]
-    set seen [stelix::complex_add $branch [list 0.0 [expr {-1.0 / ($w * $l)}]]]
+    set branch [/ {1.0 0.0} [+ $zload [list 0.0 [expr {-1.0 / ($w * $c)}]]]]
+    set seen [+ $branch [list 0.0 [expr {-1.0 / ($w * $l)}]]]
     expr {abs($l / $hand_l - 1) < 1e-9 && abs($c / $hand_c - 1) < 1e-9
-        && [design_close $seen [stelix::complex_conjugate $ysource] 1e-9]
+        && [design_close $seen [conj $ysource] 1e-9]
         ? [format "%.4f nH %.2f fF" [expr {$l * 1e9}] [expr {$c * 1e15}]] : "L $l, C $c, the network shows [design_format $seen] S"}
 } -result {0.4110 nH 172.10 fF}
 
@@ -416,7 +422,6 @@ foreach centre {{1.0 -2.0} {-3.0 0.5}} {
     } -result ok
 }
 
-# a shrink step takes one evaluation a dimension past the limit
 case design-nelder-mead-limit {20 evaluations stop the search with the least point seen} -body {
     set seen {}
     proc design_logged {point} {
@@ -427,6 +432,102 @@ case design-nelder-mead-limit {20 evaluations stop the search with the least poi
     expr {$count <= 22 && $count == [llength $seen] && $value == [tcl::mathfunc::min {*}$seen]
         ? "ok" : "$count evaluations, [llength $seen] seen, value $value"}
 } -result ok
+
+# shifted bowl in three variables, least value 2 at {0.3 -1.7 2.2},
+# off the lattice of the first steps
+proc design_bowl {point} {
+    lassign $point x y z
+    set dx [expr {$x - 0.3}]
+    set dy [expr {$y + 1.7}]
+    set dz [expr {$z - 2.2}]
+    return [expr {2.0 + $dx ** 2 + 2 * $dy ** 2 + 0.5 * $dz ** 2 + 0.4 * $dx * $dz}]
+}
+
+proc design_bowl_distance {point} {
+    lassign $point x y z
+    return [expr {hypot(hypot($x - 0.3, $y + 1.7), $z - 2.2)}]
+}
+
+# every evaluation of design_counted is logged in ::seen
+proc design_counted {point} {
+    lappend ::seen [design_bowl $point]
+    return [lindex $::seen end]
+}
+
+case design-nelder-mead-bowl {a shifted bowl in three variables is found to 1e-5} -body {
+    lassign [stelix::nelder_mead design_bowl {0.0 0.0 0.0} {0.25 0.25 0.25} 1000 1e-14] point value count
+    expr {[design_bowl_distance $point] < 1e-5 && $value - 2.0 < 1e-10 && $count <= 1000
+        ? "ok" : "point $point, value $value, $count evaluations"}
+} -result ok
+
+case design-nelder-mead-tolerance {a loose tolerance ends the search before the evaluation limit} -body {
+    lassign [stelix::nelder_mead design_bowl {0.0 0.0 0.0} {0.25 0.25 0.25} 2000 1e-6] point value count
+    expr {$count < 2000 && $value - 2.0 < 1e-4 ? "ok" : "point $point, value $value, $count evaluations"}
+} -result ok
+
+# 1 and 3 stop inside the first simplex of four points
+foreach limit {1 3 4 25 60} {
+    case design-nelder-mead-limit-$limit "the bowl is evaluated exactly $limit times and the least point seen is returned" -body {
+        set seen {}
+        lassign [stelix::nelder_mead design_counted {0.0 0.0 0.0} {0.25 0.25 0.25} $limit] point value count
+        expr {$count == $limit && [llength $seen] == $limit && $value == [tcl::mathfunc::min {*}$seen]
+            && [design_bowl $point] == $value
+            ? "ok" : "$count evaluations, [llength $seen] seen, value $value at $point"}
+    } -result ok
+}
+
+foreach {label limit} {zero 0 negative -5 word ten fraction 2.5} {
+    case design-nelder-mead-limit-$label "an evaluation limit of $limit is refused" -body {
+        stelix::nelder_mead design_bowl {0.0 0.0 0.0} {0.25 0.25 0.25} $limit
+    } -returnCodes error -result "stelix: nelder_mead needs a whole number of evaluations above 0, not $limit"
+}
+
+case design-nelder-mead-cost-error {an error of the cost ends the search with that error and leaves no state} -body {
+    proc design_failing {point} {
+        if {[lindex $point 0] > 0.1} {
+            error "no figure at $point" {} {DESIGN COST}
+        }
+        return [design_bowl $point]
+    }
+    set failed [catch {stelix::nelder_mead design_failing {0.0 0.0 0.0} {0.25 0.25 0.25} 100} message options]
+    list $failed [dict get $options -errorcode] [string match "no figure at *" $message] \
+        [info vars ::stelix::search\[0-9\]*]
+} -result {1 {DESIGN COST} 1 {}}
+
+# ==================================================================
+# Complex solve
+# ==================================================================
+
+proc design_solution {x expected} {
+    foreach z $x want $expected {
+        if {![design_close $z $want 1e-12]} {
+            return "x [lmap z $x {design_format $z}]"
+        }
+    }
+    return ok
+}
+
+# (1 + j) x1 + 2 x2 = 6 + 2j and 3 x1 + (4 - j) x2 = 12 - j for
+# x = {1 - j, 2 + j}
+case design-solve-hand {a 2 x 2 complex system against its hand solution} -body {
+    design_solution [stelix::complex_solve {{{1.0 1.0} {2.0 0.0}} {{3.0 0.0} {4.0 -1.0}}} \
+        {{6.0 2.0} {12.0 -1.0}}] {{1.0 -1.0} {2.0 1.0}}
+} -result ok
+
+# (1 + j) x2 = 1 - j and 2 x1 + x2 = 2 - j for x = {1, -j}
+case design-solve-pivot {a zero on the diagonal is pivoted away} -body {
+    design_solution [stelix::complex_solve {{{0.0 0.0} {1.0 1.0}} {{2.0 0.0} {1.0 0.0}}} \
+        {{1.0 -1.0} {2.0 -1.0}}] {{1.0 0.0} {0.0 -1.0}}
+} -result ok
+
+# the second row is (1 - j) times the first
+case design-solve-singular {a singular matrix is refused} -body {
+    stelix::complex_solve {{{1.0 1.0} {2.0 0.0}} {{2.0 0.0} {2.0 -2.0}}} {{1.0 0.0} {1.0 0.0}}
+} -returnCodes error -result {stelix: singular nodal matrix at column 1}
+
+case design-solve-zero-column {a matrix with a zero first column is refused} -body {
+    stelix::complex_solve {{{0.0 0.0} {1.0 0.0}} {{0.0 0.0} {2.0 0.0}}} {{1.0 0.0} {1.0 0.0}}
+} -returnCodes error -result {stelix: singular nodal matrix at column 0}
 
 # ==================================================================
 # Capacitors and resistors
@@ -574,15 +675,14 @@ proc design_s_to_y {s z0} {
     lassign $row1 s11 s12
     lassign $row2 s21 s22
     set one {1.0 0.0}
-    set cross [stelix::complex_multiply $s12 $s21]
-    set scale [stelix::complex_scale [stelix::complex_subtract \
-        [stelix::complex_multiply [stelix::complex_add $one $s11] [stelix::complex_add $one $s22]] $cross] $z0]
-    set y11 [stelix::complex_multiply [stelix::complex_subtract $one $s11] [stelix::complex_add $one $s22]]
-    set y22 [stelix::complex_multiply [stelix::complex_add $one $s11] [stelix::complex_subtract $one $s22]]
-    set y11 [stelix::complex_divide [stelix::complex_add $y11 $cross] $scale]
-    set y12 [stelix::complex_divide [stelix::complex_scale $s12 -2.0] $scale]
-    set y21 [stelix::complex_divide [stelix::complex_scale $s21 -2.0] $scale]
-    set y22 [stelix::complex_divide [stelix::complex_add $y22 $cross] $scale]
+    set cross [* $s12 $s21]
+    set scale [* [- [* [+ $one $s11] [+ $one $s22]] $cross] [list $z0 0.0]]
+    set y11 [* [- $one $s11] [+ $one $s22]]
+    set y22 [* [+ $one $s11] [- $one $s22]]
+    set y11 [/ [+ $y11 $cross] $scale]
+    set y12 [/ [* $s12 {-2.0 0.0}] $scale]
+    set y21 [/ [* $s21 {-2.0 0.0}] $scale]
+    set y22 [/ [+ $y22 $cross] $scale]
     return [list [list $y11 $y12] [list $y21 $y22]]
 }
 
@@ -614,7 +714,7 @@ foreach {entry row column} {y11 0 0 y12 0 1 y21 1 0 y22 1 1} {
         set device [design_device]
         set simulated [lindex [dict get $device y] $row $column]
         set model [lindex [dict get $device model y] $row $column]
-        set error [expr {[design_distance $model $simulated] / [stelix::complex_magnitude $simulated]}]
+        set error [expr {[design_distance $model $simulated] / [mod $simulated]}]
         expr {$error < 0.05 ? "ok" : "model [design_format $model] S, ngspice [design_format $simulated] S"}
     } -result ok
 }
@@ -628,7 +728,7 @@ case design-device-nfmin {NF_min of the Pi model within 0.1 dB of ngspice} -body
 
 case design-device-sopt {S_opt of the Pi model within 0.1 of ngspice} -body {
     set device [design_device]
-    set model [stelix::reflection [stelix::complex_inverse [dict get $device model ysopt]]]
+    set model [stelix::reflection [/ {1.0 0.0} [dict get $device model ysopt]]]
     set simulated [design_complex [dict get $device figures] sopt]
     expr {[design_close $model $simulated 0.1] ? "ok" : "model [design_format $model], ngspice [design_format $simulated]"}
 } -result ok
@@ -654,11 +754,11 @@ proc design_jc_per_emitter {} {
 # reflection at port 1 of the input network with z at the base
 proc design_port_reflection {network z} {
     set w [stelix::omega]
-    set y [stelix::complex_add [stelix::complex_inverse $z] [list 0.0 [expr {$w * [dict get $network c_b]}]]]
-    set z [stelix::complex_add [stelix::complex_inverse $y] \
+    set y [+ [/ {1.0 0.0} $z] [list 0.0 [expr {$w * [dict get $network c_b]}]]]
+    set z [+ [/ {1.0 0.0} $y] \
         [list 0.0 [expr {$w * [dict get $network l_b] - 1.0 / ($w * [dict get $network c_in])}]]]
-    set y [stelix::complex_add [stelix::complex_inverse $z] [list 0.0 [expr {$w * $stelix::pad_capacitance}]]]
-    return [stelix::reflection [stelix::complex_inverse $y]]
+    set y [+ [/ {1.0 0.0} $z] [list 0.0 [expr {$w * $stelix::pad_capacitance}]]]
+    return [stelix::reflection [/ {1.0 0.0} $y]]
 }
 
 proc design_first_stage {form budget} {
@@ -677,9 +777,9 @@ proc design_first_stage {form budget} {
         # A lossless network takes the source at the base back to the
         # port as the conjugate of what the port sees with Zs_opt* at
         # the base.
-        set zin [stelix::complex_inverse [stelix::input_admittance [dict get $stage noise y] $yl]]
+        set zin [/ {1.0 0.0} [stelix::input_admittance [dict get $stage noise y] $yl]]
         set s11 [design_port_reflection $network $zin]
-        set sopt [stelix::complex_conjugate [design_port_reflection $network [stelix::complex_conjugate $zs_opt]]]
+        set sopt [conj [design_port_reflection $network [conj $zs_opt]]]
 
         set instances {}
         for {set k 1} {$k <= [dict get $stage instances]} {incr k} {
@@ -722,7 +822,7 @@ foreach form {pi l_match} {
         case design-sopt-s11-$label "simulated S_opt within 0.1 of S11*, $form form at [expr {$budget * 1e3}] mA" -body {
             set figures [dict get [design_first_stage $form $budget] figures]
             set sopt [design_complex $figures sopt]
-            set s11 [stelix::complex_conjugate [design_complex $figures s11]]
+            set s11 [conj [design_complex $figures s11]]
             expr {[design_close $sopt $s11 0.1] ? "ok" : "S_opt [design_format $sopt], S11* [design_format $s11]"}
         } -result ok
 

@@ -2,6 +2,12 @@
 # model.test  Spiral model against ngspice and hand figures
 # ------------------------------------------------------------------
 
+# complex arithmetic on {real imaginary}
+package require math::complexnumbers
+namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
+    ::math::complexnumbers::* ::math::complexnumbers::/ \
+    ::math::complexnumbers::conj ::math::complexnumbers::mod
+
 set model_library [file normalize models/inductor2.lib]
 
 # Sizes the project draws or sizes with (w, s, d in um, turns)
@@ -69,7 +75,7 @@ proc model_ngspice_admittance {name sizes frequency temperature cpar} {
 
 # L_eff and Q of one Y11
 proc model_l_q {admittance frequency} {
-    lassign [stelix::complex_inverse $admittance] re im
+    lassign [/ {1.0 0.0} $admittance] re im
     return [list [expr {$im / (2 * 3.141592653589793 * $frequency)}] [expr {$im / $re}]]
 }
 
@@ -118,7 +124,7 @@ case model-ngspice-cpar-series "with cpar=0 ngspice Y11 is the series branch alo
     set frequency 17.35e9
     set failures {}
     foreach size $model_ac_sizes admittance [model_ngspice_admittance series $model_ac_sizes $frequency 27 0] {
-        set expected [stelix::complex_inverse [stelix::spiral_series [stelix::spiral_model {*}$size] $frequency]]
+        set expected [/ {1.0 0.0} [stelix::spiral_series [stelix::spiral_model {*}$size] $frequency]]
         foreach part {0 1} {
             if {![model_within [lindex $admittance $part] [lindex $expected $part] 1e-4]} {
                 lappend failures "$size: ngspice $admittance, series branch $expected"
@@ -152,7 +158,7 @@ case model-temperature-ngspice "ngspice resistance at 1 MHz, 85 C over 27 C, is 
     set size {{5 2.1 30 1}}
     set hot [lindex [model_ngspice_admittance hot $size 1e6 85 0] 0]
     set cold [lindex [model_ngspice_admittance cold $size 1e6 27 0] 0]
-    set ratio [expr {[lindex [stelix::complex_inverse $hot] 0] / [lindex [stelix::complex_inverse $cold] 0]}]
+    set ratio [expr {[lindex [/ {1.0 0.0} $hot] 0] / [lindex [/ {1.0 0.0} $cold] 0]}]
     expr {[model_within $ratio [expr {1 + $model_tc_tm2 * 58}] 0.005] ? "ok" : "ratio $ratio"}
 } -result ok
 

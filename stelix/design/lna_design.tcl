@@ -67,7 +67,7 @@ proc stelix::first_stage {budget per_emitter corner folder {yl {0.0 0.0}}} {
     set parameters [hbt_noise $op $instances $design_frequency $le]
     return [dict create nx $nx instances $instances emitters [dict get $count emitters] \
         per_emitter [expr {$budget / [dict get $count emitters]}] op $op l_e $le \
-        noise $parameters zs_opt [complex_inverse [dict get $parameters ysopt]]]
+        noise $parameters zs_opt [/ {1.0 0.0} [dict get $parameters ysopt]]]
 }
 
 # Current per emitter below start where Re{Zs_opt} of the first stage
@@ -115,7 +115,7 @@ proc stelix::output_admittance {y ys} {
     lassign $y row1 row2
     lassign $row1 y11 y12
     lassign $row2 y21 y22
-    return [complex_subtract $y22 [complex_divide [complex_multiply $y12 $y21] [complex_add $y11 $ys]]]
+    return [- $y22 [/ [* $y12 $y21] [+ $y11 $ys]]]
 }
 
 # ==================================================================
@@ -151,7 +151,7 @@ proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
     set op3 [hbt_operating_point $q3_nx [expr {$i2 / $q3_count}] $corner $folder [expr {$lna_supply - $lna_vce2}]]
     set cascode [cascode_two_port $op2 $q2_count $op3 $q3_count]
     set y2 [dict get $cascode y]
-    set zin2 [complex_inverse [input_admittance $y2]]
+    set zin2 [/ {1.0 0.0} [input_admittance $y2]]
 
     # first stage at its density, then the interstage from its output
     if {$form ni {pi l_match}} {
@@ -164,8 +164,8 @@ proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
         # Q2's input is more capacitive than a conjugate match allows,
         # so C_1 stays a DC block and L_1 resonates the collector node
         set c_1 $interstage_block
-        set zseries [complex_add $zin2 [list 0.0 [expr {-1.0 / ($w * $c_1)}]]]
-        set bload [lindex [complex_inverse $zseries] 1]
+        set zseries [+ $zin2 [list 0.0 [expr {-1.0 / ($w * $c_1)}]]]
+        set bload [lindex [/ {1.0 0.0} $zseries] 1]
         set l_shunt [expr {1.0 / ($w * ($bload + [lindex $yout1 1]))}]
         set interstage resonant
     } else {
@@ -189,11 +189,11 @@ proc stelix::lna_design {form per_emitter corner folder {budget ""}} {
     set l_e [spiral_for L_E $spiral_le 1 $lna_emitter_widths]
 
     # output: cascode output with the interstage as its source
-    set ysource2 [complex_inverse [complex_add [list 0.0 [expr {-1.0 / ($w * $c_1)}]] \
-        [complex_inverse [complex_add $yout1 [list 0.0 [expr {-1.0 / ($w * $l_shunt)}]]]]]]
+    set ysource2 [/ {1.0 0.0} [+ [list 0.0 [expr {-1.0 / ($w * $c_1)}]] \
+        [/ {1.0 0.0} [+ $yout1 [list 0.0 [expr {-1.0 / ($w * $l_shunt)}]]]]]]
     set yout3 [output_admittance $y2 $ysource2]
     set r_2 [expr {$source_resistance * (1 + $lna_output_q ** 2)}]
-    set output [output_match [complex_add $yout3 [list [expr {1.0 / $r_2}] 0.0]] $lna_output_shunt]
+    set output [output_match [+ $yout3 [list [expr {1.0 / $r_2}] 0.0]] $lna_output_shunt]
 
     # elements
     set sizing [dict create form $form \

@@ -74,7 +74,7 @@ proc stelix::input_pi {zs_opt} {
     variable input_block
     set pad [pad_impedance]
     lassign $pad rpad xpad
-    set ys_opt [complex_inverse $zs_opt]
+    set ys_opt [/ {1.0 0.0} $zs_opt]
     lassign $ys_opt gopt bopt
     set squared [expr {$rpad / $gopt - $rpad * $rpad}]
     if {$squared <= 0} {
@@ -96,14 +96,14 @@ proc stelix::input_source_impedance {network {frequency ""}} {
     variable pad_capacitance
     set w [omega $frequency]
     set z [pad_impedance_at $pad_capacitance $w]
-    set z [complex_add $z [list 0.0 [expr {$w * [dict get $network l_b] - 1.0 / ($w * [dict get $network c_in])}]]]
-    set y [complex_add [complex_inverse $z] [list 0.0 [expr {$w * [dict get $network c_b]}]]]
-    return [complex_inverse $y]
+    set z [+ $z [list 0.0 [expr {$w * [dict get $network l_b] - 1.0 / ($w * [dict get $network c_in])}]]]
+    set y [+ [/ {1.0 0.0} $z] [list 0.0 [expr {$w * [dict get $network c_b]}]]]
+    return [/ {1.0 0.0} $y]
 }
 
 proc stelix::pad_impedance_at {capacitance w} {
     variable source_resistance
-    return [complex_inverse [list [expr {1.0 / $source_resistance}] [expr {$w * $capacitance}]]]
+    return [/ {1.0 0.0} [list [expr {1.0 / $source_resistance}] [expr {$w * $capacitance}]]]
 }
 
 # ==================================================================
@@ -137,7 +137,7 @@ proc stelix::shunt_l_series_c {ysource zload} {
 # pad, to 50 ohm
 proc stelix::output_match {yout c2b} {
     variable source_resistance
-    set zload [complex_inverse [list [expr {1.0 / $source_resistance}] [expr {[omega] * $c2b}]]]
+    set zload [/ {1.0 0.0} [list [expr {1.0 / $source_resistance}] [expr {[omega] * $c2b}]]]
     lassign [shunt_l_series_c $yout $zload] l2 c2a
     return [dict create l_2 $l2 c_2a $c2a c_2b $c2b]
 }

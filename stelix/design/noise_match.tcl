@@ -14,34 +14,12 @@ namespace eval stelix {
     variable emitter_area [expr {0.07 * 0.9}]
 }
 
-# ==================================================================
-# Complex arithmetic, numbers as {real imaginary}
-# ==================================================================
-
-proc stelix::complex_subtract {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc stelix::complex_multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc stelix::complex_divide {a b} {
-    return [complex_multiply $a [complex_inverse $b]]
-}
-
-proc stelix::complex_conjugate {a} {
-    return [list [lindex $a 0] [expr {-[lindex $a 1]}]]
-}
-
-proc stelix::complex_scale {a k} {
-    return [list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]]
-}
-
-proc stelix::complex_magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+# complex arithmetic on {real imaginary}
+package require math::complexnumbers
+namespace eval stelix {
+    namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
+        ::math::complexnumbers::* ::math::complexnumbers::/ \
+        ::math::complexnumbers::conj ::math::complexnumbers::mod
 }
 
 # ==================================================================
@@ -61,7 +39,7 @@ proc stelix::complex_solve {matrix rhs} {
         set pivot $column
         set best 0.0
         for {set row $column} {$row < $size} {incr row} {
-            set value [complex_magnitude [lindex $matrix $row $column]]
+            set value [mod [lindex $matrix $row $column]]
             if {$value > $best} {
                 set best $value
                 set pivot $row
@@ -78,24 +56,23 @@ proc stelix::complex_solve {matrix rhs} {
             lset rhs $pivot [lindex $rhs $column]
             lset rhs $column $swap
         }
-        set head [lindex $matrix $column $column]
+        set reciprocal [/ {1.0 0.0} [lindex $matrix $column $column]]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [complex_divide [lindex $matrix $row $column] $head]
+            set factor [* [lindex $matrix $row $column] $reciprocal]
             if {[lindex $factor 0] == 0.0 && [lindex $factor 1] == 0.0} continue
             for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [complex_subtract [lindex $matrix $row $k] \
-                    [complex_multiply $factor [lindex $matrix $column $k]]]
+                lset matrix $row $k [- [lindex $matrix $row $k] [* $factor [lindex $matrix $column $k]]]
             }
-            lset rhs $row [complex_subtract [lindex $rhs $row] [complex_multiply $factor [lindex $rhs $column]]]
+            lset rhs $row [- [lindex $rhs $row] [* $factor [lindex $rhs $column]]]
         }
     }
     set result [lrepeat $size {0.0 0.0}]
     for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
         set sum [lindex $rhs $row]
         for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [complex_subtract $sum [complex_multiply [lindex $matrix $row $k] [lindex $result $k]]]
+            set sum [- $sum [* [lindex $matrix $row $k] [lindex $result $k]]]
         }
-        lset result $row [complex_divide $sum [lindex $matrix $row $row]]
+        lset result $row [* $sum [/ {1.0 0.0} [lindex $matrix $row $row]]]
     }
     return $result
 }
@@ -149,7 +126,7 @@ proc stelix::two_port {elements frequency temperature ports} {
                 if {$row < 0} continue
                 foreach {column inner} [list $ca 1.0 $cb -1.0] {
                     if {$column < 0} continue
-                    lset matrix $row $column [complex_add [lindex $matrix $row $column] [list [expr {$sign * $inner * $gm}] 0.0]]
+                    lset matrix $row $column [+ [lindex $matrix $row $column] [list [expr {$sign * $inner * $gm}] 0.0]]
                 }
             }
             set noise [lindex $element 6]
@@ -157,7 +134,7 @@ proc stelix::two_port {elements frequency temperature ports} {
             set y [element_admittance $kind $value $omega]
             foreach {row column sign} [list $ia $ia 1.0 $ib $ib 1.0 $ia $ib -1.0 $ib $ia -1.0] {
                 if {$row < 0 || $column < 0} continue
-                lset matrix $row $column [complex_add [lindex $matrix $row $column] [complex_scale $y $sign]]
+                lset matrix $row $column [+ [lindex $matrix $row $column] [* $y [list $sign 0.0]]]
             }
         }
         if {$noise eq "thermal"} {
@@ -190,7 +167,7 @@ proc stelix::two_port {elements frequency temperature ports} {
                 }
                 set solved [complex_solve $inner_matrix $column]
                 for {set k 0} {$k < $count} {incr k} {
-                    set value [complex_subtract $value [complex_multiply [lindex $matrix $p [expr {$k + 2}]] [lindex $solved $k]]]
+                    set value [- $value [* [lindex $matrix $p [expr {$k + 2}]] [lindex $solved $k]]]
                 }
             }
             lappend row $value
@@ -214,16 +191,16 @@ proc stelix::two_port {elements frequency temperature ports} {
         }
         set port_current {}
         foreach p {0 1} {
-            set current [complex_scale [lindex $injection $p] -1.0]
+            set current [- [lindex $injection $p]]
             for {set k 2} {$k < $size} {incr k} {
-                set current [complex_add $current [complex_multiply [lindex $matrix $p $k] [lindex $voltages $k]]]
+                set current [+ $current [* [lindex $matrix $p $k] [lindex $voltages $k]]]
             }
             lappend port_current $current
         }
         foreach p {0 1} {
             foreach q {0 1} {
-                set term [complex_scale [complex_multiply [lindex $port_current $p] [complex_conjugate [lindex $port_current $q]]] $density]
-                lset cy $p $q [complex_add [lindex $cy $p $q] $term]
+                set term [* [* [lindex $port_current $p] [conj [lindex $port_current $q]]] [list $density 0.0]]
+                lset cy $p $q [+ [lindex $cy $p $q] $term]
             }
         }
     }
@@ -240,20 +217,19 @@ proc stelix::noise_parameters {port} {
     set cy [dict get $port cy]
     set y11 [lindex $y 0 0]
     set y21 [lindex $y 1 0]
-    set b [complex_scale [complex_inverse $y21] -1.0]
-    set d [complex_scale [complex_divide $y11 $y21] -1.0]
+    set b [- [/ {1.0 0.0} $y21]]
+    set d [* $y11 $b]
 
     # chain form e_n = B i_2, i_n = i_1 + D i_2
     set c11 [lindex $cy 0 0]
     set c12 [lindex $cy 0 1]
     set c21 [lindex $cy 1 0]
     set c22 [lindex $cy 1 1]
-    set bc [complex_conjugate $b]
-    set dc [complex_conjugate $d]
-    set ee [complex_multiply [complex_multiply $b $c22] $bc]
-    set ii [complex_add $c11 [complex_multiply $c12 $dc] [complex_multiply $d $c21] \
-        [complex_multiply [complex_multiply $d $c22] $dc]]
-    set ei [complex_multiply $b [complex_add $c21 [complex_multiply $c22 $dc]]]
+    set bc [conj $b]
+    set dc [conj $d]
+    set ee [* [* $b $c22] $bc]
+    set ii [+ [+ [+ $c11 [* $c12 $dc]] [* $d $c21]] [* [* $d $c22] $dc]]
+    set ei [* $b [+ $c21 [* $c22 $dc]]]
 
     set norm [expr {4 * $boltzmann * $t_ref}]
     set rn [expr {[lindex $ee 0] / $norm}]
@@ -280,7 +256,7 @@ proc stelix::noise_factor {parameters ys} {
 }
 
 proc stelix::reflection {z {z0 50.0}} {
-    return [complex_divide [complex_subtract $z [list $z0 0.0]] [complex_add $z [list $z0 0.0]]]
+    return [/ [- $z [list $z0 0.0]] [+ $z [list $z0 0.0]]]
 }
 
 # ==================================================================
@@ -474,7 +450,7 @@ proc stelix::input_admittance {y {yl {0.0 0.0}}} {
     if {[lindex $yl 0] == 0.0 && [lindex $yl 1] == 0.0} {
         return $y11
     }
-    return [complex_subtract $y11 [complex_divide [complex_multiply $y12 $y21] [complex_add $y22 $yl]]]
+    return [- $y11 [/ [* $y12 $y21] [+ $y22 $yl]]]
 }
 
 # ==================================================================
@@ -516,8 +492,8 @@ proc stelix::emitter_count {budget per_emitter {least_instances 4} {tolerance 0.
 # Re{Z_in} grows as about omega_T L_E and the root is single.
 proc stelix::real_part_gap {op count frequency inductance yl} {
     set parameters [hbt_noise $op $count $frequency $inductance]
-    set zin [complex_inverse [input_admittance [dict get $parameters y] $yl]]
-    set zopt [complex_inverse [dict get $parameters ysopt]]
+    set zin [/ {1.0 0.0} [input_admittance [dict get $parameters y] $yl]]
+    set zopt [/ {1.0 0.0} [dict get $parameters ysopt]]
     return [expr {[lindex $zin 0] - [lindex $zopt 0]}]
 }
 

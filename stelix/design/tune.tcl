@@ -19,79 +19,56 @@ namespace eval stelix {
 # Nelder-Mead
 # ==================================================================
 
-# Minimises cost (a command prefix taking a point) from start, with
-# initial steps step. Stops after evaluations or when the simplex
-# spread falls under tolerance.
-proc stelix::nelder_mead {cost start step evaluations {tolerance 1e-5}} {
-    set size [llength $start]
-    set simplex [list $start]
-    for {set k 0} {$k < $size} {incr k} {
-        set point $start
-        lset point $k [expr {[lindex $point $k] + [lindex $step $k]}]
-        lappend simplex $point
-    }
-    set values {}
-    foreach point $simplex {
-        lappend values [{*}$cost $point]
-    }
-    set count [llength $values]
-    while {$count < $evaluations} {
-        set order [lsort -indices -real $values]
-        set simplex [lmap index $order {lindex $simplex $index}]
-        set values [lmap index $order {lindex $values $index}]
-        if {[lindex $values end] - [lindex $values 0] < $tolerance} break
+package require math::optimize
 
-        set centre [lrepeat $size 0.0]
-        foreach point [lrange $simplex 0 end-1] {
-            for {set k 0} {$k < $size} {incr k} {
-                lset centre $k [expr {[lindex $centre $k] + [lindex $point $k] / double($size)}]
-            }
-        }
-        set worst [lindex $simplex end]
-        set reflected [simplex_move $centre $worst -1.0]
-        set value [{*}$cost $reflected]
-        incr count
-        if {$value < [lindex $values 0]} {
-            set expanded [simplex_move $centre $worst -2.0]
-            set expanded_value [{*}$cost $expanded]
-            incr count
-            if {$expanded_value < $value} {
-                set reflected $expanded
-                set value $expanded_value
-            }
-            lset simplex end $reflected
-            lset values end $value
-        } elseif {$value < [lindex $values end-1]} {
-            lset simplex end $reflected
-            lset values end $value
-        } else {
-            set contracted [simplex_move $centre $worst 0.5]
-            set contracted_value [{*}$cost $contracted]
-            incr count
-            if {$contracted_value < [lindex $values end]} {
-                lset simplex end $contracted
-                lset values end $contracted_value
-            } else {
-                set best [lindex $simplex 0]
-                for {set k 1} {$k <= $size} {incr k} {
-                    lset simplex $k [simplex_move $best [lindex $simplex $k] 0.5]
-                    lset values $k [{*}$cost [lindex $simplex $k]]
-                    incr count
-                }
-            }
-        }
-    }
-    set order [lsort -indices -real $values]
-    return [list [lindex $simplex [lindex $order 0]] [lindex $values [lindex $order 0]] $count]
+namespace eval stelix {
+    variable search_count 0
 }
 
-# centre + factor (point - centre)
-proc stelix::simplex_move {centre point factor} {
-    set moved {}
-    foreach c $centre p $point {
-        lappend moved [expr {$c + $factor * ($p - $c)}]
+# Minimises cost (a command prefix taking a point) from start with
+# math::optimize::nelderMead, the first simplex one step from start
+# along each axis. Returns the least point seen, its value and the
+# evaluations used. The search ends after evaluations, or when the
+# simplex values agree to tolerance relative to their size.
+proc stelix::nelder_mead {cost start step evaluations {tolerance 1e-5}} {
+    variable search_count
+    if {![string is integer -strict $evaluations] || $evaluations < 1} {
+        error "stelix: nelder_mead needs a whole number of evaluations above 0, not $evaluations"
     }
-    return $moved
+    set state [namespace current]::search[incr search_count]
+    upvar #0 $state search
+    set search [dict create cost $cost limit $evaluations count 0 point {} value {}]
+
+    # The search is stopped by an error from search_cost at the
+    # evaluation limit. nelderMead counts two iterations a step, and
+    # every step evaluates once or more, so its -maxiter never ends
+    # the search first.
+    try {
+        math::optimize::nelderMead [list ::stelix::search_cost $state] $start \
+            -scale $step -ftol $tolerance -maxiter [expr {2 * $evaluations}]
+    } trap {STELIX SEARCH LIMIT} {} {
+    } finally {
+        set result [list [dict get $search point] [dict get $search value] [dict get $search count]]
+        unset search
+    }
+    return $result
+}
+
+# cost of one point of a nelder_mead search, which nelderMead passes
+# as separate numbers
+proc stelix::search_cost {state args} {
+    upvar #0 $state search
+    if {[dict get $search count] >= [dict get $search limit]} {
+        return -code error -errorcode {STELIX SEARCH LIMIT} \
+            "stelix: nelder_mead reached [dict get $search limit] evaluations"
+    }
+    set value [{*}[dict get $search cost] $args]
+    dict incr search count
+    if {[dict get $search value] eq "" || $value < [dict get $search value]} {
+        dict set search point $args
+        dict set search value $value
+    }
+    return $value
 }
 
 # ==================================================================

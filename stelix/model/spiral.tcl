@@ -597,21 +597,13 @@ proc stelix::spiral_shunt {w s d turns} {
     return $shunt
 }
 
-# complex numbers as {real imaginary}
-proc stelix::complex_inverse {z} {
-    lassign $z re im
-    set magnitude [expr {$re * $re + $im * $im}]
-    return [list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]]
-}
-
-proc stelix::complex_add {args} {
-    set re 0.0
-    set im 0.0
-    foreach z $args {
-        set re [expr {$re + [lindex $z 0]}]
-        set im [expr {$im + [lindex $z 1]}]
-    }
-    return [list $re $im]
+# Complex arithmetic on {real imaginary} comes from tcllib. Note that
+# + - * / as commands in namespace stelix are the complex operators.
+package require math::complexnumbers
+namespace eval stelix {
+    namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
+        ::math::complexnumbers::* ::math::complexnumbers::/ \
+        ::math::complexnumbers::conj ::math::complexnumbers::mod
 }
 
 # series branch
@@ -620,7 +612,7 @@ proc stelix::spiral_series {model f} {
     set omega [expr {2 * $pi * $f}]
     set series [list [dict get $model r_dc] [expr {$omega * [dict get $model l_series]}]]
     foreach section {1 2} {
-        set series [complex_add $series [complex_inverse [complex_add \
+        set series [+ $series [/ {1.0 0.0} [+ \
             [list [expr {1.0 / [dict get $model r_ladder_$section]}] 0.0] \
             [list 0.0 [expr {-1.0 / ($omega * [dict get $model l_ladder_$section])}]]]]]
     }
@@ -633,14 +625,14 @@ proc stelix::spiral_admittance {model f} {
     set omega [expr {2 * $pi * $f}]
     set substrate [list [expr {1.0 / [dict get $model r_substrate]}] [expr {$omega * [dict get $model c_substrate]}]]
     set oxide [list 0.0 [expr {-1.0 / ($omega * [dict get $model c_oxide])}]]
-    set shunt [complex_inverse [complex_add $oxide [complex_inverse $substrate]]]
-    return [complex_add [complex_inverse [spiral_series $model $f]] \
-        [list 0.0 [expr {$omega * [dict get $model c_series]}]] $shunt]
+    set shunt [/ {1.0 0.0} [+ $oxide [/ {1.0 0.0} $substrate]]]
+    return [+ [+ [/ {1.0 0.0} [spiral_series $model $f]] \
+        [list 0.0 [expr {$omega * [dict get $model c_series]}]]] $shunt]
 }
 
 proc stelix::spiral_l_q {model f} {
     variable pi
-    lassign [complex_inverse [spiral_admittance $model $f]] re im
+    lassign [/ {1.0 0.0} [spiral_admittance $model $f]] re im
     return [dict create inductance [expr {$im / (2 * $pi * $f)}] q [expr {$im / $re}]]
 }
 

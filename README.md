@@ -15,8 +15,9 @@ layout and the mixer follow.
 
 ## 1 Set-up
 
-The project runs on a machine with Magic, KLayout, ngspice, Verilator, Icarus
-Verilog, g++, Python 3.12, the IHP SG13G2 kit under `$PDK_ROOT` and the
+The project runs on a machine with Tcl 8.6 and tcllib, Magic, KLayout,
+ngspice, Verilator, Icarus Verilog, g++, Python 3.12, the IHP SG13G2 kit
+under `$PDK_ROOT` and the
 sign-off command `signoff`, which the project needs and does not ship. `make kpex` installs KLayout-PEX 0.6.12
 into `build/venv/kpex` from Python 3.12 (`KPEX_PYTHON`, by default
 `/root/.pyenv/versions/3.12.1/bin/python3.12`). Two commands cover the work:
