@@ -529,6 +529,30 @@ case design-solve-zero-column {a matrix with a zero first column is refused} -bo
     stelix::complex_solve {{{0.0 0.0} {1.0 0.0}} {{0.0 0.0} {2.0 0.0}}} {{1.0 0.0} {1.0 0.0}}
 } -returnCodes error -result {stelix: singular nodal matrix at column 0}
 
+# Row 2 is the first pivot, and 0.3 - (0.1 / 0.3) 0.9 leaves -5.6e-17,
+# not 0.
+case design-solve-singular-rounding {a matrix singular but for rounding is refused} -body {
+    stelix::complex_solve {{{0.1 0.0} {0.3 0.0}} {{0.3 0.0} {0.9 0.0}}} {{1.0 0.0} {1.0 0.0}}
+} -returnCodes error -result {stelix: singular nodal matrix at column 1}
+
+# The least pivot is 1e-12 of the largest entry. Scaling the whole
+# matrix moves no pivot across it.
+foreach {label pivot scale expected} {
+    inside      1.1e-12 1.0   ok
+    past        0.9e-12 1.0   {stelix: singular nodal matrix at column 1}
+    inside-tiny 1.1e-12 1e-15 ok
+    past-tiny   0.9e-12 1e-15 {stelix: singular nodal matrix at column 1}
+} {
+    case design-solve-pivot-$label "a second pivot of $pivot of the first, the matrix scaled by $scale" -body {
+        set matrix [list [list [list $scale 0.0] {0.0 0.0}] [list {0.0 0.0} [list [expr {$pivot * $scale}] 0.0]]]
+        set rhs [list [list $scale 0.0] [list [expr {$pivot * $scale}] 0.0]]
+        if {[catch {stelix::complex_solve $matrix $rhs} x]} {
+            return $x
+        }
+        design_solution $x {{1.0 0.0} {1.0 0.0}}
+    } -result $expected
+}
+
 # ==================================================================
 # Capacitors and resistors
 # ==================================================================

@@ -32,9 +32,19 @@ namespace eval stelix {
 # density (A^2/Hz) of a source across a b; a resistor given the
 # keyword thermal gets 4kT/R at the network's temperature.
 
-# solves A x = b for complex A (list of rows) by elimination
+# Solves A x = b for complex A (list of rows) by elimination. A pivot
+# under 1e-12 of the largest entry of A is taken as zero, because a
+# matrix that is singular but for rounding leaves such a pivot and a
+# solution near 1e16.
 proc stelix::complex_solve {matrix rhs} {
     set size [llength $rhs]
+    set largest 0.0
+    foreach row $matrix {
+        foreach entry $row {
+            set largest [expr {max($largest, [mod $entry])}]
+        }
+    }
+    set least [expr {1e-12 * $largest}]
     for {set column 0} {$column < $size} {incr column} {
         set pivot $column
         set best 0.0
@@ -45,7 +55,7 @@ proc stelix::complex_solve {matrix rhs} {
                 set pivot $row
             }
         }
-        if {$best == 0.0} {
+        if {$best <= $least} {
             error "stelix: singular nodal matrix at column $column"
         }
         if {$pivot != $column} {
