@@ -10,27 +10,27 @@ set sizing {
     q3_nx            10
     q3_count         1
     i2               1.9e-3
-    l_e              {w 6 s 2.1 d 88.71 turns 1 inductance 2.1139953947369582e-10 q 19.314748855618188}
-    l_b              {w 8 s 2.1 d 82.95 turns 2 inductance 7.126125651703771e-10 q 22.923181687878404}
+    l_e              {w 6 s 2.1 d 88.81 turns 1 inductance 2.1169327382301363e-10 q 19.319091193546356}
+    l_b              {w 8 s 2.1 d 84.87 turns 2 inductance 7.339819273761845e-10 q 22.843480637049236}
     c_pad            {device cap_rfcmim w 7.69 l 7.69 units 1 capacitance 8.993455e-14}
     c_in             {device cap_rfcmim w 25.77 l 25.77 units 1 capacitance 1.00026255e-12}
-    c_b              {device cap_cmim w 6.31 l 6.31 units 1 capacitance 6.073374999999999e-14}
-    l_1              {w 6 s 2.1 d 57.95 turns 2 inductance 4.643282877824398e-10 q 18.532833924949106}
-    c_1              {device cap_rfcmim w 24.78 l 24.78 units 1 capacitance 9.250374000000002e-13}
+    c_b              {device cap_cmim w 5.95 l 5.95 units 1 capacitance 5.405575e-14}
+    l_1              {w 6 s 2.1 d 56.35 turns 2 inductance 4.491088568685275e-10 q 18.369482407846693}
+    c_1              {device cap_rfcmim w 26.84 l 26.84 units 1 capacitance 1.0848728e-12}
     r_f1             {w 2.0 l 5.30 resistance 720.0}
     c_f1             {device cap_cmim w 25.77 l 25.77 units 1 capacitance 1.00026255e-12}
     r_d              {w 10.0 l 0.89 resistance 30.0}
     c_d              {device cap_cmim w 51.59 l 51.59 units 1 capacitance 4.00054655e-12}
-    l_2              {w 10 s 2.1 d 91.92 turns 2 inductance 8.073263939167388e-10 q 24.377947683026925}
+    l_2              {w 10 s 2.1 d 92.05 turns 2 inductance 8.08834964626319e-10 q 24.36415068997719}
     r_2              {w 2.0 l 1.66 resistance 250.0}
-    c_2a             {device cap_rfcmim w 8.22 l 8.22 units 1 capacitance 1.026678e-13}
+    c_2a             {device cap_rfcmim w 8.21 l 8.21 units 1 capacitance 1.0241975000000003e-13}
     c_2b             {device cap_cmim w 5.11 l 5.11 units 1 capacitance 3.9985750000000003e-14}
     r_out            {w 1.0 l 3.62 resistance 1000.0}
     c_dd             {device cap_cmim w 51.59 l 51.59 units 1 capacitance 4.00054655e-12}
     bias             {q1_nx 1 q1_count 11 i1 2.0e-3 q2_nx 10 q2_count 3 i2 1.9e-3 q3_nx 10 q3_count 1 vce2 1.25 r_core 2702.4698956866373 r_degen_q2 1674.7350829122015 r_stack 2329.246612630349 r_shift_q1 2586.15509702041 r_shift_q2 6799.222730382918}
-    predicted        {nfmin_db 0.532205547428306 rn 16.36074867417315 zs_opt {126.10544238775448 131.9757614230122} l_e_total 2.079101436130535e-10 l_e_feed 1.2757471235508239e-11 zin2 {5.542109306069802 -42.97729349678378} yout1 {0.011002464154272725 0.009607073290497358} yout3 {6.257023041904937e-5 0.0024917601153701587} interstage resonant input {form pi c_in 1.0e-12 l_b 1.1369309397976979e-9 c_b 4.550093172155489e-14} l_1_shunt 3.5580013978846723e-10 output {l_2 8.513540274783933e-10 c_2a 1.0554696540672653e-13 c_2b 40e-15}}
-    tuning           {before {s11_max 0.623931 s22_max 0.070561 s21_min 22.9595 s21_centre 23.2003 s21_below 23.7053 s21_above 20.6666 nf_max 1.92397} after {s11_max 0.159817 s22_max 0.119683 s21_min 24.6754 s21_centre 24.9289 s21_below 24.8995 s21_above 22.151 nf_max 1.9648} factors {0.06509974040795226 -0.3402259706783418 0.04544429574104332 0.30846398372725503 -0.03987135181443041 -0.014628922246419295 0.1463173322595816} evaluations 201}
-    score            {s21_slow_hot_db 21.4735 nf_tt_db 1.9648 s11_tt 0.159817}
-    candidates       {pi {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 24.0002 nf_tt_db 2.16415 s11_tt 0.158977} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 22.8745 nf_tt_db 2.05121 s11_tt 0.159538} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 23.1384 nf_tt_db 2.07219 s11_tt 0.159692} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 21.297 nf_tt_db 1.9798 s11_tt 0.158608} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 21.4735 nf_tt_db 1.9648 s11_tt 0.159817}} l_match {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 13.99 nf_tt_db 3.45918 s11_tt 0.158207} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 15.7007 nf_tt_db 3.13953 s11_tt 0.154042} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 9.80988 nf_tt_db 4.63311 s11_tt 0.164923} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 16.968 nf_tt_db 2.47474 s11_tt 0.140453} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 16.4654 nf_tt_db 2.64546 s11_tt 0.144791}}}
+    predicted        {nfmin_db 0.532205547428306 rn 16.36074867417315 zs_opt {126.10544238775448 131.9757614230122} l_e_total 2.079101436130535e-10 l_e_feed 1.2757471235508239e-11 zin2 {5.542109306069802 -42.97729349678378} yout1 {0.011002464154272725 0.009607073290497358} yout3 {6.257023041904938e-5 0.0024917601153701587} interstage resonant input {form pi c_in 1.0e-12 l_b 1.1369309397976979e-9 c_b 4.550093172155489e-14} l_1_shunt 3.5580013978846723e-10 output {l_2 8.513540274783933e-10 c_2a 1.0554696540672653e-13 c_2b 40e-15}}
+    tuning           {before {s11_max 0.623931 s22_max 0.070561 s21_min 22.9595 s21_centre 23.2003 s21_below 23.7053 s21_above 20.6666 nf_max 1.92397} after {s11_max 0.159782 s22_max 0.119765 s21_min 24.7105 s21_centre 24.9645 s21_below 24.8585 s21_above 22.1602 nf_max 1.97273} factors {0.06623000707333121 -0.3173505815890978 0.01743290236733461 0.388328202571649 -0.038430749385544166 -0.01581176786634045 0.08820775343390813} evaluations 200}
+    score            {s21_slow_hot_db 21.5069 nf_tt_db 1.97273 s11_tt 0.159782}
+    candidates       {pi {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 24.0915 nf_tt_db 2.17018 s11_tt 0.158838} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 22.6507 nf_tt_db 2.05206 s11_tt 0.157674} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 23.0358 nf_tt_db 2.07174 s11_tt 0.159973} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 21.2382 nf_tt_db 1.98101 s11_tt 0.155233} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 21.5069 nf_tt_db 1.97273 s11_tt 0.159782}} l_match {1 {q2_nx 10 q2_count 1 q3_nx 8 q3_count 1 s21_slow_hot_db 12.1505 nf_tt_db 4.10378 s11_tt 0.160276} 2 {q2_nx 10 q2_count 2 q3_nx 8 q3_count 1 s21_slow_hot_db 13.9252 nf_tt_db 3.66818 s11_tt 0.162602} 3 {q2_nx 10 q2_count 2 q3_nx 10 q3_count 1 s21_slow_hot_db 10.9655 nf_tt_db 4.20859 s11_tt 0.159455} 4 {q2_nx 10 q2_count 3 q3_nx 8 q3_count 1 s21_slow_hot_db 16.9996 nf_tt_db 2.66371 s11_tt 0.130852} 5 {q2_nx 10 q2_count 3 q3_nx 10 q3_count 1 s21_slow_hot_db 17.4905 nf_tt_db 2.39603 s11_tt 0.0873074}}}
     noise_match      {nx 1 instances 11 emitters 11 per_emitter 0.00018181818181818183 l_e 2.079101436130535e-10 zs_opt {126.10544238775448 131.9757614230122} rn 16.36074867417315 gn 0.000491016153287127 cr 0.003265102168317667 ci -0.06480223070106705 fmin 1.1303698227962486 nfmin_db 0.532205547428306 gsopt 0.0037846562197702094 bsopt -0.0039608352888742164}
 }
