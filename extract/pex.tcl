@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# pex.tcl  Own extraction of cells that hold spirals
+# pex.tcl  The project's extraction of cells that hold spirals
 # ------------------------------------------------------------------
 #
 # Run from the project root:
@@ -21,7 +21,7 @@ proc stelix::pex::deck_netlist {gds top folder} {
     set netlist [file normalize [file join $folder $top.cir]]
     set log [file normalize [file join $folder deck.log]]
     file delete -force $netlist
-    set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs sg13g2.lvs]
+    set deck [stelix::kit_path klayout tech lvs sg13g2.lvs]
     if {![file exists $deck]} {
         error "pex: the kit's LVS deck is missing ($deck)"
     }

@@ -2,7 +2,7 @@
 # bench.test  Pair bench against a hand calculation
 # ------------------------------------------------------------------
 
-set kit_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set kit_models [stelix::kit_path ngspice models]
 
 # emission coefficient nf of a kit device's model card
 proc kit_nf {device} {

@@ -451,7 +451,7 @@ set bias_tt [dict get $bias_ops(2p0) tt]
 set bias_hand_block [stelix::bias_elements $bias_tuned(2p0)]
 
 proc bias_kit_nf {} {
-    set card [stelix::read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_hbt_mod.lib]]
+    set card [stelix::read_text [stelix::kit_path ngspice models sg13g2_hbt_mod.lib]]
     if {![regexp {\.subckt npn13G2 .*?\n\+ nf = ([0-9.]+)\n} $card - nf]} {
         error "the kit card has no nf for npn13G2"
     }
@@ -525,8 +525,7 @@ case bias-hand-rppd {rcomp1 and rs_q1 within 0.5 % of their values} -body {
         set line [lsearch -inline [dict get $bias_hand_block lines] "Xbias_$name *"]
         set deck [join [list "* rppd $name" [stelix::spice_header tt] \
             [string map {" vss rppd" " 0 rppd"} [lreplace $line 1 2 a 0]] "Vr a 0 1" \
-            ".control" "pre_osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]" \
-            "set num_threads = 1" "op" "let r = -1 / i(vr)" "echo \"r = \$&r\"" ".endc" ".end"] \n]
+            ".control" "set num_threads = 1" "op" "let r = -1 / i(vr)" "echo \"r = \$&r\"" ".endc" ".end"] \n]
         set figures [stelix::spice_figures [stelix::spice_run [file join build tests bias_rppd] $name $deck] r]
         set ratio [expr {[dict get $figures r] / [dict get $bias_hand_block $key]}]
         if {abs($ratio - 1) > 0.005} {

@@ -55,7 +55,7 @@ case cmim-plan-columns {active columns run ABBA inside the ring} -body {
 
 set cmim_probe_folder [tcltest::makeDirectory cmim_probe]
 set ::env(STELIX_PROBE) $cmim_probe_folder
-set cmim_magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set cmim_magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
 catch {exec magic -dnull -noconsole -rcfile $cmim_magicrc tests/probe_cmim.tcl \
     > [file join $cmim_probe_folder magic.log] 2>@1}
 
@@ -174,7 +174,7 @@ case cmim-probe-empty {a probe with no unit fails} -body {
 # Bench against the hand value of the kit's card
 # ==================================================================
 
-set cmim_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set cmim_models [stelix::kit_path ngspice models]
 
 # CJ of the typical section and CJSW of the cmim_core card
 proc cmim_card {} {
@@ -213,6 +213,10 @@ proc run_cmim_bench {name schematics} {
 }
 
 lassign [cmim_card] cmim_cj cmim_cjsw
+
+case cmim-kit-density {stelix's mim_area and mim_perimeter are the card's CJ and CJSW} -body {
+    list [expr {$stelix::mim_area == $cmim_cj}] [expr {$stelix::mim_perimeter == $cmim_cjsw}]
+} -result {1 1}
 set cmim_drawn [run_cmim_bench drawn {cells/stx_cmim_array_w7_l7_r1_c4_d1.spice cells/stx_cmim_array_w10_l10_r4_c4_d1.spice}]
 set cmim_unequal [run_cmim_bench unequal tests/cases/cmim_unequal.spice]
 

@@ -5,7 +5,7 @@
 source [file join $root extract kpex.tcl]
 
 set kpex_folder [tcltest::makeDirectory kpex]
-set kpex_itf [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech parasitics itf sg13g2_typ.itf]
+set kpex_itf [stelix::pad_itf_path]
 
 proc kpex_element {elements name} {
     set element [lsearch -inline -index 1 $elements $name]

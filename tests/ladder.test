@@ -55,7 +55,7 @@ case ladder-param-accepted {the range ends pass the checks} -body {
 
 # The least sizes must stay those of the kit PCell.
 case ladder-kit-limits {w_min and l_min are the PCell's rppd_minW and rppd_minL} -body {
-    set json [read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]]
+    set json [read_text [stelix::kit_path klayout python sg13g2_pycell_lib sg13g2_tech.json]]
     set found {}
     foreach key {rppd_minW rppd_minL} {
         if {![regexp "\"$key\": \"(\[0-9.\]+)u\"" $json - value]} {
@@ -135,7 +135,7 @@ case ladder-probe-empty {a probe with no resistor fails} -body {
 
 set ladder_folder [tcltest::makeDirectory ladder_probe]
 set ::env(STELIX_PROBE) $ladder_folder
-set ladder_magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set ladder_magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
 catch {exec magic -dnull -noconsole -rcfile $ladder_magicrc tests/probe_ladder.tcl \
     > [file join $ladder_folder magic.log] 2>@1}
 
@@ -186,7 +186,7 @@ foreach entry $stelix_cells {
 # where each segment is rsh l / (w + dw) with the head resistance
 # rzspec / w at both ends. rsh, dw and rzspec are read from the kit.
 
-set ladder_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set ladder_models [stelix::kit_path ngspice models]
 
 proc kit_rppd_constants {} {
     set corners [read_text [file join $::ladder_models cornerRES.lib]]
@@ -209,9 +209,7 @@ proc kit_rppd_constants {} {
 
 proc run_ladder_bench {} {
     set folder [tcltest::makeDirectory ladder_bench]
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]"
-    close $handle
+    stelix::spice_init $folder
     set bench [read_text benches/ladder.sp]
     set deck [file join $folder ladder_schematic.sp]
     set handle [open $deck w]

@@ -4,7 +4,7 @@
 
 set probe_folder [tcltest::makeDirectory layout_probe]
 set ::env(STELIX_PROBE) $probe_folder
-set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
 set probe_log [file join $probe_folder magic.log]
 catch {exec magic -dnull -noconsole -rcfile $magicrc tests/probe_pair.tcl > $probe_log 2>@1} probe_error
 

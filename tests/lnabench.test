@@ -112,7 +112,8 @@ foreach temp {85 -40} {
 # 3.0103 dB at every corner. With its arms at the corner temperature
 # T the figure is 1 + (L - 1) T / 290, so a bench that divides by the
 # corner temperature, or counts the load or a warm source, misses it.
-foreach {corner temp} {tt 27 slow_hot 85 fast_cold -40} {
+dict for {corner lnabench_corner} [stelix::spice_corners] {
+    set temp [dict get $lnabench_corner temp]
     set cold [expr {10 * log10(2.0)}]
     set warm [expr {10 * log10(1 + ($temp + 273.15) / 290.0)}]
 

@@ -341,7 +341,7 @@ case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the
 # nominal. rppd is 2 x 4.74 um, the cap_cmim and cap_rfcmim 6.04 um
 # square and the MOS devices 1 x 0.45 um.
 proc mc_kit_deck {count mismatch} {
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set models [stelix::kit_path ngspice models]
     set end [expr {$mismatch ? "_mismatch" : ""}]
     set lines [list "* kit devices, mismatch $mismatch" ".lib $models/cornerMOShv.lib mos_tt$end" \
         ".lib $models/cornerRES.lib res_typ$end" ".lib $models/cornerCAP.lib cap_typ$end" \

@@ -155,7 +155,7 @@ if {[info exists ::probe_folder] && [file exists [file join $::probe_folder magi
 } else {
     set mirror_probe_folder [tcltest::makeDirectory mirror_probe]
     set ::env(STELIX_PROBE) $mirror_probe_folder
-    set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
     catch {exec magic -dnull -noconsole -rcfile $magicrc tests/probe_pair.tcl \
         > [file join $mirror_probe_folder magic.log] 2>@1}
 }
@@ -250,7 +250,7 @@ case mirror-corner-missing {a missing corner file fails} -body {
 proc run_mirror_bench {} {
     set folder [tcltest::makeDirectory mirror_bench]
     set deck [file join $folder mirror_tt.sp]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set models [stelix::kit_path ngspice models]
     set handle [open $deck w]
     puts $handle "* mirror bench on the schematics at tt"
     puts $handle ".lib $models/cornerHBT.lib hbt_typ"

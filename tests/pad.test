@@ -137,7 +137,7 @@ foreach {figure value} {c_w60_sh1_ff 12 c_w80_sh1_ff 34 c_w80_sh0_ff 27} {
 
 set pad_probe_folder [tcltest::makeDirectory pad_probe]
 set ::env(STELIX_PROBE) $pad_probe_folder
-set pad_magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set pad_magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
 catch {exec magic -dnull -noconsole -rcfile $pad_magicrc tests/probe_pad.tcl \
     < /dev/null > [file join $pad_probe_folder magic.log] 2>@1}
 

@@ -6,7 +6,7 @@ source [file join $root extract pex.tcl]
 source [file join $root extract kpex.tcl]
 
 set spiral_folder [tcltest::makeDirectory spiral]
-set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+set klayout_path [stelix::kit_path klayout]
 
 proc draw_spiral_body {w s d turns name} {
     set gds [file join $::spiral_folder $name.gds]
@@ -126,10 +126,10 @@ case pex-schematic-missing "a missing schematic stops the extraction" -body {
 } -result refused
 
 # ==================================================================
-# Own extraction simulated with the model
+# The project's extraction simulated with the model
 # ==================================================================
 
-set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
 set ::env(STELIX_PROBE) $spiral_folder
 catch {exec magic -dnull -noconsole -rcfile $magicrc tests/draw_spirals.tcl \
     > [file join $spiral_folder magic.log] 2>@1}

@@ -197,9 +197,11 @@ proc stelix::rppd_body_length {resistance width} {
 
 # rppd length (um) of a resistance at tt, on a 10 nm step
 proc stelix::rppd_length {resistance width} {
+    variable rppd_least
     set length [rppd_body_length $resistance $width]
-    if {$length < 0.5} {
-        error "stelix: [format %.1f $resistance] ohm needs an rppd of $width um shorter than 0.5 um"
+    set least [dict get $rppd_least l]
+    if {$length < $least} {
+        error "stelix: [format %.1f $resistance] ohm needs an rppd of $width um shorter than $least um"
     }
     return [format %.2f $length]
 }
@@ -210,9 +212,10 @@ proc stelix::bias_rppd {name plus minus resistance {use default}} {
     return "Xbias_$name $plus $minus vss rppd w=${width}u l=[rppd_length $resistance $width]u b=0"
 }
 
-# square unit of 1.5 fF/um2
+# square unit from the area capacitance alone
 proc stelix::bias_cmim {name plus minus capacitance} {
-    set side [format %.2f [expr {sqrt($capacitance / 1.5e-15)}]]
+    variable mim_area
+    set side [format %.2f [expr {sqrt($capacitance / $mim_area)}]]
     return "Xbias_$name $plus $minus cap_cmim w=${side}u l=${side}u"
 }
 
@@ -417,8 +420,7 @@ proc stelix::bias_deck {sizes corner args} {
     }
 
     # figures
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]
-    lappend lines ".control" "pre_osdi $osdi" "set num_threads = 1" "op"
+    lappend lines ".control" "set num_threads = 1" "op"
     set supply "(-i(vsupply) - i(vbias))"
     set figures {}
     switch -- ${-analysis} {

@@ -44,9 +44,11 @@ namespace eval stelix {
 
 # rppd of resistance r at width w (um), b = 0
 proc stelix::rppd_for {name resistance {w 1.0}} {
+    variable rppd_least
     set l [rppd_body_length $resistance $w]
-    if {$l < 0.5} {
-        error [format "stelix: %s of %.1f ohm needs an rppd under 0.5 um long at w %g um" $name $resistance $w]
+    set least [dict get $rppd_least l]
+    if {$l < $least} {
+        error [format "stelix: %s of %.1f ohm needs an rppd under %g um long at w %g um" $name $resistance $least $w]
     }
     return [dict create w $w l [format %.2f $l] resistance $resistance]
 }

@@ -23,10 +23,8 @@ namespace eval stelix {
     variable spiral_resonance_margin 2.0
     variable spiral_largest 160.0
 
-    # cap_cmim area and perimeter capacitance (F/um^2, F/um), and the
-    # cap_rfcmim range of w and l (um)
-    variable mim_area      1.5e-15
-    variable mim_perimeter 40e-18
+    # cap_rfcmim range of w and l (um); the cap_cmim area and
+    # perimeter capacitance are the kit's mim_area and mim_perimeter
     variable rfmim_range   {7.0 75.0}
 }
 
@@ -268,7 +266,7 @@ proc stelix::mim_for {name capacitance {rf 1}} {
     set units 1
     while {1} {
         set each [expr {$capacitance / $units}]
-        # 1.5 w^2 + 0.16 w = C (fF, um)
+        # mim_area w^2 + 4 mim_perimeter w = C (F, um)
         set a $mim_area
         set b [expr {4 * $mim_perimeter}]
         set side [expr {(-$b + sqrt($b * $b + 4 * $a * $each)) / (2 * $a)}]
@@ -288,7 +286,10 @@ proc stelix::mim_for {name capacitance {rf 1}} {
 # ==================================================================
 
 namespace eval stelix {
-    # least S21 at slow_hot on the schematic (dB)
+    # Least S21 at slow_hot on the schematic (dB): the s21_db limit of
+    # the specification (signoff/lna.limits.toml), 18 dB, plus a margin
+    # of 2 dB for what extraction takes from S21 at slow_hot and one of
+    # 1 dB for mismatch, 18 + 2 + 1 = 21 dB.
     variable match_gain_floor 21.0
 
     # Q2 and Q3 sizes tried with each input form. Q3 is smaller than
@@ -332,9 +333,10 @@ proc stelix::match_candidate {writer form stage cascode folder} {
 }
 
 # Whether score a beats score b. A candidate whose S21 at slow_hot
-# reaches the floor (the 19 dB extracted target and 2 dB for the
-# layout) beats one that does not; of two that reach it the lower NF
-# at tt wins, of two that do not the higher S21.
+# reaches match_gain_floor (the specification's s21_db limit and the
+# margins for extraction and mismatch) beats one that does not; of two
+# that reach it the lower NF at tt wins, of two that do not the higher
+# S21.
 proc stelix::match_better {a b} {
     variable match_gain_floor
     set a_gain [dict get $a s21_slow_hot_db]

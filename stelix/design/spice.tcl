@@ -3,20 +3,132 @@
 # ------------------------------------------------------------------
 
 namespace eval stelix {
-    # the corners of the LNA specification
-    variable spice_corners {
-        tt        {process tt hbt typ res typ cap typ temp 27}
-        slow_hot  {process ss hbt wcs res wcs cap wcs temp 85}
-        fast_cold {process ff hbt bcs res bcs cap bcs temp -40}
+    # The corners of the LNA specification are read from its locked
+    # limits file, relative to the project's root.
+    variable spice_limits [file join signoff lna.limits.toml]
+
+    # corners read so far, by path
+    variable spice_corners_read [dict create]
+
+    # keys of a [[corner]] table: those it must hold, and those that
+    # pick a kit section other than the typical one
+    variable corner_keys     {name process vdd temp}
+    variable corner_sections {hbt res cap}
+
+    # models compiled for OSDI that every run loads: sg13_hv devices
+    # (psp103) and rppd (r3_cmc)
+    variable spice_osdi {psp103 r3_cmc}
+}
+
+# ==================================================================
+# Corners
+# ==================================================================
+
+# The [[corner]] tables of a limits file, as a dict from name to
+# {process vdd temp hbt res cap}; hbt, res and cap are typ where the
+# table leaves them out. Only [[corner]] tables are read, and in them
+# only lines of key = "string" or key = number.
+proc stelix::read_corners {path} {
+    variable corner_keys
+    variable corner_sections
+    if {![file isfile $path]} {
+        error "stelix: no limits file at $path"
     }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set tables {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set bare [string trim [regsub {^\s*#.*$} $line {}]]
+        if {$bare eq ""} continue
+        if {[regexp {^\[\[\s*corner\s*\]\]\s*(#.*)?$} $bare]} {
+            lappend tables [list $number [dict create]]
+            set inside 1
+            continue
+        }
+        if {[regexp {^\[} $bare]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*("[^"\\]*"|[-+]?[0-9][0-9.eE+-]*)\s*(#.*)?$} $bare - key value]} {
+            error "stelix: $path line $number: cannot read '[string trim $line]' in a \[\[corner\]\] table"
+        }
+        set quoted [expr {[string index $value 0] eq "\""}]
+        if {$quoted} {
+            set value [string range $value 1 end-1]
+        } elseif {![string is double -strict $value]} {
+            error "stelix: $path line $number: '$value' is not a number"
+        }
+        if {$key ni [concat $corner_keys $corner_sections]} {
+            error "stelix: $path line $number: a corner has no key $key"
+        }
+        if {$quoted != ($key ni {vdd temp})} {
+            error "stelix: $path line $number: $key must be [expr {$quoted ? "a number" : "a string"}]"
+        }
+        lassign [lindex $tables end] start fields
+        if {[dict exists $fields $key]} {
+            error "stelix: $path line $number: $key given twice in one corner"
+        }
+        dict set fields $key $value
+        lset tables end [list $start $fields]
+    }
+
+    set corners [dict create]
+    foreach table $tables {
+        lassign $table start fields
+        foreach key $corner_keys {
+            if {![dict exists $fields $key]} {
+                set name [expr {[dict exists $fields name] ? "corner [dict get $fields name]" : "the corner"}]
+                error "stelix: $path line $start: $name has no $key"
+            }
+        }
+        set name [dict get $fields name]
+        if {[dict exists $corners $name]} {
+            error "stelix: $path line $start: corner $name given twice"
+        }
+        if {[dict get $fields process] ni {tt ss ff sf fs}} {
+            error "stelix: $path line $start: process of corner $name is not tt, ss, ff, sf or fs"
+        }
+        set settings [dict create process [dict get $fields process] \
+            vdd [dict get $fields vdd] temp [dict get $fields temp]]
+        foreach key $corner_sections {
+            set section [expr {[dict exists $fields $key] ? [dict get $fields $key] : "typ"}]
+            if {$section ni {wcs bcs typ}} {
+                error "stelix: $path line $start: $key of corner $name is not wcs or bcs"
+            }
+            dict set settings $key $section
+        }
+        dict set corners $name $settings
+    }
+    if {![dict size $corners]} {
+        error "stelix: $path holds no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+# corners of the LNA specification, by name
+proc stelix::spice_corners {} {
+    variable root
+    variable spice_limits
+    variable spice_corners_read
+    set path [file join [file dirname $root] $spice_limits]
+    if {![dict exists $spice_corners_read $path]} {
+        dict set spice_corners_read $path [read_corners $path]
+    }
+    return [dict get $spice_corners_read $path]
 }
 
 proc stelix::spice_corner {corner} {
-    variable spice_corners
-    if {![dict exists $spice_corners $corner]} {
-        error "stelix: no corner $corner (corners [dict keys $spice_corners])"
+    set corners [spice_corners]
+    if {![dict exists $corners $corner]} {
+        error "stelix: no corner $corner (corners [dict keys $corners])"
     }
-    return [dict get $spice_corners $corner]
+    return [dict get $corners $corner]
 }
 
 # Model sections and temperature of a corner, as signoff writes them.
@@ -27,7 +139,7 @@ proc stelix::spice_header {corner {temp ""}} {
     if {$temp eq ""} {
         set temp [dict get $settings temp]
     }
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set models [kit_path ngspice models]
     set process [dict get $settings process]
     set lines [list "* $corner at $temp C"]
     lappend lines ".lib $models/cornerMOShv.lib mos_$process"
@@ -48,12 +160,7 @@ proc stelix::spice_run {folder name deck} {
     puts $handle $deck
     close $handle
 
-    # sg13_hv devices and rppd are models compiled for OSDI
-    set handle [open [file join $folder .spiceinit] w]
-    foreach model {psp103 r3_cmc} {
-        puts $handle "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]"
-    }
-    close $handle
+    spice_init $folder
 
     set here [pwd]
     cd $folder
@@ -70,6 +177,17 @@ proc stelix::spice_run {folder name deck} {
         error "stelix: ngspice reported errors on $path: $errors"
     }
     return $output
+}
+
+# .spiceinit of a run folder, which loads the OSDI models; ngspice
+# reads it from the folder it starts in
+proc stelix::spice_init {folder} {
+    variable spice_osdi
+    set handle [open [file join $folder .spiceinit] w]
+    foreach model $spice_osdi {
+        puts $handle "osdi [kit_path ngspice osdi $model.osdi]"
+    }
+    close $handle
 }
 
 proc stelix::spice_error_lines {output} {

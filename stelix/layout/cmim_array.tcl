@@ -102,12 +102,20 @@ proc stelix::cmim_array_plan {rows columns dummies} {
 
 # Closed-form capacitance (fF) of one unit and of one half from the
 # kit's cmim_core card: CJ per um2 over the area and CJSW per um over
-# the perimeter.
-proc stelix::cmim_unit_ff {w l {cj 1.5e-15} {cjsw 40e-18}} {
+# the perimeter, mim_area and mim_perimeter unless given.
+proc stelix::cmim_unit_ff {w l {cj ""} {cjsw ""}} {
+    variable mim_area
+    variable mim_perimeter
+    if {$cj eq ""} {
+        set cj $mim_area
+    }
+    if {$cjsw eq ""} {
+        set cjsw $mim_perimeter
+    }
     return [expr {($cj * $w * $l + $cjsw * 2.0 * ($w + $l)) * 1e15}]
 }
 
-proc stelix::cmim_half_ff {w l rows columns {cj 1.5e-15} {cjsw 40e-18}} {
+proc stelix::cmim_half_ff {w l rows columns {cj ""} {cjsw ""}} {
     return [expr {$rows * $columns / 2 * [cmim_unit_ff $w $l $cj $cjsw]}]
 }
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# common.tcl  Parameter checks and grid arithmetic
+# common.tcl  Kit facts, parameter checks and grid arithmetic
 # ------------------------------------------------------------------
 
 namespace eval stelix {
@@ -17,6 +17,31 @@ namespace eval stelix {
     # because the kit deck does not measure it
     variable spiral_limits {width 2.0 space 2.1 turns 5}
     variable spiral_lead   10.0
+
+    # the kit's folder under $PDK_ROOT
+    variable kit_name ihp-sg13g2
+
+    # cap_cmim area and perimeter capacitance (F/um^2, F/um): CJ of the
+    # cap_typ section of cornerCAP.lib and CJSW of the cmim_core card
+    variable mim_area      1.5e-15
+    variable mim_perimeter 40e-18
+
+    # least rppd width and length (um), the kit PCell's rppd_minW and
+    # rppd_minL (sg13g2_tech.json)
+    variable rppd_least {w 0.5 l 0.5}
+}
+
+# ==================================================================
+# Kit
+# ==================================================================
+
+# A file or folder of the kit's libs.tech, as kit_path ngspice models
+proc stelix::kit_path {args} {
+    variable kit_name
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "stelix: PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) $kit_name libs.tech {*}$args]
 }
 
 # ==================================================================

@@ -88,10 +88,7 @@ proc stelix::klayout_run {with_kit args} {
     set scratch [file normalize [file join $kit_folder tmp]]
     file mkdir $scratch
     if {$with_kit} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "stelix: PDK_ROOT is not set"
-        }
-        set command [list env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]]
+        set command [list env KLAYOUT_PATH=[kit_path klayout]]
     } else {
         set command [list env -u KLAYOUT_PATH]
     }

@@ -59,10 +59,7 @@ proc stelix::hbt_mirror {device nx le ratio} {
 # ==================================================================
 
 proc stelix::hbt_model_folder {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "stelix: PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    return [kit_path ngspice models]
 }
 
 # .param factors of one section of the kit's corner file (hbt_typ,

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------
 
 namespace eval stelix {
-    # Segment limits in um. The least values are the kit PCell's
-    # rppd_minW and rppd_minL (sg13g2_tech.json). The largest are the
-    # project's, so that a row stays within one ring of sensible size.
-    variable ladder_limits {w_min 0.5 w_max 10.0 l_min 0.5 l_max 50.0 segments_min 2 segments_max 32}
+    # Segment limits in um. The least values are the kit's rppd_least.
+    # The largest are the project's, so that a row stays within one
+    # ring of sensible size.
+    variable ladder_limits [dict create \
+        w_min [dict get $::stelix::rppd_least w] w_max 10.0 l_min [dict get $::stelix::rppd_least l] l_max 50.0 \
+        segments_min 2 segments_max 32]
 
     # Drawing in nm: space between resistor bodies, which keeps the
     # SalBlock of neighbours 0.6 um apart (Sal.b asks 0.42), margin from

@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 
 namespace eval stelix {
-    # The kit's layer stack under $PDK_ROOT, the file that KLayout-PEX
+    # The kit's layer stack in libs.tech, the file that KLayout-PEX
     # and the capacitance tables of Magic's tech file come from
-    variable pad_itf [file join ihp-sg13g2 libs.tech parasitics itf sg13g2_typ.itf]
+    variable pad_itf {parasitics itf sg13g2_typ.itf}
 
     # stacks read so far, by path
     variable itf_read [dict create]
@@ -17,10 +17,7 @@ namespace eval stelix {
 
 proc stelix::pad_itf_path {} {
     variable pad_itf
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "stelix: PDK_ROOT is not set"
-    }
-    return [file join $::env(PDK_ROOT) $pad_itf]
+    return [kit_path {*}$pad_itf]
 }
 
 # Layers of an ITF file from the top down, as {kind name thickness er

@@ -293,12 +293,10 @@ proc stelix::spiral_evaluate {w s d nr_r} {
 # filaments, and other pairs by Gauss-Legendre quadrature of the
 # closed-form line integral.
 
+# the bar of spiral_bar_text, lengths in m
 proc stelix::bar_inductance {length width thickness} {
     variable mu0
-    variable pi
-    set perimeter [expr {$width + $thickness}]
-    return [expr {$mu0 * $length / (2 * $pi) \
-        * (log(2 * $length / $perimeter) + 0.5 + 0.2235 * $perimeter / $length)}]
+    return [expr [spiral_tcl_text [spiral_bar_text length width thickness]]]
 }
 
 # nodes and weights on [0, 1]

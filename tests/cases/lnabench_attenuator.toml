@@ -2,40 +2,13 @@
 # lnabench_attenuator.toml  LNA benches on a stand-in pad
 # ------------------------------------------------------------------
 
-kind = "analog"
-kit  = "ihp-sg13g2"
+# kind, kit and the corners of the specification. signoff sim also
+# prints the verdicts of its rows, which the tests do not read.
+include = "signoff/lna.limits.toml"
 
 # stand-in tests/cases/lnabench_NAME.spice, chosen by -D stand_in=NAME
 [vars]
 stand_in = "attenuator"
-
-# ------------------------------------------------------------------
-# Corners, copied from signoff/lna.limits.toml
-# ------------------------------------------------------------------
-
-[[corner]]
-name    = "tt"
-process = "tt"
-vdd     = 2.5
-temp    = 27
-
-[[corner]]
-name    = "slow_hot"
-process = "ss"
-hbt     = "wcs"
-res     = "wcs"
-cap     = "wcs"
-vdd     = 2.5
-temp    = 85
-
-[[corner]]
-name    = "fast_cold"
-process = "ff"
-hbt     = "bcs"
-res     = "bcs"
-cap     = "bcs"
-vdd     = 2.5
-temp    = -40
 
 # ------------------------------------------------------------------
 # Cell and benches
