@@ -2,7 +2,8 @@
 # lnabench_attenuator.toml  LNA benches on a stand-in pad
 # ------------------------------------------------------------------
 
-# corners and rows of the LNA specification
+# kind, kit and the corners of the specification. signoff sim also
+# prints the verdicts of its rows, which the tests do not read.
 include = "signoff/lna.limits.toml"
 
 # stand-in tests/cases/lnabench_NAME.spice, chosen by -D stand_in=NAME
