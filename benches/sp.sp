@@ -1,29 +1,23 @@
 * sp.sp  S-parameters, supply current and V_CE of the LNA
 
 * ------------------------------------------------------------------
-* The ports are ngspice port sources of 50 ohm. Their dc 0 ties in
-* and out to ground through 50 ohm, so the LNA must block DC at both
-* pads. The enable is held high and both trim pins low.
+* LNA and ports
 * ------------------------------------------------------------------
-Xdut    in    out vdd 0 en trim1 trim0 lna
-Vsupply vdd   0   dc {vdd}
-Ven     en    0   dc {vdd}
-Vtrim1  trim1 0   dc 0
-Vtrim0  trim0 0   dc 0
-Vin     in    0   dc 0 ac 1 portnum 1 z0 50
-Vout    out   0   dc 0 ac 0 portnum 2 z0 50
+.include $ROOT/benches/lna_drive.inc
+.include $ROOT/benches/lna_ports.inc
 
 .control
 set num_threads = 1
 op
 
 * ------------------------------------------------------------------
-* HBT collector-emitter voltages, one let a device, each device also
-* named in hbt_devices. Every HBT of the LNA belongs here, the bias
-* devices included. ngspice has no v(0), so a device with its emitter
-* on ground is written as its collector alone.
+* HBT collector-emitter voltages
 * ------------------------------------------------------------------
+* Every HBT of the LNA, the bias devices included, needs a let here
+* and its name in hbt_devices.
 let vce_q1  = v(xdut.c1) - v(xdut.e1)
+* ngspice has no v(0), so a device with its emitter on ground is
+* read at its collector alone.
 let vce_q2  = v(xdut.c2)
 let vce_q3  = v(xdut.c3) - v(xdut.c2)
 let vce_qa  = v(xdut.bias_nb)
@@ -49,7 +43,9 @@ foreach device $hbt_devices
 end
 echo "vce_max_v = $&vce_max"
 
-* band figures
+* ------------------------------------------------------------------
+* Band figures
+* ------------------------------------------------------------------
 sp lin 41 17.15g 17.55g
 let s21_db = db(S_2_1)
 let s11_db = db(S_1_1)

@@ -1,29 +1,30 @@
-* stab.sp  Edwards-Sinsky stability factor of the LNA, 0.1 to 60 GHz
+* stab.sp  Edwards-Sinsky stability factor of the LNA, 0.1 to 120 GHz
 
 * ------------------------------------------------------------------
-* mu of at least 1 at every frequency makes the two ports stable for
-* any passive source and load. A hundred points a decade resolve a
-* dip a few percent wide. A decade sweep ends at its last point under
-* the stop frequency, 58.9 GHz for a stop of 60 GHz, so the stop is
-* 60.3 GHz and the last point 60.26 GHz. The ports and pins are as in
-* sp.sp.
+* LNA and ports
 * ------------------------------------------------------------------
-Xdut    in    out vdd 0 en trim1 trim0 lna
-Vsupply vdd   0   dc {vdd}
-Ven     en    0   dc {vdd}
-Vtrim1  trim1 0   dc 0
-Vtrim0  trim0 0   dc 0
-Vin     in    0   dc 0 ac 1 portnum 1 z0 50
-Vout    out   0   dc 0 ac 0 portnum 2 z0 50
+.include $ROOT/benches/lna_drive.inc
+.include $ROOT/benches/lna_ports.inc
 
 .control
 set num_threads = 1
-sp dec 100 0.1g 60.3g
 
 * ------------------------------------------------------------------
-* mu and its least value. tests/lnabench.test runs the lines between
-* the two markers on S-parameters of its own, so keep them whole.
+* Sweep to 120 GHz
 * ------------------------------------------------------------------
+* The sweep ends with the row at 120 GHz. npn13G2 has its f_max far
+* above the band, but above 100 GHz the LNA's S21 is under -50 dB,
+* so mu there is 1/|S22| of the output, a passive limit.
+* A hundred points a decade resolve a dip a few percent wide, and a
+* decade sweep ends at its last point under the stop, so the stop of
+* 120.3 GHz puts the last point at 120.2 GHz.
+sp dec 100 0.1g 120.3g
+
+* ------------------------------------------------------------------
+* mu and its least value
+* ------------------------------------------------------------------
+* tests/lnabench.test runs the lines between the two markers on
+* S-parameters of its own, so keep them whole.
 * mu begin
 let delta    = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let mu       = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta * conj(S_1_1)) + mag(S_1_2 * S_2_1))

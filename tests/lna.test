@@ -109,7 +109,7 @@ case lna-stab-fast-cold {mu at fast_cold stays at or above 1, with its frequency
     set mu [lna_figure $runs fast_cold mu_min]
     set frequency [lna_figure $runs fast_cold mu_freq_ghz]
     puts "    mu_min $mu at $frequency GHz, fast_cold"
-    expr {$mu >= 1.0 && $frequency >= 0.1 && $frequency <= 60.3}
+    expr {$mu >= 1.0 && $frequency >= 0.1 && $frequency <= 120.3}
 } -result 1
 
 # R7: gain at slow_hot, spirals at 85 C, at both supplies

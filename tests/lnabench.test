@@ -26,6 +26,12 @@ proc lnabench_once {key script} {
     return $result
 }
 
+# Bench text below its title line, with $ROOT set to the project root
+# as signoff sets it
+proc lnabench_body {text} {
+    return [string map [list {$ROOT} [pwd]] [regsub {^[^\n]*\n} $text {}]]
+}
+
 # A bench on a stand-in, written the way signoff writes a run: the
 # corner's models, vdd, any further parameters, the stand-in and the
 # bench below its title line.
@@ -35,7 +41,7 @@ proc lnabench_run {label bench stand_in corner {parameters {}}} {
         lappend lines ".param $name=$value"
     }
     lappend lines ".include [file normalize tests/cases/$stand_in.spice]"
-    lappend lines [regsub {^[^\n]*\n} [lnabench_text benches/$bench.sp] {}]
+    lappend lines [lnabench_body [lnabench_text benches/$bench.sp]]
     return [lnabench_spice $label $bench [join $lines \n]]
 }
 
@@ -237,7 +243,7 @@ case lnabench-stab-lpad {mu_min of the L-pad is 5/3} -body {
 case lnabench-stab-pad {mu_min of the 290 K pad at fast_cold through signoff is 2} -body {
     set output [lnabench_once stab_pad {lnabench_signoff stab attenuator fast_cold}]
     list [near [lnabench_figure $output mu_min] 2.0 1e-4] \
-        [expr {[lnabench_figure $output mu_freq_ghz] >= 0.1 && [lnabench_figure $output mu_freq_ghz] <= 60.3}]
+        [expr {[lnabench_figure $output mu_freq_ghz] >= 0.1 && [lnabench_figure $output mu_freq_ghz] <= 120.3}]
 } -result {ok 1}
 
 # ------------------------------------------------------------------
@@ -307,8 +313,8 @@ case lnabench-stab-lpad-hand {the hand mu of the plain L-pad is 5/3} -body {
 
 # The shunt inductor makes mu fall over the whole sweep and the shunt
 # capacitor makes it rise, so the least mu lies at the last point,
-# 0.1 GHz x 10^2.78 = 60.26 GHz, or at the first.
-foreach {element end frequency} [list l last [expr {0.1e9 * 10 ** 2.78}] c first 0.1e9] {
+# 0.1 GHz x 10^3.08 = 120.23 GHz, or at the first.
+foreach {element end frequency} [list l last [expr {0.1e9 * 10 ** 3.08}] c first 0.1e9] {
     case lnabench-stab-sweep-$end "mu_min and mu_freq_ghz of the shunt $element L-pad at the $end point" -body {
         set output [lnabench_once stab_shunt_$element {lnabench_run stab_shunt_$element stab lnabench_lpad_shunt_$element tt}]
         list [near [lnabench_figure $output mu_min] [lnabench_lpad_mu $element $frequency] 1e-5] \
@@ -383,6 +389,30 @@ case lnabench-mu-missing-s12 {the mu lines without S12 fail} -body {
 } -returnCodes error -match glob -result {*ngspice*error*s_1_2*}
 
 # ==================================================================
+# LNA drive
+# ==================================================================
+
+# The LNA, its supply and its pins are typed once, in
+# benches/lna_drive.inc, which the four benches and the refinement's
+# decks include.
+case lnabench-drive-once {sp, noise, stab and budget include lna_drive.inc and type no drive of their own} -body {
+    lmap bench {sp noise stab budget} {
+        set text [lnabench_text benches/$bench.sp]
+        list $bench [string match "*\n.include \$ROOT/benches/lna_drive.inc\n*" $text] \
+            [regexp -line -nocase {^(Xdut|Vsupply|Ven|Vtrim[01])\s} $text]
+    }
+} -result {{sp 1 0} {noise 1 0} {stab 1 0} {budget 1 0}}
+
+case lnabench-drive-once-tune {the refinement's sp and noise decks include the same lna_drive.inc} -body {
+    set drive [file normalize benches/lna_drive.inc]
+    lmap analysis {sp noise} {
+        set deck [stelix::tune_deck "" tt $analysis]
+        list $analysis [string match "*\n.include $drive\n*" $deck] \
+            [regexp -line -nocase {^(X\S+|Vdd|Ven|Vt[01])\s} $deck]
+    }
+} -result {{sp 1 0} {noise 1 0}}
+
+# ==================================================================
 # Runs that must fail
 # ==================================================================
 
@@ -402,10 +432,45 @@ case lnabench-fail-missing-figure {stab.sp without its mu lines prints no mu_min
     regsub {\n\* mu begin\n.*?\n\* mu end\n} $bench "\n" bench
     set lines [list "* stab.sp without mu" [stelix::spice_header tt] ".param vdd=2.5" \
         ".param v_c1=1 v_e1=0 v_c2=1 v_c3=2" \
-        ".include [file normalize tests/cases/lnabench_lpad.spice]" [regsub {^[^\n]*\n} $bench {}]]
+        ".include [file normalize tests/cases/lnabench_lpad.spice]" [lnabench_body $bench]]
     set output [lnabench_spice no_mu stab [join $lines \n]]
     lnabench_figure $output mu_min
 } -returnCodes error -result {stelix: the bench printed no mu_min}
+
+# A copy of the project without benches/lna_drive.inc: signoff must
+# refuse the bench, and the refinement's runs must fail.
+proc lnabench_copy {name paths} {
+    set copy [file join [tcltest::temporaryDirectory] lnabench_$name]
+    file delete -force $copy
+    foreach path $paths {
+        file mkdir [file join $copy [file dirname $path]]
+        file copy $path [file join $copy $path]
+    }
+    return $copy
+}
+
+case lnabench-fail-no-drive {sp.sp without lna_drive.inc is refused by signoff} -body {
+    set copy [lnabench_copy no_drive {signoff/lna.toml signoff/lna.limits.toml signoff/pending
+        benches/sp.sp benches/lna_ports.inc models/inductor2.lib blocks/lna/lna.spice}]
+    set here [pwd]
+    cd $copy
+    set failed [catch {exec signoff sim signoff/lna.toml sp --schematic --corner tt 2>@1} output]
+    cd $here
+    list $failed [string match "*.include in benches/sp.sp: there is no file*lna_drive.inc*" $output] \
+        [regexp {row \S+, met} $output]
+} -result {1 1 0}
+
+case lnabench-fail-no-drive-tune {the refinement's runs without lna_drive.inc fail} -body {
+    set copy [lnabench_copy no_drive_tune {models/inductor2.lib blocks/lna/schematic.tcl blocks/lna/sizing.tcl}]
+    file copy stelix [file join $copy stelix]
+    set script [file join $copy tune.tcl]
+    set handle [open $script w]
+    puts $handle [join [list "cd [list $copy]" "lappend auto_path stelix" "package require stelix" \
+        "source blocks/lna/schematic.tcl" \
+        "stelix::tune_figures lna::netlist \[lna::read_sizing blocks/lna/sizing.tcl\] tt run"] \n]
+    close $handle
+    exec tclsh $script
+} -returnCodes error -match glob -result {*ngspice failed on *tune_sp.sp*lna_drive.inc*}
 
 # signoff voids a run on any ngspice error, and the direct runs need
 # stelix::spice_run to do the same.

@@ -150,18 +150,16 @@ proc stelix::tune_apply {sizing variables point} {
 # temperature, so its NF is not used. Each deck holds one LNA, because
 # the operating point of two takes three times as long.
 proc stelix::tune_deck {netlist corner analysis} {
+    variable root
+    set benches [file join [file dirname $root] benches]
     set deck "* match refinement, $analysis
 [spice_header $corner]
 $netlist
-Vdd vdd 0 dc 2.5
-Ven en 0 dc 2.5
-Vt1 trim1 0 dc 0
-Vt0 trim0 0 dc 0
+.param vdd=2.5
+.include [file join $benches lna_drive.inc]
 "
     if {$analysis eq "sp"} {
-        append deck "V1 pin 0 dc 0 ac 1 portnum 1 z0 50
-V2 pout 0 dc 0 ac 1 portnum 2 z0 50
-Xdut pin pout vdd 0 en trim1 trim0 lna
+        append deck ".include [file join $benches lna_ports.inc]
 .control
 set num_threads = 1
 sp lin 75 15.5g 19.2g
@@ -185,12 +183,11 @@ echo \"s21_above = \$&s21_above\"
 .end"
     } else {
         append deck "Vsource src 0 dc 0 ac 1
-Rsource src nin 50 noisy=0
-Rload nout 0 50 noisy=0
-Xnoise nin nout vdd 0 en trim1 trim0 lna
+Rsource src in 50 noisy=0
+Rload out 0 50 noisy=0
 .control
 set num_threads = 1
-noise v(nout) vsource lin 3 17.15g 17.55g
+noise v(out) vsource lin 3 17.15g 17.55g
 setplot previous
 let factor = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
 let nf_max = vecmax(10 * log10(factor))
