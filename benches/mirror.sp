@@ -5,11 +5,12 @@
 * collectors are held at vce through an ammeter.
 * ------------------------------------------------------------------
 .subckt mirror_fixture ref out e sub params: iref=40u
-Iref     0    ref dc {iref}
-Vhold    hold 0   dc {vce}
-Vammeter hold out dc 0
-Vground  e    0   dc 0
-Vsub     sub  0   dc 0
+Iref     0    feed dc {iref}
+Vfeed    feed ref  dc 0
+Vhold    hold 0    dc {vce}
+Vammeter hold out  dc 0
+Vground  e    0    dc 0
+Vsub     sub  0    dc 0
 .ends
 
 * V_CE of the LNA's bias devices at 2.5 V
@@ -31,10 +32,12 @@ Xf4       r4 o4 e4 s4 mirror_fixture iref={2 * i_high}
 .control
 set num_threads = 1
 op
-let ratio_x1_low  = i(v.xf1.vammeter) / (1 * 2 * 20e-6)
-let ratio_x1_high = i(v.xf2.vammeter) / (1 * 2 * 300e-6)
-let ratio_x4_low  = i(v.xf3.vammeter) / (4 * 2 * 20e-6)
-let ratio_x4_high = i(v.xf4.vammeter) / (4 * 2 * 300e-6)
+
+* output over ratio times the reference current
+let ratio_x1_low  = i(v.xf1.vammeter) / (1 * i(v.xf1.vfeed))
+let ratio_x1_high = i(v.xf2.vammeter) / (1 * i(v.xf2.vfeed))
+let ratio_x4_low  = i(v.xf3.vammeter) / (4 * i(v.xf3.vfeed))
+let ratio_x4_high = i(v.xf4.vammeter) / (4 * i(v.xf4.vfeed))
 echo "ratio_x1_low = $&ratio_x1_low"
 echo "ratio_x1_high = $&ratio_x1_high"
 echo "ratio_x4_low = $&ratio_x4_low"

@@ -5,8 +5,6 @@
 * substrate ring grounded, so v(la) is the one-port impedance.
 * Above self-resonance Im(Z) turns negative.
 * ------------------------------------------------------------------
-.param f_band = 17.35e9
-
 Xn1 la1 0 0 stx_spiral_w4_s2p1_d26_n1
 Xn2 la2 0 0 stx_spiral_w5_s2p1_d60_n2
 Xn3 la3 0 0 stx_spiral_w5_s2p1_d66_n3
@@ -18,8 +16,9 @@ Idrive3 0 la3 dc 0 ac 1
 set num_threads = 1
 
 * band figures
-ac lin 1 17.35e9 17.35e9
-let omega = 2 * pi * 17.35e9
+set f_band = 17.35e9
+ac lin 1 $f_band $f_band
+let omega = 2 * pi * $f_band
 let l_n1 = imag(v(la1)) / omega * 1e9
 let l_n2 = imag(v(la2)) / omega * 1e9
 let l_n3 = imag(v(la3)) / omega * 1e9

@@ -263,13 +263,27 @@ proc run_mirror_bench {} {
     return [stelix::bench_figures [exec ngspice -b $deck 2>@1]]
 }
 
+# current per reference unit of the bench, .param NAME = VALUEu
+proc mirror_bench_current {name} {
+    if {![regexp -line "^\\.param $name\\s*=\\s*(\\S+)u\$" [stelix::read_text benches/mirror.sp] - micro]
+            || ![string is double -strict $micro]} {
+        error "benches/mirror.sp: no .param $name in uA"
+    }
+    return [expr {$micro * 1e-6}]
+}
+
+case mirror-bench-current {the bench feeds 20 uA and 300 uA per reference unit, and a missing current fails} -body {
+    list [format %.3g [mirror_bench_current i_low]] [format %.3g [mirror_bench_current i_high]] \
+        [catch {mirror_bench_current i_none}]
+} -result {2e-05 0.0003 1}
+
 set mirror_figures [run_mirror_bench]
 set mirror_typical [stelix::hbt_corner hbt_typ]
 
-foreach {figure nx ratio current} {ratio_x4_low 2 4 20e-6 ratio_x1_high 1 1 300e-6} {
+foreach {figure nx ratio current} {ratio_x4_low 2 4 i_low ratio_x1_high 1 1 i_high} {
     case mirror-estimate-$figure "first-order $figure within a fifth of the simulated error" -body {
         set card [stelix::hbt_card npn13G2 $nx 0.9 $mirror_typical]
-        set hand [expr {[dict get [stelix::mirror_estimate $card $ratio $current 1.0 27] ratio] - 1}]
+        set hand [expr {[dict get [stelix::mirror_estimate $card $ratio [mirror_bench_current $current] 1.0 27] ratio] - 1}]
         set simulated [expr {[stelix::bench_figure $mirror_figures $figure] - 1}]
         expr {abs($hand - $simulated) < 0.2 * abs($simulated) ? "ok" : "figure $hand, simulated $simulated"}
     } -result ok
