@@ -117,6 +117,49 @@ proc near {read expected tolerance} {
     return "read $read, expected $expected within $tolerance"
 }
 
+# box NAME (um) that a probe wrote to CELL.grown in folder, or none
+proc grown_box {folder cell name} {
+    set path [file join $folder $cell.grown]
+    if {![file exists $path]} {
+        error "the probe wrote no $path"
+    }
+    foreach line [split [stelix::read_text $path] \n] {
+        if {[lindex $line 0] ne $name} continue
+        set box [lrange $line 1 end]
+        if {$box eq "none"} {
+            return none
+        }
+        if {[llength $box] != 4 || ![tcl::mathop::& {*}[lmap value $box {string is double -strict $value}]]} {
+            error "$path: garbled line: $line"
+        }
+        return $box
+    }
+    error "$path has no $name line"
+}
+
+# box (um) grown by (um) on every side
+proc widened {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+# "ok", or the box found against the one expected, with every
+# coordinate within 1 nm
+proc box_near {found expected} {
+    if {[llength $found] == 4} {
+        set apart 0
+        foreach a $found b $expected {
+            if {abs($a - $b) > 0.001} {
+                set apart 1
+            }
+        }
+        if {!$apart} {
+            return ok
+        }
+    }
+    return "found $found, expected $expected"
+}
+
 # lines of a bench between "* MARKER begin" and "* MARKER end", which
 # tests run on vectors of their own
 proc bench_lines {bench marker} {
@@ -138,11 +181,18 @@ proc lna_deck_head {title corner {temp ""}} {
 # Run every test file
 # ==================================================================
 
-# tclsh tests/all.tcl NAME ... runs only tests/NAME.test, for the faults
+# tclsh tests/all.tcl NAME ... runs only tests/NAME.test, for the
+# faults. --folder DIR ahead of the names takes them from DIR instead,
+# for the runner's own cases.
+set folder [file join $root tests]
+if {[lindex $argv 0] eq "--folder"} {
+    set folder [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv]} {
     set files {}
     foreach name $argv {
-        set file [file join $root tests $name.test]
+        set file [file join $folder $name.test]
         if {![file isfile $file]} {
             puts "FAILED: no test file $file"
             exit 1
@@ -150,10 +200,18 @@ if {[llength $argv]} {
         lappend files $file
     }
 } else {
-    set files [lsort [glob -directory [file join $root tests] *.test]]
+    set files [lsort [glob -directory $folder *.test]]
 }
+
+# A file that stops outside its cases counts as one failed case named
+# after the file, and the files after it still run.
 foreach file $files {
-    source $file
+    if {[catch {uplevel #0 [list source $file]} message options]} {
+        set name [file tail $file]
+        puts "==== $name stopped outside a case: $message"
+        puts [dict get $options -errorinfo]
+        lappend case_failed $name
+    }
 }
 
 # ==================================================================

@@ -178,6 +178,24 @@ case design-bar-inductance {TopMetal2 bar of 50 x 10 x 3 um} -body {
     format %.1f [expr {[stelix::bar_inductance 50e-6 10e-6 3e-6] * 1e12}]
 } -result 26.0
 
+# The whole design at tt, at the density of the committed sizing
+proc design_lna {} {
+    design_once lna_design {
+        set committed [stelix::read_dict_file blocks/lna/sizing.tcl sizing]
+        stelix::lna_design pi [dict get $committed q1_per_emitter] tt [design_folder lna_design]
+    }
+}
+
+# 30 um feed of 10 by 3 um, l w t in m:
+# 2e-7 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] = 12.757 pH
+case design-feed-inductance {lna_design takes the 30 by 10 um feed bar off L_E} -body {
+    set l 30e-6
+    set perimeter 13e-6
+    set hand [expr {2e-7 * $l * (log(2 * $l / $perimeter) + 0.5 + 0.2235 * $perimeter / $l)}]
+    set feed [dict get [design_lna] predicted l_e_feed]
+    expr {abs($feed / $hand - 1) < 1e-6 ? "ok" : "feed $feed H, hand $hand H"}
+} -result ok
+
 # ==================================================================
 # Input networks
 # ==================================================================
@@ -242,6 +260,39 @@ foreach {label factor result} {past 0.999 refused inside 1.001 accepted} {
 case design-pi-negative-cb {Zs_opt 30 + j100 ohm needs a negative C_b} -body {
     stelix::input_pi {30.0 100.0}
 } -returnCodes error -result {stelix: the pi form needs a negative C_b}
+
+# C_in is the 1 pF DC block in both forms and L_B takes up what is
+# left in series: X_L = X_opt - X_pad + 1 / (w C_in) in the L-match,
+# with X_a = sqrt(R_pad / G_opt - R_pad^2) for X_opt in the pi form.
+# Z_pad is 50 ohm behind 90 fF.
+proc design_hand_pad {} {
+    set w [expr {2 * 3.141592653589793 * 17.35e9}]
+    set b [expr {$w * 90e-15}]
+    set d [expr {0.02 ** 2 + $b ** 2}]
+    return [list $w [expr {0.02 / $d}] [expr {-$b / $d}]]
+}
+
+proc design_hand_network {network c_in l_b} {
+    set found [list [dict get $network c_in] [dict get $network l_b]]
+    if {abs([lindex $found 0] / $c_in - 1) < 1e-9 && abs([lindex $found 1] / $l_b - 1) < 1e-6} {
+        return ok
+    }
+    return "C_in and L_B $found, hand $c_in $l_b"
+}
+
+case design-l-match-hand {C_in and L_B of the L-match form for Zs_opt of R_pad + j60 ohm} -body {
+    lassign [design_hand_pad] w rpad xpad
+    set l_b [expr {(60.0 - $xpad + 1.0 / ($w * 1e-12)) / $w}]
+    design_hand_network [stelix::input_l_match [list $rpad 60.0]] 1e-12 $l_b
+} -result ok
+
+case design-pi-hand {C_in and L_B of the pi form for Zs_opt of 126.1 + j132 ohm} -body {
+    lassign [design_hand_pad] w rpad xpad
+    set gopt [expr {126.1 / (126.1 ** 2 + 132.0 ** 2)}]
+    set xa [expr {sqrt($rpad / $gopt - $rpad ** 2)}]
+    set l_b [expr {($xa - $xpad + 1.0 / ($w * 1e-12)) / $w}]
+    design_hand_network [stelix::input_pi {126.1 132.0}] 1e-12 $l_b
+} -result ok
 
 # ==================================================================
 # Shunt-L series-C match
@@ -625,6 +676,24 @@ case design-device-nfmin {NF_min of the Pi model within 0.1 dB of ngspice} -body
     set simulated [dict get $device figures nfmin_db]
     expr {abs($model - $simulated) < 0.1 ? "ok" : "model $model dB, ngspice $simulated dB"}
 } -result ok
+
+# The operating point reads the device at its own temperature, the
+# ambient of the corner plus the dissipation times R_th.
+foreach {corner celsius} {tt 27 slow_hot 85} {
+    case design-device-temperature-$corner "npn13G2 Nx 10 at 2 mA and $corner sits at $celsius C + P R_th within 0.1 K" -body {
+        set op [stelix::hbt_operating_point 10 2e-3 $corner [design_folder operating_points]]
+        set rise [expr {[dict get $op p] * [dict get $op card_rth]}]
+        set hand [expr {$celsius + 273.15 + $rise}]
+        expr {abs([dict get $op tdev] - $hand) < 0.1 && $rise > 1.0
+            ? "ok" : "T_dev [dict get $op tdev] K, hand $hand K"}
+    } -result ok
+}
+
+# 3.26 kohm (4 / Nx)^0.9 on the kit's card
+case design-device-rth {R_th of npn13G2 Nx 10 is the kit's card value} -body {
+    set op [stelix::hbt_operating_point 10 2e-3 tt [design_folder operating_points]]
+    format %.1f [dict get $op card_rth]
+} -result [format %.1f [expr {3260 * (4 / 10.0) ** 0.9}]]
 
 case design-device-sopt {S_opt of the Pi model within 0.1 of ngspice} -body {
     set device [design_device]

@@ -172,6 +172,13 @@ case jcopt-rows-zero-points {output that claims no points fails} -body {
     stelix::jcopt_rows "points = 0\narea_um2 = 0.252" npn13G2 4 0.9 tt
 } -returnCodes error -result {stelix: the jcopt bench printed points = 0}
 
+foreach area {0 -0.252} {
+    case jcopt-rows-area-$area "output with an emitter area of $area um2 fails" -body {
+        stelix::jcopt_rows [string map [list "area_um2 = 0.252" "area_um2 = $area"] \
+            [jcopt_output [list $jcopt_point]]] npn13G2 4 0.9 tt
+    } -returnCodes error -result "stelix: the jcopt bench printed area_um2 = $area"
+}
+
 case jcopt-rows-bias {a point 5.1 mV off V_CE fails} -body {
     stelix::jcopt_rows [jcopt_output [list [dict replace $jcopt_point vce_v 1.2051]]] npn13G2 4 0.9 tt
 } -returnCodes error -match glob -result {*point 0 of npn13G2 Nx 4 at tt sits at V_CE 1.2051 V}

@@ -139,6 +139,14 @@ set ladder_magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg
 catch {exec magic -dnull -noconsole -rcfile $ladder_magicrc tests/probe_ladder.tcl \
     > [file join $ladder_folder magic.log] 2>@1}
 
+case ladder-probe-run {the probe of the drawn ladders ran to its end} -body {
+    set log [file join $ladder_folder magic.log]
+    if {![file exists $log]} {
+        error "Magic wrote no $log"
+    }
+    regexp -all -inline -line {^probe_ladder: .*$} [read_text $log]
+} -result {{probe_ladder: done}}
+
 source cells/primitives.tcl
 foreach entry $stelix_cells {
     if {[lindex $entry 0] ne "rppd_ladder"} continue
@@ -148,6 +156,11 @@ foreach entry $stelix_cells {
     }
     set cell [stelix::rppd_ladder_name $w $l $segments $taps]
     set probe [file join $ladder_folder $cell.probe]
+
+    # 800 nm margin and the 0.8 um ring
+    case ladder-layout-grown-ring-$cell "the ring of $cell is 0.8 um clear of its resistors" -body {
+        box_near [grown_box $ladder_folder $cell ring] [widened [grown_box $ladder_folder $cell core] 1.6]
+    } -result ok
 
     case ladder-layout-count-$cell "$cell holds $segments segments and two dummies" -body {
         set counts [dict create segment 0 dummy 0]

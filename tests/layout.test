@@ -32,6 +32,11 @@ foreach entry $stelix_cells {
         }
         set counts
     } -result [dict create A [expr {2 * $rows}] B [expr {2 * $rows}] D [expr {2 * $rows}]]
+
+    # 600 nm margin and the 0.8 um ring
+    case layout-grown-ring-$cell "the ring of $cell is 0.6 um clear of its devices and Metal3 and Metal4" -body {
+        box_near [grown_box $probe_folder $cell ring] [widened [grown_box $probe_folder $cell core] 1.4]
+    } -result ok
 }
 
 # ==================================================================
@@ -49,4 +54,14 @@ foreach entry $stelix_cells {
         close $handle
         set sides
     } -result "bottom $net\ntop $net\nleft $net\nright $net\n"
+
+    # NWell 0.31 um past the nSD of the ring, from the box's corner
+    if {$kind eq "ntap"} {
+        case layout-grown-nwell-$cell "NWell of $cell reaches 0.31 um past the ring" -body {
+            lassign $box x1 y1 x2 y2
+            set reach [expr {$width + 0.31}]
+            box_near [grown_box $probe_folder $cell nwell] \
+                [list -$reach -$reach [expr {$x2 - $x1 + $reach}] [expr {$y2 - $y1 + $reach}]]
+        } -result ok
+    }
 }

@@ -180,6 +180,11 @@ foreach entry $stelix_cells {
     case mirror-layout-roles-$cell "2 reference, 2 x $ratio output units and 2 dummies in $cell" -body {
         stelix::role_counts [stelix::read_probe $probe] $stelix::mirror_roles
     } -result [dict create R 2 O [expr {2 * $ratio}] D 2]
+
+    # 600 nm margin and the 0.8 um ring
+    case mirror-layout-grown-ring-$cell "the ring of $cell is 0.6 um clear of its devices and Metal3 and Metal4" -body {
+        box_near [grown_box $mirror_probe_folder $cell ring] [widened [grown_box $mirror_probe_folder $cell core] 1.4]
+    } -result ok
 }
 
 # ==================================================================

@@ -151,6 +151,16 @@ foreach entry $stelix_cells {
         stelix::pad_probe_faults [stelix::read_pad_probe [file join $pad_probe_folder $cell.probe]] $size $shield
     } -result {}
 
+    # shield over the ring, 10 um margin and the 1 um ring
+    case pad-grown-shield-$cell "the shield of $cell is its own Metal1 square over the ring" -body {
+        set found [grown_box $pad_probe_folder $cell shield]
+        if {$shield} {
+            box_near $found [list -11 -11 [expr {$size + 11}] [expr {$size + 11}]]
+        } else {
+            set found
+        }
+    } -result [expr {$shield ? "ok" : "none"}]
+
     # The 2.5D engine of kpex 0.6.12 read 15 % under the formula on
     # these pads, as Magic's tables do. The formula takes one dielectric
     # all round the pad, where the kit's stack has air 3.4 um above the

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 #
 # Run inside Magic from the project root, with STELIX_PROBE set to the
-# output folder. CELL.probe and CELL.gds are written per pad entry of
-# cells/primitives.tcl.
+# output folder. CELL.probe, CELL.grown and CELL.gds are written per
+# pad entry of cells/primitives.tcl.
 
 source tests/probe_setup.tcl
 
@@ -39,11 +39,25 @@ if {[catch {
         select top cell
         gds write [file join $out $cell.gds]
 
+        # the shield's own piece, before the ring's Metal1 joins it
+        set middle [expr {$size / 2.0}]
+        point_box $middle $middle
+        select clear
+        select area m1
+        if {[lindex [what -list] 0] eq ""} {
+            set shield_box none
+        } else {
+            point_box $middle $middle
+            select net m1
+            set shield_box [select bbox]
+        }
+        select clear
+        write_grown $cell [dict create shield $shield_box]
+
         # select and getnode see the edit cell only
         flatten ${cell}_flat
         load ${cell}_flat -silent
 
-        set middle [expr {$size / 2.0}]
         set margin $stelix::pad_shield_margin
         set half [expr {$stelix::pad_ring_width / 2.0}]
         set low [expr {-$margin - $half}]

@@ -335,17 +335,17 @@ foreach name ib vbe vbc gm go gpi gmu gx cbe cbex cbc cbcx cbep cbcp p
 end
 let dt = v(xq.t)
 echo \"dt = \$&dt\"
-showmod q.xq.qnpn13g2 : rbx re rcx rci rbp rs xrb xre xrc xrs tnom cbeo cbco
+showmod q.xq.qnpn13g2 : rbx re rcx rci rbp rs xrb xre xrc xrs tnom cbeo cbco rth
 .endc
 .end"
     set output [spice_run $folder op_nx${nx} $deck]
-    set figures [spice_figures $output {ic ib vbe gm go gpi gmu gx cbe cbex cbc cbcx cbep cbcp dt}]
+    set figures [spice_figures $output {ic ib vbe gm go gpi gmu gx cbe cbex cbc cbcx cbep cbcp p dt}]
     if {abs([dict get $figures ic] / $ic - 1) > 1e-3} {
         error "stelix: operating point missed ic $ic (got [dict get $figures ic])"
     }
 
     # model card values at tnom, from showmod
-    foreach name {rbx re rcx rci rbp rs xrb xre xrc xrs tnom cbeo cbco} {
+    foreach name {rbx re rcx rci rbp rs xrb xre xrc xrs tnom cbeo cbco rth} {
         if {![regexp -line "^\\s*$name\\s+(\\S+)\\s*$" $output - value] || ![string is double -strict $value]} {
             error "stelix: showmod printed no $name"
         }
