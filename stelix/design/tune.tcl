@@ -122,10 +122,9 @@ proc stelix::tune_apply {sizing variables point} {
 
 # Decks of the tuning runs at 2.5 V. The sp deck sweeps 15.5 to 19.2
 # GHz in 50 MHz steps, which land on the band edges and centre, and
-# the noise deck finds NF from .noise as benches/noise.sp does.
-# ngspice's noise-enabled .sp reads resistor noise high and ignores the
-# temperature, so its NF is not used. Each deck holds one LNA, because
-# the operating point of two takes three times as long.
+# the noise deck finds NF from .noise as benches/noise.sp does. Each
+# deck holds one LNA, because the operating point of two takes three
+# times as long.
 proc stelix::tune_deck {netlist corner analysis} {
     variable root
     set benches [file join [file dirname $root] benches]
