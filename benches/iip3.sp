@@ -23,11 +23,7 @@
 * ------------------------------------------------------------------
 .param pin_dbm = -40
 
-Xdut    in    out  vdd 0 en trim1 trim0 lna
-Vsupply vdd   0    dc {vdd}
-Ven     en    0    dc {vdd}
-Vtrim1  trim1 0    dc 0
-Vtrim0  trim0 0    dc 0
+.include $ROOT/benches/lna_drive.inc
 Vtone1  tone  0    dc 0 sin(0 {sqrt(8 * 50 * 1e-3 * 10^(pin_dbm / 10))} 17.3g)
 Vtone2  src   tone dc 0 sin(0 {sqrt(8 * 50 * 1e-3 * 10^(pin_dbm / 10))} 17.4g)
 Rsource src   in   50

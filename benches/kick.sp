@@ -14,11 +14,7 @@
 * within 0.2 % at 25 and 100 uA). The transient starts from the operating
 * point, so each node's value at time 0 is its operating point.
 * ------------------------------------------------------------------
-Xdut     in    out     vdd 0 en trim1 trim0 lna
-Vsupply  vdd   0       dc {vdd}
-Ven      en    0       dc {vdd}
-Vtrim1   trim1 0       dc 0
-Vtrim0   trim0 0       dc 0
+.include $ROOT/benches/lna_drive.inc
 Rin      in    0       50
 Rout     out   0       50
 

@@ -13,11 +13,7 @@
 * terminations are noiseless (noisy=0) and the source's 4 k 290 50
 * is added in the control script.
 * ------------------------------------------------------------------
-Xdut    in    out vdd 0 en trim1 trim0 lna
-Vsupply vdd   0   dc {vdd}
-Ven     en    0   dc {vdd}
-Vtrim1  trim1 0   dc 0
-Vtrim0  trim0 0   dc 0
+.include $ROOT/benches/lna_drive.inc
 Vsource src   0   dc 0 ac 1
 Rsource src   in  50 noisy=0
 Rload   out   0   50 noisy=0

@@ -35,5 +35,30 @@ let mu_freq  = vecmax(real(frequency) * (point eq mu_point)) / 1e9
 echo "mu_min = $&mu_min"
 echo "mu_freq_ghz = $&mu_freq"
 * mu end
+
+* ------------------------------------------------------------------
+* Least mu below and above 10 GHz
+* ------------------------------------------------------------------
+* Below 10 GHz the least mu is 1/|S22| of the output's DC return, a
+* passive limit, so it is printed with 1/|S22| at its frequency. The
+* split lies at 9.9 GHz, because the sweep's point at 10 GHz may read
+* a hair under it.
+* split begin
+let below        = real(frequency) lt 9.9e9
+let mu_below     = mu + 1e6 * (1 - below)
+let mu_above     = mu + 1e6 * below
+let mu_low_min   = vecmin(mu_below)
+let low_point    = vecmin(point + (mu_below gt mu_low_min) * length(mu))
+let mu_low_freq  = vecmax(real(frequency) * (point eq low_point)) / 1e9
+let mu_low_s22   = 1 / vecmax(mag(S_2_2) * (point eq low_point))
+let mu_high_min  = vecmin(mu_above)
+let high_point   = vecmin(point + (mu_above gt mu_high_min) * length(mu))
+let mu_high_freq = vecmax(real(frequency) * (point eq high_point)) / 1e9
+echo "mu_low_min = $&mu_low_min"
+echo "mu_low_freq_ghz = $&mu_low_freq"
+echo "mu_low_inv_s22 = $&mu_low_s22"
+echo "mu_high_min = $&mu_high_min"
+echo "mu_high_freq_ghz = $&mu_high_freq"
+* split end
 .endc
 .end

@@ -276,11 +276,11 @@ proc lnabench_subtract {a b} {
     return [lnabench_add $a [lnabench_multiply {-1.0 0.0} $b]]
 }
 
-# mu of a 50 ohm series arm Z and a shunt arm Y of 200 ohm with 1 nH
-# (l) or 0.5 pF (c), from the chain matrix A = 1 + Z Y, B = Z, C = Y,
-# D = 1, with a frequency of 0 for the plain L-pad. The pad is
-# reciprocal, so S12 = S21.
-proc lnabench_lpad_mu {element frequency} {
+# S11, S22 and S21 of a 50 ohm series arm Z and a shunt arm Y of 200
+# ohm with 1 nH (l) or 0.5 pF (c), from the chain matrix A = 1 + Z Y,
+# B = Z, C = Y, D = 1, with a frequency of 0 for the plain L-pad. The
+# pad is reciprocal, so S12 = S21.
+proc lnabench_lpad_s {element frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
     if {$frequency == 0} {
         set shunt {200.0 0.0}
@@ -301,7 +301,11 @@ proc lnabench_lpad_mu {element frequency} {
     set s11 [lnabench_divide [lnabench_subtract [lnabench_add $a $b] [lnabench_add $c $d]] $sum]
     set s22 [lnabench_divide [lnabench_subtract [lnabench_add $b $d] [lnabench_add $a $c]] $sum]
     set s21 [lnabench_divide {2.0 0.0} $sum]
+    return [list $s11 $s22 $s21]
+}
 
+proc lnabench_lpad_mu {element frequency} {
+    lassign [lnabench_lpad_s $element $frequency] s11 s22 s21
     set delta     [lnabench_subtract [lnabench_multiply $s11 $s22] [lnabench_multiply $s21 $s21]]
     set conjugate [list [lindex $s11 0] [expr {-[lindex $s11 1]}]]
     set rest      [lnabench_subtract $s22 [lnabench_multiply $delta $conjugate]]
@@ -322,6 +326,29 @@ foreach {element end frequency} [list l last [expr {0.1e9 * 10 ** 3.08}] c first
             [near [lnabench_figure $output mu_freq_ghz] [expr {$frequency / 1e9}] 1e-3]
     } -result {ok ok}
 }
+
+# The least mu below 10 GHz of the shunt-L pad lies at the last point
+# under 10 GHz, 0.1 GHz x 10^1.99 = 9.772 GHz, and above it at the last
+# point; that of the shunt-C pad lies at the first point. The point at
+# 10.0 GHz counts as above.
+set lnabench_low_last [expr {0.1e9 * 10 ** 1.99}]
+set lnabench_last     [expr {0.1e9 * 10 ** 3.08}]
+case lnabench-stab-split-falling {the shunt L-pad's least mu below 10 GHz at 9.772 GHz with 1/|S22| there, above it at 120.23 GHz} -body {
+    set output [lnabench_once stab_shunt_l {lnabench_run stab_shunt_l stab lnabench_lpad_shunt_l tt}]
+    set s22 [lindex [lnabench_lpad_s l $lnabench_low_last] 1]
+    list [near [lnabench_figure $output mu_low_min] [lnabench_lpad_mu l $lnabench_low_last] 1e-5] \
+        [near [lnabench_figure $output mu_low_freq_ghz] [expr {$lnabench_low_last / 1e9}] 1e-3] \
+        [near [lnabench_figure $output mu_low_inv_s22] [expr {1 / [lnabench_magnitude $s22]}] 1e-4] \
+        [near [lnabench_figure $output mu_high_min] [lnabench_lpad_mu l $lnabench_last] 1e-5] \
+        [near [lnabench_figure $output mu_high_freq_ghz] [expr {$lnabench_last / 1e9}] 1e-3]
+} -result {ok ok ok ok ok}
+
+case lnabench-stab-split-rising {the shunt C-pad's least mu below 10 GHz lies at 0.1 GHz} -body {
+    set output [lnabench_once stab_shunt_c {lnabench_run stab_shunt_c stab lnabench_lpad_shunt_c tt}]
+    list [near [lnabench_figure $output mu_low_min] [lnabench_lpad_mu c 0.1e9] 1e-5] \
+        [near [lnabench_figure $output mu_low_freq_ghz] 0.1 1e-6] \
+        [expr {[lnabench_figure $output mu_high_min] > [lnabench_figure $output mu_low_min]}]
+} -result {ok ok 1}
 
 # ------------------------------------------------------------------
 # mu lines of the bench on given S-parameters
@@ -394,15 +421,15 @@ case lnabench-mu-missing-s12 {the mu lines without S12 fail} -body {
 # ==================================================================
 
 # The LNA, its supply and its pins are typed once, in
-# benches/lna_drive.inc, which the four benches and the refinement's
+# benches/lna_drive.inc, which the RF benches and the refinement's
 # decks include.
-case lnabench-drive-once {sp, noise, stab and budget include lna_drive.inc and type no drive of their own} -body {
-    lmap bench {sp noise stab budget} {
+case lnabench-drive-once {the RF benches include lna_drive.inc and type no drive of their own} -body {
+    lmap bench {sp noise stab budget kick mc iip3} {
         set text [lnabench_text benches/$bench.sp]
         list $bench [string match "*\n.include \$ROOT/benches/lna_drive.inc\n*" $text] \
             [regexp -line -nocase {^(Xdut|Vsupply|Ven|Vtrim[01])\s} $text]
     }
-} -result {{sp 1 0} {noise 1 0} {stab 1 0} {budget 1 0}}
+} -result {{sp 1 0} {noise 1 0} {stab 1 0} {budget 1 0} {kick 1 0} {mc 1 0} {iip3 1 0}}
 
 case lnabench-drive-once-tune {the refinement's sp and noise decks include the same lna_drive.inc} -body {
     set drive [file normalize benches/lna_drive.inc]
@@ -430,7 +457,7 @@ case lnabench-fail-no-hbt-nets {sp.sp on a stand-in without the HBT nets fails i
 
 case lnabench-fail-missing-figure {stab.sp without its mu lines prints no mu_min} -body {
     set bench [lnabench_text benches/stab.sp]
-    regsub {\n\* mu begin\n.*?\n\* mu end\n} $bench "\n" bench
+    regsub {\n\* mu begin\n.*?\n\* split end\n} $bench "\n" bench
     set lines [list "* stab.sp without mu" [stelix::spice_header tt] ".param vdd=2.5" \
         ".param v_c1=1 v_e1=0 v_c2=1 v_c3=2" \
         ".include [file normalize tests/cases/lnabench_lpad.spice]" [lnabench_body $bench]]
@@ -462,7 +489,7 @@ case lnabench-fail-no-drive {sp.sp without lna_drive.inc is refused by signoff} 
 } -result {1 1 0}
 
 case lnabench-fail-no-drive-tune {the refinement's runs without lna_drive.inc fail} -body {
-    set copy [lnabench_copy no_drive_tune {models/inductor2.lib blocks/lna/schematic.tcl blocks/lna/sizing.tcl}]
+    set copy [lnabench_copy no_drive_tune {models/inductor2.lib blocks/lna/schematic.tcl blocks/lna/sizing.tcl signoff/lna.limits.toml}]
     file copy stelix [file join $copy stelix]
     set script [file join $copy tune.tcl]
     set handle [open $script w]

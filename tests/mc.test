@@ -180,8 +180,12 @@ case mc-stand-in-hand {S21, S11 and NF of the stand-in at tt agree with the hand
         [run_figure $logs mc/tt pass]
 } -result {ok ok ok 1}
 
-case mc-one-instance {the bench holds one LNA and sets no seed} -body {
+case mc-one-instance {the bench and the drive it includes hold one LNA and set no seed} -body {
     set circuit [regsub {(?s)\n\.control\n.*} [stelix::read_text benches/mc.sp] {}]
+    if {![string match "*\n.include \$ROOT/benches/lna_drive.inc\n*" $circuit]} {
+        error "mc: benches/mc.sp does not include lna_drive.inc"
+    }
+    append circuit \n [stelix::read_text benches/lna_drive.inc]
     list [regexp -all -line -nocase {^x\S*\s.*\slna\s*$} $circuit] [regexp -all -line -nocase {^x} $circuit] \
         [regexp -nocase {setseed|seed\s*=} [stelix::read_text benches/mc.sp]]
 } -result {1 1 0}
