@@ -653,7 +653,7 @@ is described with its reasons in ``doc/noise_match.rst``.
   10 emitters at 0.2 mA an emitter).
 - **D2** The equations hold Y_in with the collector shorted. On the
   schematic the resonant interstage load moves Q1's input through C_mu and
-  left |S11| between 0.63 and 0.89 before refinement, so each candidate is refined on the schematic at tt
+  left \|S11\| between 0.63 and 0.89 before refinement, so each candidate is refined on the schematic at tt
   by a Nelder-Mead search over the spiral diameters and capacitor sides.
 - **D3** Q2's input is more capacitive than a conjugate shunt-L, series-C
   match allows, so C_1 starts as a DC block and L_1 resonates the collector
@@ -744,11 +744,13 @@ Its findings are listed below.
      - None. The NF row keeps more than 1.5 dB of margin at every corner
      - noise.sp on a copy with R_b1 noiseless
    * - **L7** mu_min is set by the output return alone: 1.10 flat from 0.1 to
-       5 GHz, equal to 1/|S22| there. Without it mu is 1.00000 below 5 GHz
+       5 GHz, equal to 1/\|S22\| there. Without it mu is 1.00000 below 5 GHz
        at the three corners, so the row passed or failed on rounding.
      - low
      - The return stays. A loop inside the LNA that the ports cannot see is
-       the kick bench's to find (S4)
+       the kick bench's to find (S4). Since the sweep reaches 120 GHz the
+       least mu lies at its end, and the least below 10 GHz is printed
+       apart (T3)
      - ``lna-stab-fast-cold``; ``kick.sp`` at the three corners (S4)
    * - **L8** C_1 was one cap_rfcmim of 78.08 um, outside the model's 7 to
        75 um, because the refinement scaled the side without redrawing.
@@ -909,3 +911,171 @@ signoff/lna.toml BENCH --schematic`` on 2026-12-22.
   the stage current, so the yield needs the flat collector drop and the
   common-centroid reference that the temperature-flat bias is to bring.
 
+10 Cases of the third review and of the changed plan
+====================================================
+
+The third review simulated the sized schematic again with decks of its own
+(S-parameters from .ac, .noise with a noisy source, mu to 200 GHz), at 27
+crossings of process, temperature and supply, and with layout parasitics
+added by hand. Its decks agreed with the project's benches within 1e-4 dB.
+A further review read the plan as changed by the third and worked its cases
+on the sized schematic. Every case below holds. Those marked "not built
+yet" name the work that is to cover them. The repairs that came with them
+also moved the refinement's search to tcllib, so ``make size`` was rerun
+and kept the same candidate (Section 4 of ``doc/noise_match.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 28 24
+
+   * - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - **T1** Ground inductance shared by the two stages. With every return
+       through one inductance to both port grounds, 5 pH gives mu 0.97 at
+       14.7 GHz at tt and S11 -7.4 dB at fast_cold, 20 pH gives mu of -2 in
+       the band, and 50 pH oscillates after a kick. The benches tie ``vss``
+       to the port ground and cannot see it.
+     - high
+     - Two ground-signal-ground pad groups, a solid plane and star returns
+       with no strap shared by the two stages. The inductance list splits
+       the ground net into return regions joined by the plane's partial
+       inductance, and each port is referred to its own pad group (U2)
+     - not built yet (LNA layout drawn whole; project extraction of the
+       LNA with its inductive bench, whose inductive rows must catch a
+       shared return)
+   * - **T2** Spiral coupling at the 50 um least spacing. The Greenhouse
+       mutual inductance of the LNA's spirals is 3 to 10 pH (k of 0.010 to
+       0.015). L_B to L_2 takes mu to 0.13 at fast_cold and S11 to -6.5 dB,
+       and L_1 to L_2 gives S11 of -9.1 dB. The extraction writes every
+       spiral independent.
+     - high
+     - Coupling from the signed Greenhouse mutual inductance of the drawn
+       coils, added by the inductive bench (U1), and a spacing table for
+       each pair with L_B to L_2 at least 200 um (U4), held by the RF rule
+       deck
+     - not built yet (LNA layout drawn whole, with the RF rule deck;
+       project extraction of the LNA, with the test of two bars against
+       Grover's closed form)
+   * - **T3** Stability above 60 GHz. With the Q3 base bypass as a
+       cap_rfcmim and 20 pH of wire, mu is 0.95 near 100 GHz at fast_cold.
+       The schematic's least mu above 60 GHz is 1.066 at 169 GHz. The 0.1
+       to 60 GHz sweep missed both. The schematic's least mu, 1.095 at 3.3
+       GHz, is 1/\|S22\| of the R_out return and no loop margin.
+     - medium
+     - stab.sp sweeps 0.1 to 120 GHz, as the row stability_mu now reads
+       (U5). The bypasses on RF nodes become cap_rfcmim, and the Q3 base
+       bypass is split into units at the base
+     - ``stab.sp`` sweeps to 120.2 GHz at every corner. On the schematic
+       after the sizing rerun (``signoff sim signoff/lna.toml stab
+       --schematic``, 2026-12-22) the least mu is 1.078 (tt), 1.074
+       (slow_hot) and 1.088 (fast_cold), each at 120.2 GHz, and below 10
+       GHz 1.104, 1.095 and 1.116 at 3.2 to 4.1 GHz, equal to 1/\|S22\|
+       there. ``lnabench-stab-sweep-last`` holds the last point,
+       ``lnabench-stab-split-*`` the least mu below and above 10 GHz on
+       pads of known S-parameters, and ``lna-stab-fast-cold`` the LNA. The
+       cap_rfcmim bypasses and the split Q3 base bypass are not built yet
+       (LNA layout drawn whole)
+   * - **T4** S11 at fast_cold keeps 1.56 dB of margin because the
+       refinement optimised tt. 10 fF at the Q1 base costs about 1.1 dB
+       there and 1 fF from base to collector 0.3 dB, so 20 fF and 1.5 fF of
+       routing fail the row. Since the rerun of Section 9 the margin is 1.0
+       dB.
+     - medium
+     - The refinement holds the worst of the three corners with a budget
+       of 15 fF and 1 fF at the Q1 base. C_b and the top-ups are set again
+       from the extracted netlist
+     - not built yet (temperature-flat bias, worst-corner refinement and
+       the corners study; project extraction of the LNA)
+   * - **T5** A PTAT reference fails rows at crossings that the three
+       corners miss: 6.14 mA with fast devices and rppd at bcs at 85 C; S11
+       of -9.97 dB with fast HBTs and rppd and MIM at wcs at -40 C; V_CE of
+       Q1 of 1.60 to 1.66 V at every -40 C crossing at 2.75 V; the Q1
+       base-collector junction forward biased by up to 54 mV at slow_hot
+       and 2.25 V. Trim cannot mend the current and V_CE together, because
+       it moves them in opposite directions.
+     - high
+     - A reference current within +-10 % from -40 to 85 C (PTAT plus
+       V_BE / R) and a flat Q1 collector drop. The corners study runs on
+       the schematic before layout, and failing crossings become corners of
+       ``signoff/lna.toml``
+     - not built yet (temperature-flat bias, worst-corner refinement and
+       the corners study), listed as ``stelix:study:crossings``
+   * - **T6** This record said that ngspice's noise-enabled .sp disagrees
+       with .noise on networks with resistors (L2). It does not. .sp
+       refers NF to the circuit temperature, and F290 = 1 + (F_sp - 1) T /
+       290 reproduces .noise. On a matched 3 dB pi pad of rppd at 85 C
+       (slow_hot), .sp reads 2.993 dB, which that formula refers to 3.474
+       dB, and .noise reads 3.474 dB.
+     - low
+     - L2 is corrected. The J_C,opt sweep refers NF_min and R_n to 290 K by
+       the same formula (``benches/design/jcopt.sp``, the nf290 lines), and
+       no figure of the project is taken from an unreferred .sp NF
+     - ``spnoise-pad-converted`` (within 0.01 dB), ``spnoise-pad-unconverted``
+       (the unreferred figure more than 0.3 dB off), ``spnoise-pad-hand``
+       and ``spnoise-fault-no-nf290``, which runs the sweep's lines from a
+       copy patched without the referral (``tests/faults/jcopt_no_nf290.patch``)
+       and reads the pad more than 0.3 dB off; ``jcopt-nf-hot``
+   * - **U1** signoff's project extraction accepts only kit devices,
+       resistors and capacitors. An L or K line stops pex with "is no kit
+       device, resistor or capacitor", and ngspice refuses a K inside
+       ``.subckt lna`` that names an inductor of a nested spiral subcircuit.
+       So the inductance of T1, T2 and S1 cannot sit in the signed-off
+       netlist.
+     - high
+     - The signed-off netlist keeps kit devices, R and C. The extraction
+       also lists the partial, plane and coupling inductance, and a command
+       bench ``inductive`` adds the list to the netlist that signoff
+       simulates. Five locked rows hold it at the plain rows' limits
+     - not built yet (project extraction of the LNA, an inductive
+       extraction with its bench). The five rows are listed in
+       ``signoff/pending``
+   * - **U2** With both ports on ``vss`` at the output pads and the first
+       stage joined through the plane, 100 pH of plane takes S11 at
+       fast_cold to -5.3 dB and mu to -1.62 at 33 GHz, and reads NF 0.2 dB
+       low. With port 1 referred to the input pad group, as the probe
+       lands, the same 100 pH gives S11 of -17.4 dB and mu 1.065.
+     - high
+     - Each port is referred to its own pad group's ground in the
+       inductive bench, with a node of its own for the input group, and the
+       plane lies only in the interstage path
+     - not built yet (project extraction of the LNA, with the inductive
+       rows and a shared-ground fault)
+   * - **U3** A temperature-flat reference does not by itself hold V_CE of
+       Q1. The targets (0.9 V at 85 C and 2.25 V, 1.55 V at -40 C and 2.75
+       V) leave the collector drop +-5.9 %, and +-10 % from temperature
+       alone gives 1.60 and 0.85 V before process, supply and trim. A flat
+       stack drop moves V_CE3 to 1.59 V at 85 C and 2.75 V and leaves the
+       stack PMOS at a V_SD of 0.07 V at slow, -40 C and 2.25 V.
+     - high
+     - The Q1 collector drop is held within +-5 % over temperature, supply,
+       process and trim together, V_CE3 at most 1.55 V hot and cold at 2.75
+       V, and every stack MOS keeps a V_DS of 0.2 V at slow, -40 C and 2.25
+       V
+     - not built yet (temperature-flat bias, worst-corner refinement and
+       the corners study, at every trim code at the V_CE crossings)
+   * - **U4** S11 at fast_cold tolerates a k of about 0.003 between L_B and
+       L_2 (0.005 gives -9.46 dB, and 0.01 gives -6.7 dB and mu 0.89). The
+       Neumann k of the drawn octagons is 0.0125 at 50 um, 0.0052 at 100 um
+       and 0.0016 at 200 um. The 50 um rule is the only guard that signoff
+       runs.
+     - high
+     - A spacing table for each spiral pair in the floorplan, with L_B to
+       L_2 at least 200 um and the others from a run at k = 0.005, held by
+       the RF rule deck
+     - not built yet (LNA layout drawn whole, with rule deck tests just
+       past the table's spacings)
+   * - **U5** Above about 100 GHz S21 is under -70 dB and mu becomes
+       1/\|S22\|, the output pad's loss. With a 50 pH lead and a 60 fF pad mu
+       is 1.007 at 199.5 GHz at every corner, so a 200 GHz row would judge
+       the pad and not stability.
+     - medium
+     - The row stability_mu reads 0.1 to 120 GHz, which holds the 98 to 107
+       GHz dips of T3. The design target of 1.05 holds to 60 GHz
+     - ``stab.sp`` to 120 GHz (T3). On this schematic S21 above 100 GHz
+       is under -50 dB rather than -70 dB (a sweep before the sizing
+       rerun with a deck that was not kept read -51 to -58 dB at 100 GHz),
+       and mu there equals 1/\|S22\| within 2e-6, so the row's upper end
+       still judges the output's loss. The 60 GHz design target is held
+       by no test

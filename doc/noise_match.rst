@@ -38,8 +38,8 @@ The steps are listed below.
      - ``blocks/lna/lna.spice``
 
 The figures in this document come from the ``make size`` run of 2026-12-22
-with the V_CE1 target at 1.06 V and the 1 pF cascode base bypass, unless a
-section names another run. The figures of the schematic in Sections 5 and 6
+with the V_CE1 target at 1.06 V, the 1 pF cascode base bypass and the
+refinement's search from tcllib, unless a section names another run. The figures of the schematic in Sections 5 and 6
 come from ``signoff sim signoff/lna.toml`` on the netlist that ``make lna``
 writes from those sizes.
 
@@ -49,7 +49,7 @@ writes from those sizes.
 ``jcopt.sp`` holds V_CE at 1.2 V and steps the collector current over 25
 points from 0.3 to 30 mA/um2 of drawn emitter area (0.07 x 0.9 um for each
 npn13G2 emitter). At each point the noise-enabled ``.sp`` analysis gives
-NF_min, R_n and S_opt, and |h21| at 5 GHz gives f_T. ngspice refers the
+NF_min, R_n and S_opt, and \|h21\| at 5 GHz gives f_T. ngspice refers the
 ``.sp`` noise to the circuit temperature T, so the bench refers NF_min to
 290 K as F = 1 + (F_sp - 1) T / 290 and R_n as R_n T / 290, the referral
 that noise.sp makes for the LNA. The test ``spnoise-pad-converted`` runs
@@ -214,23 +214,25 @@ and a 1 pF bypass without R_d holds the band. The output is a shunt L_2 at
 the Q3 collector, a series C_2A and a shunt C_2B at the pad. Q3 alone is
 about 16 kohm, so an rppd R_2 across L_2 sets the collector resistance to
 50 (1 + Q^2) ohm with Q = 2. A 1 kohm rppd from the output pad to ground is
-its DC return and keeps |S22| under 1 far below the band, where the blocked
+its DC return and keeps \|S22\| under 1 far below the band, where the blocked
 ports alone leave mu at 1.000001.
 
 The equations hold Y_in with the collector shorted. On the schematic the
-resonant interstage load moves Q1's input through C_mu, and left |S11| of
+resonant interstage load moves Q1's input through C_mu, and left \|S11\| of
 the kept candidate at 0.62 (-4.1 dB) before refinement. Each candidate is
-therefore refined on the whole schematic at tt by a Nelder-Mead search
-(``stelix/design/tune.tcl``) that scales the spiral diameters of L_E, L_B,
+therefore refined on the whole schematic at tt by tcllib's Nelder-Mead
+search (``math::optimize::nelderMead``, called from
+``stelix/design/tune.tcl`` with a limit of 100 evaluations a run) that scales the spiral diameters of L_E, L_B,
 L_1 and L_2 and the sides of C_1, C_2A and C_b (pi) or C_in (L-match). It
-minimises the largest in-band NF from ``.noise`` plus penalties past |S11|
-0.16, |S22| 0.2, S21 under 24 dB, and S21 at 15.5 or 19.2 GHz above its
+minimises the largest in-band NF from ``.noise`` plus penalties past \|S11\|
+0.16, \|S22\| 0.2, S21 under 24 dB, and S21 at 15.5 or 19.2 GHz above its
 band-centre value. A spiral may not fall under its least diameter or grow
 past 160 um.
 
-A candidate whose S21 at slow_hot on the schematic reaches 21 dB, 3 dB over
-the specification's least in-band S21 of 18 dB to leave room for the
-layout, beats one that does not. Of two that reach it the lower NF at tt
+A candidate whose S21 at slow_hot on the schematic reaches 21 dB beats one
+that does not. The floor is the specification's least in-band S21 of 18 dB
+(row s21_db) plus 2 dB for what the extracted layout takes from S21 at
+slow_hot and 1 dB for mismatch. Of two that reach it the lower NF at tt
 wins, and of two that do not the higher S21. The candidates are listed below.
 
 .. list-table::
@@ -242,75 +244,75 @@ wins, and of two that do not the higher S21. The candidates are listed below.
      - Q3
      - S21 slow_hot dB
      - NF tt dB
-     - |S11| tt
+     - \|S11\| tt
    * - pi
      - 1 x Nx 10
      - 1 x Nx 8
-     - 24.00
-     - 2.16
+     - 24.09
+     - 2.17
      - 0.159
    * - pi
      - 2 x Nx 10
      - 1 x Nx 8
-     - 22.87
+     - 22.65
      - 2.05
-     - 0.160
+     - 0.158
    * - pi
      - 2 x Nx 10
      - 1 x Nx 10
-     - 23.14
+     - 23.04
      - 2.07
      - 0.160
    * - pi
      - 3 x Nx 10
      - 1 x Nx 8
-     - 21.30
+     - 21.24
      - 1.98
-     - 0.159
+     - 0.155
    * - pi, kept
      - 3 x Nx 10
      - 1 x Nx 10
-     - 21.47
-     - 1.96
+     - 21.51
+     - 1.97
      - 0.160
    * - L-match
      - 1 x Nx 10
      - 1 x Nx 8
-     - 13.99
-     - 3.46
-     - 0.158
+     - 12.15
+     - 4.10
+     - 0.160
    * - L-match
      - 2 x Nx 10
      - 1 x Nx 8
-     - 15.70
-     - 3.14
-     - 0.154
+     - 13.93
+     - 3.67
+     - 0.163
    * - L-match
      - 2 x Nx 10
      - 1 x Nx 10
-     - 9.81
-     - 4.63
-     - 0.165
+     - 10.97
+     - 4.21
+     - 0.159
    * - L-match
      - 3 x Nx 10
      - 1 x Nx 8
-     - 16.97
-     - 2.47
-     - 0.140
+     - 17.00
+     - 2.66
+     - 0.131
    * - L-match
      - 3 x Nx 10
      - 1 x Nx 10
-     - 16.47
-     - 2.65
-     - 0.145
+     - 17.49
+     - 2.40
+     - 0.087
 
 Every pi candidate reaches the 21 dB floor and no L-match candidate does.
 The L-match form's first stage runs at 0.071 mA an emitter, where f_T is
 lower, and its 28 emitters load the interstage with more capacitance, so the
 refinement cannot hold S21 while it matches the input. The pi candidate of
 least NF at tt, with Q2 as three npn13G2 Nx 10 and Q3 as one Nx 10, is kept.
-Its refinement took |S11| from 0.62 to 0.160 at the cost of 0.04 dB of NF
-(1.92 to 1.96 dB at tt) in 201 evaluations.
+Its refinement took \|S11\| from 0.62 to 0.160 at the cost of 0.05 dB of NF
+(1.92 to 1.97 dB at tt) in 200 evaluations.
 
 5 Kept design
 =============
@@ -329,23 +331,23 @@ are the spiral model's at 17.35 GHz and 27 C.
      - 11 x npn13G2 Nx 1
      - 2.0 mA, 0.182 mA an emitter
    * - L_E
-     - one turn, w 6 um, d 88.71 um
-     - 211.4 pH, Q 19.3; 12.8 pH of feed wire comes on top in the layout
+     - one turn, w 6 um, d 88.81 um
+     - 211.7 pH, Q 19.3; 12.8 pH of feed wire comes on top in the layout
    * - L_B
-     - two turns, w 8 um, d 82.95 um
-     - 712.6 pH, Q 22.9
+     - two turns, w 8 um, d 84.87 um
+     - 734.0 pH, Q 22.8
    * - C_in, C_b
-     - cap_rfcmim 25.77 um, cap_cmim 6.31 um
-     - 1.00 pF, 60.7 fF
+     - cap_rfcmim 25.77 um, cap_cmim 5.95 um
+     - 1.00 pF, 54.1 fF
    * - pad and top-up
      - cap_rfcmim 7.69 um
      - 90 fF
    * - L_1
-     - two turns, w 6 um, d 57.95 um
-     - 464.3 pH, Q 18.5
+     - two turns, w 6 um, d 56.35 um
+     - 449.1 pH, Q 18.4
    * - C_1
-     - cap_rfcmim 24.78 um
-     - 0.93 pF
+     - cap_rfcmim 26.84 um
+     - 1.08 pF
    * - R_f1, R_d
      - rppd 2 x 5.30 um, rppd 10 x 0.89 um
      - 720 ohm, 30 ohm
@@ -356,19 +358,20 @@ are the spiral model's at 17.35 GHz and 27 C.
      - 3 x npn13G2 Nx 10, 1 x npn13G2 Nx 10
      - 1.9 mA target
    * - L_2
-     - two turns, w 10 um, d 91.92 um
-     - 807.3 pH, Q 24.4
+     - two turns, w 10 um, d 92.05 um
+     - 808.8 pH, Q 24.4
    * - R_2, R_out
      - rppd 2 x 1.66 um, rppd 1 x 3.62 um
      - 250 ohm, 1 kohm
    * - C_2A, C_2B
-     - cap_rfcmim 8.22 um, cap_cmim 5.11 um
-     - 103 fF, 40 fF
+     - cap_rfcmim 8.21 um, cap_cmim 5.11 um
+     - 102 fF, 40 fF
 
 The schematic's figures at each corner are listed below, at 2.5 V unless
 marked. They come from ``signoff sim signoff/lna.toml BENCH --schematic``
-with the sp, noise and stab benches, and the rows at 2.25 and 2.75 V from
-the sp bench with ``--at vdd=2.25`` and ``--at vdd=2.75``.
+with the sp, noise and stab benches after the ``make size`` run above, and
+the rows at 2.25 and 2.75 V from the sp bench with ``--at vdd=2.25`` and
+``--at vdd=2.75``.
 
 .. list-table::
    :header-rows: 1
@@ -379,30 +382,34 @@ the sp bench with ``--at vdd=2.25`` and ``--at vdd=2.75``.
      - slow_hot
      - fast_cold
    * - S21, least in band
-     - 24.68 dB
-     - 21.47 dB
-     - 27.41 dB
+     - 24.71 dB
+     - 21.51 dB
+     - 27.44 dB
    * - S21 at 2.25 V
-     - 24.44 dB
-     - 21.01 dB
-     - 27.28 dB
+     - 24.47 dB
+     - 21.05 dB
+     - 27.32 dB
    * - NF, largest in band
-     - 1.96 dB
+     - 1.97 dB
      - 2.60 dB
-     - 1.38 dB
+     - 1.39 dB
    * - S11, largest in band
      - -15.93 dB
-     - -16.08 dB
-     - -11.01 dB
+     - -15.13 dB
+     - -11.88 dB
    * - S22, largest in band
-     - -18.44 dB
-     - -26.84 dB
-     - -13.03 dB
+     - -18.43 dB
+     - -26.43 dB
+     - -13.05 dB
    * - supply current
      - 4.36 mA
      - 4.78 mA
      - 3.75 mA
-   * - mu, least from 0.1 to 60.3 GHz
+   * - mu, least from 0.1 to 120 GHz
+     - 1.078 at 120.2 GHz
+     - 1.074 at 120.2 GHz
+     - 1.088 at 120.2 GHz
+   * - mu, least below 10 GHz, equal to 1/\|S22\| there
      - 1.104 at 3.63 GHz
      - 1.095 at 3.24 GHz
      - 1.116 at 4.07 GHz
@@ -414,6 +421,13 @@ the sp bench with ``--at vdd=2.25`` and ``--at vdd=2.75``.
      - 1.493 V
      - 1.451 V
      - 1.568 V
+
+Neither least mu is a loop margin. Below 10 GHz mu equals 1/\|S22\| of the
+1 kohm output return to four places at every corner (``mu_low_inv_s22`` of
+stab.sp). Above about 100 GHz S21 is under -50 dB and mu again follows
+1/\|S22\| of the output, which still falls slowly at 120 GHz. The kick bench
+looks for a loop inside the LNA that the ports cannot see
+(``doc/lna_kick.rst``).
 
 The largest V_CE at 2.75 V stays under the specification's 1.6 V at every
 corner. It is largest at fast_cold, 1.568 V on Q1, because the R_f1 drop
@@ -437,31 +451,31 @@ which add up to S21. Its results from ``signoff sim signoff/lna.toml budget
      - slow_hot
      - fast_cold
    * - input match, EMF / 2 to Q1 base
-     - 0.76 dB
-     - 1.03 dB
-     - 2.15 dB
+     - 1.04 dB
+     - 1.16 dB
+     - 2.56 dB
    * - first stage, Q1 base to collector
-     - 15.48 dB
-     - 12.70 dB
-     - 16.21 dB
+     - 14.96 dB
+     - 12.31 dB
+     - 15.56 dB
    * - interstage, Q1 collector to Q2 base
-     - -1.51 dB
-     - -1.48 dB
-     - -1.53 dB
+     - -1.23 dB
+     - -1.19 dB
+     - -1.26 dB
    * - cascode, Q2 base to Q3 collector
-     - 17.54 dB
-     - 16.34 dB
-     - 18.65 dB
+     - 17.55 dB
+     - 16.36 dB
+     - 18.66 dB
    * - output match, Q3 collector to the 50 ohm load
-     - -7.34 dB
-     - -6.81 dB
-     - -7.98 dB
+     - -7.36 dB
+     - -6.82 dB
+     - -8.00 dB
    * - S21 at 17.35 GHz
-     - 24.93 dB
-     - 21.78 dB
-     - 27.49 dB
+     - 24.97 dB
+     - 21.82 dB
+     - 27.52 dB
 
-From tt to slow_hot the first stage loses 2.8 dB and the cascode 1.2 dB,
+From tt to slow_hot the first stage loses 2.6 dB and the cascode 1.2 dB,
 while the passive stages move by under 0.6 dB. ``lna-budget-against-sp``
 holds the total at tt against the .sp figure within 0.05 dB.
 
