@@ -346,7 +346,7 @@ headroom of the cascode.
 The spiral was built with three departures from the plan. The model
 subcircuit is ``inductor2 LA LB sub``, because the kit's deck extracts the
 device with a substrate terminal and signoff matches it only against a
-three-node schematic line, so the schematic, the own extracted netlist and
+three-node schematic line, so the schematic, the netlist of extract/pex.tcl and
 the model all keep it and the model's shunt network returns to ``sub``. Each
 spiral cell holds a ptap ring with port ``sub``, so that this terminal is a
 tied net in a lone cell. KLayout-PEX 0.6.12 stops on the inductor layers, so

@@ -158,7 +158,7 @@ proc spiral_impedance {netlist cell} {
 }
 
 set cell stx_spiral_w5_s2p1_d60_n2
-case spiral-extract-$cell "the own netlist of $cell simulates within 3 % of the model's L and Q" -body {
+case spiral-extract-$cell "the netlist that extract/pex.tcl writes of $cell simulates within 3 % of the model's L and Q" -body {
     set netlist [file join $spiral_folder $cell.spice]
     stelix::pex::run $cell [file join $spiral_folder $cell.gds] [file join $root cells $cell.spice] $netlist
     lassign [spiral_impedance $netlist $cell] re im
