@@ -922,7 +922,9 @@ A further review read the plan as changed by the third and worked its cases
 on the sized schematic. Every case below holds. Those marked "not built
 yet" name the work that is to cover them. The repairs that came with them
 also moved the refinement's search to tcllib, so ``make size`` was rerun
-and kept the same candidate (Section 4 of ``doc/noise_match.rst``).
+and kept the same candidate (Section 4 of ``doc/noise_match.rst``). After
+the rerun mc_yield reads 35 of 40 samples instead of 37 (C8), and one
+failing sample draws 6.03 mA (``doc/lna_mc.rst``).
 
 .. list-table::
    :header-rows: 1

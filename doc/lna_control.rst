@@ -129,9 +129,9 @@ voltage at which its internal signal passes 10 % of vdd, and its high level
 the voltage at which it passes 90 %. VIL is the least low level of the three
 stages and VIH the greatest high level. The table below gives them at each
 corner at -40 and 85 C and at 2.25 and 2.75 V, from ``signoff sim
-signoff/lna.toml pins --schematic`` on the schematic of 2026-12-22 with
-R_f1 of 720 ohm, the one that every later table of this document is run
-on.
+signoff/lna.toml pins --schematic`` on the schematic of 2026-12-22 after
+the sizing rerun, with R_f1 of 720 ohm, the one that every later table of
+this document is run on.
 
 .. list-table::
    :header-rows: 1
@@ -212,18 +212,18 @@ on that schematic.
      - enabled current, 2.5 V
    * - tt
      - 0.58 nA
-     - 230 ns
-     - 244 ns
+     - 233 ns
+     - 249 ns
      - 4.362 mA
    * - slow_hot
      - 1.92 nA
-     - 256 ns
-     - 271 ns
-     - 4.777 mA
+     - 260 ns
+     - 276 ns
+     - 4.776 mA
    * - fast_cold
      - 0.41 nA
-     - 191 ns
-     - 220 ns
+     - 195 ns
+     - 223 ns
      - 3.751 mA
 
 The limits are 10 uA for the off current and 1000 ns for both wake rows.
@@ -251,14 +251,14 @@ signoff/lna.toml trim --schematic`` on that schematic.
      - code 3
      - steps
    * - tt
-     - 4.117 mA
+     - 4.116 mA
      - 4.362 mA
      - 4.630 mA
-     - 4.914 mA
+     - 4.913 mA
      - 5.63 to 6.49 %
    * - slow_hot
      - 4.507 mA
-     - 4.777 mA
+     - 4.776 mA
      - 5.067 mA
      - 5.372 mA
      - 5.65 to 6.38 %
@@ -267,7 +267,7 @@ signoff/lna.toml trim --schematic`` on that schematic.
      - 3.751 mA
      - 3.973 mA
      - 4.210 mA
-     - 5.33 to 6.31 %
+     - 5.33 to 6.30 %
 
 The project holds the trim monotonic, with every step between 4 and 8 % of
 the code 1 current (rows ``trim_monotonic``, ``trim_step_least_pct`` and

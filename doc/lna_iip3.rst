@@ -56,8 +56,10 @@ come from the later window.
 The levels take some tens of nanoseconds to settle after the tones
 start. The effect of the settling time on the readings at tt was measured
 by moving both windows later, as listed below (1 ps step, -40 dBm). The
-runs were ``signoff sim signoff/lna.toml iip3 --schematic --corner tt`` on
-copies of the bench with the windows moved, which are not kept.
+bench row is from ``signoff sim signoff/lna.toml iip3 --schematic`` on the
+schematic of 2026-12-22 after the sizing rerun. The other rows were run by
+ngspice on copies of its deck at tt with the windows moved, which are not
+kept.
 
 .. list-table::
    :header-rows: 1
@@ -69,23 +71,24 @@ copies of the bench with the windows moved, which are not kept.
      - IM3 17.50 GHz
      - iip3_dbm
    * - 50 to 60 ns (bench)
-     - -15.075 dBm
-     - -59.339 dBm
-     - -55.130 dBm
-     - -19.983 dBm
+     - -15.041 dBm
+     - -59.007 dBm
+     - -54.854 dBm
+     - -20.104 dBm
    * - 60 to 70 ns
-     - -15.075 dBm
-     - -59.341 dBm
-     - -55.132 dBm
-     - -19.982 dBm
+     - -15.041 dBm
+     - -59.011 dBm
+     - -54.858 dBm
+     - -20.102 dBm
    * - 80 to 90 ns
-     - -15.075 dBm
-     - -59.340 dBm
-     - -55.132 dBm
-     - -19.982 dBm
+     - -15.041 dBm
+     - -59.011 dBm
+     - -54.858 dBm
+     - -20.102 dBm
 
 The step was chosen in the same way, with the bench's windows at tt, on
-copies of the bench with the step changed, as listed below. At 1 ps the intercept is within 0.04 dB of the 0.5 ps run.
+copies of the deck with the step changed, as listed below. At 1 ps the
+intercept is within 0.04 dB of the 0.5 ps run.
 The read-back tone power lies 0.011 dB under the set level at 1 ps, which
 is the loss of the linear interpolation onto the grid.
 
@@ -100,19 +103,19 @@ is the loss of the linear interpolation onto the grid.
      - floor
    * - 2.5 ps
      - -40.066 dBm
-     - -59.830 dBm
-     - -20.041 dBm
-     - -103.5 dBm
+     - -59.545 dBm
+     - -20.163 dBm
+     - -105.0 dBm
    * - 1 ps (bench)
      - -40.011 dBm
-     - -59.339 dBm
-     - -19.983 dBm
-     - -121.7 dBm
+     - -59.007 dBm
+     - -20.104 dBm
+     - -122.1 dBm
    * - 0.5 ps
      - -40.003 dBm
-     - -59.172 dBm
-     - -19.949 dBm
-     - -110.1 dBm
+     - -58.841 dBm
+     - -20.071 dBm
+     - -109.9 dBm
 
 3 Numerical floor and withheld figures
 ======================================
@@ -146,9 +149,9 @@ following holds.
        40 to 50 ns window
      - the run has settled
 
-With the 1 ps step the floor of the LNA lies at -118.7 to -121.7 dBm at
--40 dBm a tone over the three corners, and at -124.7 dBm at -50 dBm a tone
-at tt, so its IM3 products stand 38 to 72 dB over it.
+With the 1 ps step the floor of the LNA lies at -116.5 to -122.1 dBm at
+-40 dBm a tone over the three corners, and at -125.8 dBm at -50 dBm a tone
+at tt, so its IM3 products stand 39 to 70 dB over it.
 
 4 Printed figures
 =================
@@ -196,10 +199,12 @@ floor, and the bench prints no ``iip3_dbm``.
 6 Small-signal slopes
 =====================
 
-The LNA was run at tt with -50 and -40 dBm a tone by the case
-``iip3-lna-slopes`` of ``tclsh tests/all.tcl iip3``. Over the 10 dB step the
-output levels rose as listed below. The test holds the fundamentals to a
-slope of 1 +- 0.05 and the IM3 products to 3 +- 0.3.
+The LNA was run at tt with -40 dBm a tone (the run of section 7) and with
+-50 dBm a tone (``signoff sim signoff/lna.toml iip3 --schematic --corner tt
+--at pin_dbm=-50``). Over the 10 dB step the output levels rose as listed
+below. The case ``iip3-lna-slopes`` of ``tclsh tests/all.tcl iip3`` makes
+the same two runs and holds the fundamentals to a slope of 1 +- 0.05 and
+the IM3 products to 3 +- 0.3.
 
 .. list-table::
    :header-rows: 1
@@ -210,32 +215,33 @@ slope of 1 +- 0.05 and the IM3 products to 3 +- 0.3.
      - at -40 dBm
      - slope
    * - IM3 17.20 GHz
-     - -87.074 dBm
-     - -59.339 dBm
-     - 2.773
+     - -86.772 dBm
+     - -59.007 dBm
+     - 2.776
    * - fundamental 17.30 GHz
-     - -25.028 dBm
-     - -14.964 dBm
+     - -24.993 dBm
+     - -14.932 dBm
      - 1.006
    * - fundamental 17.40 GHz
-     - -25.149 dBm
-     - -15.075 dBm
+     - -25.113 dBm
+     - -15.041 dBm
      - 1.007
    * - IM3 17.50 GHz
-     - -84.399 dBm
-     - -55.130 dBm
-     - 2.927
+     - -84.168 dBm
+     - -54.854 dBm
+     - 2.931
 
 The lower IM3 product rises more slowly than a cubic, so its intercept
-moves from -18.99 dBm at -50 dBm to -17.82 dBm at -40 dBm. The upper side
-sets ``iip3_dbm`` at both levels (-20.39 and -19.98 dBm).
+moves from -19.12 dBm at -50 dBm to -17.97 dBm at -40 dBm. The upper side
+sets ``iip3_dbm`` at both levels (-20.48 and -20.10 dBm).
 
 7 LNA figures
 =============
 
 The figures of the schematic at the three corners, at -40 dBm a tone, came
-from ``signoff sim signoff/lna.toml iip3 --schematic`` and are listed
-below. The LNA misses the stretch row at every corner.
+from ``signoff sim signoff/lna.toml iip3 --schematic`` on the schematic of
+2026-12-22 after the sizing rerun and are listed below. The LNA misses the
+stretch row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -249,26 +255,26 @@ below. The LNA misses the stretch row at every corner.
      - IM3
      - floor
    * - tt
-     - -19.98 dBm
-     - -17.82 dBm
-     - -19.98 dBm
-     - -15.08 dBm
-     - -55.13 dBm
-     - -121.7 dBm
+     - -20.10 dBm
+     - -17.97 dBm
+     - -20.10 dBm
+     - -15.04 dBm
+     - -54.85 dBm
+     - -122.1 dBm
    * - slow_hot
-     - -18.10 dBm
-     - -15.46 dBm
-     - -18.10 dBm
-     - -18.41 dBm
-     - -62.24 dBm
-     - -118.7 dBm
+     - -18.18 dBm
+     - -15.57 dBm
+     - -18.18 dBm
+     - -18.38 dBm
+     - -62.04 dBm
+     - -119.1 dBm
    * - fast_cold
-     - -22.60 dBm
-     - -22.48 dBm
-     - -22.60 dBm
-     - -11.76 dBm
-     - -46.58 dBm
-     - -118.7 dBm
+     - -22.42 dBm
+     - -22.36 dBm
+     - -22.42 dBm
+     - -11.75 dBm
+     - -46.94 dBm
+     - -116.5 dBm
 
 The fundamental and IM3 columns are those of the side that sets
 ``iip3_dbm``.

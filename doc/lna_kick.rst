@@ -40,7 +40,7 @@ the testbench stays a plain deck. The pulse is listed below.
    * - charge
      - 0.25 fC on each node
    * - first swing on the LNA at tt
-     - about 1.02 mV at ``c1`` and 0.29 mV at ``b3``
+     - about 1.04 mV at ``c1`` and 0.29 mV at ``b3``
 
 The response is linear. At tt the ratios of both nodes agree within 0.2 %
 with pulses of 25, 50 and 100 uA.
@@ -136,8 +136,10 @@ The patch ``tests/faults/lna_interstage_negative_r.patch`` adds a negative
 conductance of 1/60 S from ``c1`` to vss to a copy of the LNA. The
 conductance senses ``c1`` through a 0.1 pF and 1 kohm high-pass, so it
 draws no direct current and the operating point is kept, and a tanh limits
-its current to 0.33 mA. Its conductances at tt are listed below, as AC runs
-read them.
+its current to 0.33 mA. The conductances at tt are listed below. They were
+read by the AC deck of the case ``kick-fault-conductance`` in
+``tests/kick.test``, run outside the test suite on the schematic after the
+sizing rerun.
 
 .. list-table::
    :header-rows: 1
@@ -147,22 +149,26 @@ read them.
      - tank resonance at ``c1``
      - conductance there
    * - the LNA
-     - 16.22 GHz
-     - 10.07 mS
+     - 16.24 GHz
+     - 10.46 mS
    * - the patched copy
      - 16.62 GHz
-     - -5.38 mS
+     - -5.00 mS
 
 The patched copy oscillates near 16.6 GHz and reads a ``ring_ratio`` of
-1.15 at tt (``tclsh tests/all.tcl kick``), so the row is missed. The
-operating point of ``c1`` agrees with that of the LNA within 0.1 mV.
+1.16 at tt, so the row is missed. The operating point of ``c1`` agrees with
+that of the LNA within 0.1 mV. These figures come from ``signoff sim
+signoff/lna.toml kick --schematic --corner tt`` on the patched copy, which
+is the run of the case ``kick-fault-negative-r`` (``tclsh tests/all.tcl
+kick``).
 
 6 Figures of the LNA
 ====================
 
 The figures below come from ``signoff sim signoff/lna.toml kick
---schematic`` on the schematic of 2026-12-22 (R_f1 of 720 ohm and a 1 pF
-bypass at ``b3``). The run takes about 10 s for the three corners.
+--schematic`` on the schematic of 2026-12-22 after the sizing rerun (R_f1
+of 720 ohm and a 1 pF bypass at ``b3``). The run takes about 10 s for the
+three corners.
 
 .. list-table::
    :header-rows: 1
@@ -173,41 +179,41 @@ bypass at ``b3``). The run takes about 10 s for the three corners.
      - slow_hot
      - fast_cold
    * - ``c1_op_v``
-     - 1.1073
-     - 0.8129
-     - 1.4067
+     - 1.1074
+     - 0.8130
+     - 1.4068
    * - ``b3_op_v``
      - 2.0582
      - 2.0556
      - 2.0558
    * - ``c1_early_mv``
-     - 1.0192
-     - 0.9577
-     - 1.1309
+     - 1.0379
+     - 0.9794
+     - 1.1012
    * - ``c1_late_mv``
-     - 0.0087
-     - 0.0108
+     - 0.0086
+     - 0.0107
      - 0.0057
    * - ``b3_early_mv``
-     - 0.2886
-     - 0.2558
-     - 0.3280
+     - 0.2874
+     - 0.2549
+     - 0.3264
    * - ``b3_late_mv``
      - 0.0094
-     - 0.0139
+     - 0.0138
      - 0.0052
    * - ``ring_ratio_c1``
-     - 0.0085
-     - 0.0113
-     - 0.0050
+     - 0.0083
+     - 0.0109
+     - 0.0052
    * - ``ring_ratio_b3``
      - 0.0327
-     - 0.0544
-     - 0.0160
+     - 0.0541
+     - 0.0161
    * - ``ring_ratio``
      - 0.0327
-     - 0.0544
-     - 0.0160
+     - 0.0541
+     - 0.0161
 
 Neither node rings. The late deviation of ``b3`` is the return of its
 bypass capacitor to the operating point through the base stack, a

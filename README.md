@@ -131,11 +131,11 @@ The pins are listed below.
 SIGNOFF OPEN. S21, NF, S11, the supply current, S21 at 2.25 V, mu, V_CE at
 2.5 and 2.75 V, the off current, both wake rows and the ringing row hold on
 the schematic at the three corners (`doc/noise_match.rst`,
-`doc/lna_kick.rst`). mc_yield reads 37 of 40 samples against 95 % and is
+`doc/lna_kick.rst`). mc_yield reads 35 of 40 samples against 95 % and is
 listed with its reason (`doc/lna_mc.rst`). `benches/kick.sp` kicks the Q1
 collector and the Q3 base and prints the ring ratio, `benches/mc.sp` one
 mismatch sample at 2.25 V against the four limits of a pass, and
-`benches/iip3.sp` the two-tone IIP3, a stretch row that reads -20.0 dBm at
+`benches/iip3.sp` the two-tone IIP3, a stretch row that reads -20.1 dBm at
 tt (`doc/lna_iip3.rst`).
 
 The tile register `blocks/lna/control.v` loads the word {`en`, `trim1`,
