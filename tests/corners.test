@@ -114,3 +114,9 @@ case corners-limits {the sizing runs take the three corners of signoff/lna.limit
 case corners-unknown {a corner that the file does not hold is an error} -body {
     stelix::spice_corner typical
 } -returnCodes error -result {stelix: no corner typical (corners tt slow_hot fast_cold)}
+
+# signoff/primitives.toml holds a copy, because including the limits
+# file would bring the LNA's rows
+case corners-primitives {signoff/primitives.toml copies the corners of signoff/lna.limits.toml} -body {
+    expr {[stelix::read_corners signoff/primitives.toml] eq [stelix::read_corners signoff/lna.limits.toml]}
+} -result 1
