@@ -246,9 +246,7 @@ proc stelix::spiral_for {name inductance {turns_allowed ""} {widths ""}} {
 
 # capacitance (F) of units square MIM units of side (um)
 proc stelix::mim_capacitance {side {units 1}} {
-    variable mim_area
-    variable mim_perimeter
-    return [expr {$units * ($mim_area * $side * $side + 4 * $mim_perimeter * $side)}]
+    return [expr {$units * [cmim_unit_ff $side $side] * 1e-15}]
 }
 
 # Square MIM unit(s) for capacitance. Above the cap_rfcmim lower size
