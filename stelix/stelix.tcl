@@ -6,6 +6,15 @@ namespace eval stelix {
     variable root [file dirname [file normalize [info script]]]
 }
 
+# Complex arithmetic on {real imaginary} comes from tcllib, so + - * /
+# as commands in namespace stelix are the complex operators.
+package require math::complexnumbers
+namespace eval stelix {
+    namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
+        ::math::complexnumbers::* ::math::complexnumbers::/ \
+        ::math::complexnumbers::conj ::math::complexnumbers::mod
+}
+
 foreach part {common draw guard_ring npn_pair hbt_mirror spiral rppd_ladder cmim_array pad inspect} {
     source [file join $stelix::root layout $part.tcl]
 }

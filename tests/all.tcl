@@ -15,6 +15,11 @@ tcltest::configure -verbose {error} -tmpdir [file join $root build tests]
 lappend auto_path [file join $root stelix]
 package require stelix
 
+# complex arithmetic on {real imaginary}, as in the package
+namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
+    ::math::complexnumbers::* ::math::complexnumbers::/ \
+    ::math::complexnumbers::conj ::math::complexnumbers::mod
+
 # Case bodies run at global level, so these names must not be
 # ones that a body may set.
 set case_passed {}
@@ -158,6 +163,15 @@ proc box_near {found expected} {
         }
     }
     return "found $found, expected $expected"
+}
+
+# Log of a bench of signoff/lna.toml's benches run through signoff on
+# the stand-in tests/cases/lnabench_STAND_IN.spice at one corner; the
+# run must exit 0
+proc standin_signoff {bench stand_in corner} {
+    exec signoff sim tests/cases/lnabench_attenuator.toml $bench --schematic \
+        --corner $corner -D stand_in=$stand_in 2>@1
+    return [stelix::read_text build/signoff/lnabench_attenuator.sim.$bench/spec/$bench/$corner/run.log]
 }
 
 # lines of a bench between "* MARKER begin" and "* MARKER end", which

@@ -2,12 +2,6 @@
 # design.test  Sizing steps 2 and 3 against hand and ngspice
 # ------------------------------------------------------------------
 
-# complex arithmetic on {real imaginary}
-package require math::complexnumbers
-namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
-    ::math::complexnumbers::* ::math::complexnumbers::/ \
-    ::math::complexnumbers::conj ::math::complexnumbers::mod
-
 set design_frequency 17.35e9
 set design_runs      [dict create]
 

@@ -45,13 +45,6 @@ proc lnabench_run {label bench stand_in corner {parameters {}}} {
     return [lnabench_spice $label $bench [join $lines \n]]
 }
 
-# A bench on a stand-in through signoff, which must exit 0
-proc lnabench_signoff {bench stand_in corner} {
-    exec signoff sim tests/cases/lnabench_attenuator.toml $bench --schematic \
-        --corner $corner -D stand_in=$stand_in 2>@1
-    return [lnabench_text build/signoff/lnabench_attenuator.sim.$bench/spec/$bench/$corner/run.log]
-}
-
 # stelix::spice_run in a run folder of the label; it fails on Error
 # lines of the control script (case lnabench-spice-run-control-error)
 proc lnabench_spice {label name deck} {
@@ -125,12 +118,12 @@ dict for {corner lnabench_corner} [stelix::spice_corners] {
 
     foreach figure {nf_max_db nf_min_db} {
         case lnabench-noise-290k-$figure-$corner "$figure of the 290 K pad at $corner is 3.0103 dB" -body {
-            set output [lnabench_once noise_290k_$corner {lnabench_signoff noise attenuator $corner}]
+            set output [lnabench_once noise_290k_$corner {standin_signoff noise attenuator $corner}]
             near [lnabench_figure $output $figure] $cold 0.005
         } -result ok
 
         case lnabench-noise-corner-$figure-$corner "$figure of the pad at $temp C is [format %.4f $warm] dB" -body {
-            set output [lnabench_once noise_corner_$corner {lnabench_signoff noise attenuator_corner $corner}]
+            set output [lnabench_once noise_corner_$corner {standin_signoff noise attenuator_corner $corner}]
             near [lnabench_figure $output $figure] $warm 0.01
         } -result ok
     }
@@ -242,7 +235,7 @@ case lnabench-stab-lpad {mu_min of the L-pad is 5/3} -body {
 } -result ok
 
 case lnabench-stab-pad {mu_min of the 290 K pad at fast_cold through signoff is 2} -body {
-    set output [lnabench_once stab_pad {lnabench_signoff stab attenuator fast_cold}]
+    set output [lnabench_once stab_pad {standin_signoff stab attenuator fast_cold}]
     list [near [lnabench_figure $output mu_min] 2.0 1e-4] \
         [expr {[lnabench_figure $output mu_freq_ghz] >= 0.1 && [lnabench_figure $output mu_freq_ghz] <= 120.3}]
 } -result {ok 1}
@@ -251,35 +244,10 @@ case lnabench-stab-pad {mu_min of the 290 K pad at fast_cold through signoff is 
 # Sweep ends
 # ------------------------------------------------------------------
 
-# Complex numbers as {real imaginary}
-proc lnabench_add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc lnabench_multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc lnabench_divide {a b} {
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    return [lnabench_multiply $a [list [expr {$br / $norm}] [expr {-$bi / $norm}]]]
-}
-
-proc lnabench_magnitude {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
-proc lnabench_subtract {a b} {
-    return [lnabench_add $a [lnabench_multiply {-1.0 0.0} $b]]
-}
-
-# S11, S22 and S21 of a 50 ohm series arm Z and a shunt arm Y of 200
-# ohm with 1 nH (l) or 0.5 pF (c), from the chain matrix A = 1 + Z Y,
-# B = Z, C = Y, D = 1, with a frequency of 0 for the plain L-pad. The
-# pad is reciprocal, so S12 = S21.
+# S11, S22 and S21, as {real imaginary}, of a 50 ohm series arm Z and
+# a shunt arm Y of 200 ohm with 1 nH (l) or 0.5 pF (c), from the chain
+# matrix A = 1 + Z Y, B = Z, C = Y, D = 1, with a frequency of 0 for the
+# plain L-pad. The pad is reciprocal, so S12 = S21.
 proc lnabench_lpad_s {element frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
     if {$frequency == 0} {
@@ -291,25 +259,25 @@ proc lnabench_lpad_s {element frequency} {
     }
     set series {50.0 0.0}
     set one    {1.0 0.0}
-    set y      [lnabench_divide $one $shunt]
-    set a      [lnabench_add $one [lnabench_multiply $series $y]]
-    set b      [lnabench_divide $series {50.0 0.0}]
-    set c      [lnabench_multiply $y {50.0 0.0}]
+    set y      [/ $one $shunt]
+    set a      [+ $one [* $series $y]]
+    set b      [/ $series {50.0 0.0}]
+    set c      [* $y {50.0 0.0}]
     set d      $one
 
-    set sum [lnabench_add [lnabench_add $a $b] [lnabench_add $c $d]]
-    set s11 [lnabench_divide [lnabench_subtract [lnabench_add $a $b] [lnabench_add $c $d]] $sum]
-    set s22 [lnabench_divide [lnabench_subtract [lnabench_add $b $d] [lnabench_add $a $c]] $sum]
-    set s21 [lnabench_divide {2.0 0.0} $sum]
+    set sum [+ [+ $a $b] [+ $c $d]]
+    set s11 [/ [- [+ $a $b] [+ $c $d]] $sum]
+    set s22 [/ [- [+ $b $d] [+ $a $c]] $sum]
+    set s21 [/ {2.0 0.0} $sum]
     return [list $s11 $s22 $s21]
 }
 
 proc lnabench_lpad_mu {element frequency} {
     lassign [lnabench_lpad_s $element $frequency] s11 s22 s21
-    set delta     [lnabench_subtract [lnabench_multiply $s11 $s22] [lnabench_multiply $s21 $s21]]
-    set conjugate [list [lindex $s11 0] [expr {-[lindex $s11 1]}]]
-    set rest      [lnabench_subtract $s22 [lnabench_multiply $delta $conjugate]]
-    return [expr {(1 - [lnabench_magnitude $s11] ** 2) / ([lnabench_magnitude $rest] + [lnabench_magnitude $s21] ** 2)}]
+    set delta     [- [* $s11 $s22] [* $s21 $s21]]
+    set conjugate [conj $s11]
+    set rest      [- $s22 [* $delta $conjugate]]
+    return [expr {(1 - [mod $s11] ** 2) / ([mod $rest] + [mod $s21] ** 2)}]
 }
 
 case lnabench-stab-lpad-hand {the hand mu of the plain L-pad is 5/3} -body {
@@ -338,7 +306,7 @@ case lnabench-stab-split-falling {the shunt L-pad's least mu below 10 GHz at 9.7
     set s22 [lindex [lnabench_lpad_s l $lnabench_low_last] 1]
     list [near [lnabench_figure $output mu_low_min] [lnabench_lpad_mu l $lnabench_low_last] 1e-5] \
         [near [lnabench_figure $output mu_low_freq_ghz] [expr {$lnabench_low_last / 1e9}] 1e-3] \
-        [near [lnabench_figure $output mu_low_inv_s22] [expr {1 / [lnabench_magnitude $s22]}] 1e-4] \
+        [near [lnabench_figure $output mu_low_inv_s22] [expr {1 / [mod $s22]}] 1e-4] \
         [near [lnabench_figure $output mu_high_min] [lnabench_lpad_mu l $lnabench_last] 1e-5] \
         [near [lnabench_figure $output mu_high_freq_ghz] [expr {$lnabench_last / 1e9}] 1e-3]
 } -result {ok ok ok ok ok}
@@ -452,7 +420,7 @@ case lnabench-fail-no-lna {a netlist without the lna subcircuit fails the run an
 } -result {1 1 1 0}
 
 case lnabench-fail-no-hbt-nets {sp.sp on a stand-in without the HBT nets fails in signoff} -body {
-    lnabench_signoff sp attenuator tt
+    standin_signoff sp attenuator tt
 } -returnCodes error -match glob -result {*ngspice: Error: RHS "v(xdut.c1) - v(xdut.e1)" invalid*}
 
 case lnabench-fail-missing-figure {stab.sp without its mu lines prints no mu_min} -body {

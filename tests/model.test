@@ -2,12 +2,6 @@
 # model.test  Spiral model against ngspice and hand figures
 # ------------------------------------------------------------------
 
-# complex arithmetic on {real imaginary}
-package require math::complexnumbers
-namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
-    ::math::complexnumbers::* ::math::complexnumbers::/ \
-    ::math::complexnumbers::conj ::math::complexnumbers::mod
-
 set model_library [file normalize models/inductor2.lib]
 
 # Sizes the project draws or sizes with (w, s, d in um, turns)

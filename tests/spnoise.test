@@ -36,10 +36,7 @@ proc spnoise_sp {label bench} {
 # noise.sp on the same pad through signoff at slow_hot
 proc spnoise_noise {} {
     if {![dict exists $::spnoise_runs noise]} {
-        exec signoff sim tests/cases/lnabench_attenuator.toml noise --schematic \
-            --corner slow_hot -D stand_in=rppd_pad 2>@1
-        set log [stelix::read_text build/signoff/lnabench_attenuator.sim.noise/spec/noise/slow_hot/run.log]
-        dict set ::spnoise_runs noise [stelix::bench_figures $log]
+        dict set ::spnoise_runs noise [stelix::bench_figures [standin_signoff noise rppd_pad slow_hot]]
     }
     return [dict get $::spnoise_runs noise]
 }

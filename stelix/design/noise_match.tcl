@@ -14,14 +14,6 @@ namespace eval stelix {
     variable emitter_area [expr {0.07 * 0.9}]
 }
 
-# complex arithmetic on {real imaginary}
-package require math::complexnumbers
-namespace eval stelix {
-    namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
-        ::math::complexnumbers::* ::math::complexnumbers::/ \
-        ::math::complexnumbers::conj ::math::complexnumbers::mod
-}
-
 # ==================================================================
 # Nodal analysis
 # ==================================================================

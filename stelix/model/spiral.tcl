@@ -595,15 +595,6 @@ proc stelix::spiral_shunt {w s d turns} {
     return $shunt
 }
 
-# Complex arithmetic on {real imaginary} comes from tcllib. Note that
-# + - * / as commands in namespace stelix are the complex operators.
-package require math::complexnumbers
-namespace eval stelix {
-    namespace import ::math::complexnumbers::+ ::math::complexnumbers::- \
-        ::math::complexnumbers::* ::math::complexnumbers::/ \
-        ::math::complexnumbers::conj ::math::complexnumbers::mod
-}
-
 # series branch
 proc stelix::spiral_series {model f} {
     variable pi
