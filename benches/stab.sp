@@ -59,6 +59,12 @@ echo "mu_low_freq_ghz = $&mu_low_freq"
 echo "mu_low_inv_s22 = $&mu_low_s22"
 echo "mu_high_min = $&mu_high_min"
 echo "mu_high_freq_ghz = $&mu_high_freq"
+
+* Greatest S21 from 100 GHz up, where mu should follow 1/|S22|. The
+* point at 100 GHz may read a hair under it, so the bound is 99.5 GHz.
+let top          = real(frequency) ge 99.5e9
+let s21_top_db   = vecmax(db(S_2_1) * top - 1e3 * (1 - top))
+echo "s21_top_db = $&s21_top_db"
 * split end
 .endc
 .end

@@ -1075,9 +1075,11 @@ failing sample draws 6.03 mA (``doc/lna_mc.rst``).
      - medium
      - The row stability_mu reads 0.1 to 120 GHz, which holds the 98 to 107
        GHz dips of T3. The design target of 1.05 holds to 60 GHz
-     - ``stab.sp`` to 120 GHz (T3). On this schematic S21 above 100 GHz
-       is under -50 dB rather than -70 dB (a sweep before the sizing
-       rerun with a deck that was not kept read -51 to -58 dB at 100 GHz),
-       and mu there equals 1/\|S22\| within 2e-6, so the row's upper end
-       still judges the output's loss. The 60 GHz design target is held
-       by no test
+     - ``stab.sp`` to 120 GHz (T3). On this schematic S21 from 100 GHz up
+       is under -50 dB rather than -70 dB. stab.sp prints its greatest
+       there as s21_top_db, which reads -54.2 dB (tt), -57.9 dB (slow_hot)
+       and -50.4 dB (fast_cold) in ``signoff sim signoff/lna.toml stab
+       --schematic`` of 2026-12-22 after the sizing rerun, and
+       ``lnabench-stab-s21-top-*`` hold it on two pads. The row's upper
+       end still judges the output's loss. The 60 GHz design target is
+       held by no test

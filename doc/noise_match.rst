@@ -424,8 +424,10 @@ the rows at 2.25 and 2.75 V from the sp bench with ``--at vdd=2.25`` and
 
 Neither least mu is a loop margin. Below 10 GHz mu equals 1/\|S22\| of the
 1 kohm output return to four places at every corner (``mu_low_inv_s22`` of
-stab.sp). Above about 100 GHz S21 is under -50 dB and mu again follows
-1/\|S22\| of the output, which still falls slowly at 120 GHz. The kick bench
+stab.sp). From 100 GHz up S21 is under -50 dB (``s21_top_db`` of stab.sp
+reads -54.2, -57.9 and -50.4 dB), so the least mu at the sweep's end is
+set by the output's loss, which the review of Section 10 of
+``doc/design_review.rst`` found as mu equal to 1/\|S22\|. The kick bench
 looks for a loop inside the LNA that the ports cannot see
 (``doc/lna_kick.rst``).
 

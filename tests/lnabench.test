@@ -318,6 +318,16 @@ case lnabench-stab-split-rising {the shunt C-pad's least mu below 10 GHz lies at
         [expr {[lnabench_figure $output mu_high_min] > [lnabench_figure $output mu_low_min]}]
 } -result {ok ok 1}
 
+# S21 of the shunt-L pad rises to the last point and that of the
+# shunt-C pad falls from the point at 100 GHz.
+foreach {element frequency} [list l $lnabench_last c 1e11] {
+    case lnabench-stab-s21-top-$element "s21_top_db of the shunt $element L-pad is its S21 at [format %.2f [expr {$frequency / 1e9}]] GHz" -body {
+        set output [lnabench_once stab_shunt_$element {lnabench_run stab_shunt_$element stab lnabench_lpad_shunt_$element tt}]
+        set s21 [lindex [lnabench_lpad_s $element $frequency] 2]
+        near [lnabench_figure $output s21_top_db] [expr {20 * log10([mod $s21])}] 1e-4
+    } -result ok
+}
+
 # ------------------------------------------------------------------
 # mu lines of the bench on given S-parameters
 # ------------------------------------------------------------------
