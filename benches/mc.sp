@@ -26,6 +26,13 @@ op
 let idd_ma = -i(vsupply) * 1e3
 set op_plot = $curplot
 
+* V_CE of Q1 and Q3, which name a failing sample's cause and take no
+* part in its pass
+let vce_q1 = v(xdut.c1) - v(xdut.e1)
+let vce_q3 = v(xdut.c3) - v(xdut.c2)
+echo "vce_q1_v = $&vce_q1"
+echo "vce_q3_v = $&vce_q3"
+
 * S21 and S11 over the band
 ac lin 41 17.15g 17.55g
 let s21_db = db(2 * v(out) / v(src))

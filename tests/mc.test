@@ -180,6 +180,14 @@ case mc-stand-in-hand {S21, S11 and NF of the stand-in at tt agree with the hand
         [run_figure $logs mc/tt pass]
 } -result {ok ok ok 1}
 
+# The stand-in holds c1 at 1.0 V, e1 at 0.1 V, c2 at 0.6 V and c3 at
+# 1.7 V, so a node read the wrong way round or at the wrong device
+# shows.
+case mc-stand-in-vce {V_CE of Q1 and Q3 on the stand-in are 0.9 and 1.1 V} -body {
+    lassign [mc_signoff_once hand mc -corner tt -samples 0 -netlist tests/cases/mc_amplifier.spice] failed output logs
+    list [near [run_figure $logs mc/tt vce_q1_v] 0.9 1e-6] [near [run_figure $logs mc/tt vce_q3_v] 1.1 1e-6]
+} -result {ok ok}
+
 case mc-one-instance {the bench and the drive it includes hold one LNA and set no seed} -body {
     set circuit [regsub {(?s)\n\.control\n.*} [stelix::read_text benches/mc.sp] {}]
     if {![string match "*\n.include \$ROOT/benches/lna_drive.inc\n*" $circuit]} {
@@ -245,7 +253,7 @@ case mc-row-no-current {a stand-in that draws no supply current leaves the row n
 # doc/lna_mc_table.tcl on a run folder, writing into a copy of the
 # two table blocks. Returns what it printed, or its error.
 proc mc_table {folder samples} {
-    set document [tcltest::makeFile ".. mc $samples begin\n\n.. mc $samples end\n" mc_table_$samples.rst]
+    set document [tcltest::makeFile ".. mc $samples begin\n\n.. mc $samples end\n\n.. mc $samples failed begin\n\n.. mc $samples failed end\n" mc_table_$samples.rst]
     return [exec tclsh doc/lna_mc_table.tcl $folder $samples [file join build tests [file tail $document]] 2>@1]
 }
 
@@ -265,7 +273,46 @@ proc mc_table_rows {text} {
 case mc-table-split {the table counts the stand-in's supply current failures and its yield} -body {
     mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]
     lmap row [lrange [mc_table_rows [mc_table build/tests/mc_split 8]] 1 end] {list [lindex $row 0] [lindex $row end]}
-} -result {{{S21 least in the band (dB)} 0} {{NF greatest in the band (dB)} 0} {{S11 greatest in the band (dB)} 0} {{supply current (mA)} 3} {yield {3 (missed)}}}
+} -result {{{S21 least in the band (dB)} 0} {{NF greatest in the band (dB)} 0} {{S11 greatest in the band (dB)} 0} {{supply current (mA)} 3} {{V_CE of Q1 (V)} {}} {{V_CE of Q3 (V)} {}} {yield {3 (missed)}}}
+
+# the failing samples' block of the table's document, as rows of cells
+proc mc_table_failed {samples} {
+    set text [stelix::read_text build/tests/mc_table_$samples.rst]
+    if {![regexp ".. mc $samples failed begin\n(.*)\n.. mc $samples failed end" $text - block]} {
+        error "mc: no failed block in mc_table_$samples.rst"
+    }
+    return [mc_table_rows $block]
+}
+
+# Each failing sample of the split run is one that drew more than
+# 6 mA, with the stand-in's V_CE of 0.9 and 1.1 V.
+case mc-table-failed {the failing samples' list holds exactly the samples over 6 mA, with their V_CE} -body {
+    lassign [mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
+    mc_table build/tests/mc_split 8
+    set expected {}
+    dict for {run log} $logs {
+        if {[run_figure $logs $run idd_ma] > 6} {
+            regexp {_sample_([0-9]+)$} $run - sample
+            lappend expected [list $sample 0.900 1.100]
+        }
+    }
+    set found [lmap row [lrange [mc_table_failed 8] 1 end] {list [lindex $row 0] [lindex $row 5] [lindex $row 6]}]
+    expr {$found eq [lsort -integer -index 0 $expected] ? "ok" : "found $found, expected $expected"}
+} -result ok
+
+case mc-table-no-vce {a sample log without V_CE of Q1 stops the generator} -body {
+    mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice
+    set copy build/tests/mc_met_no_vce
+    file delete -force $copy
+    file copy build/tests/mc_met $copy
+    set log $copy/spec/mc/tt_vdd_2.25_sample_2/run.log
+    set text [stelix::read_text $log]
+    regsub -line {^vce_q1_v = .*$} $text {} text
+    set handle [open $log w]
+    puts -nonewline $handle $text
+    close $handle
+    mc_table $copy 4
+} -returnCodes error -match glob -result {*sample 2 printed no vce_q1_v*}
 
 case mc-table-statistics {mean and sigma of the supply current in the table are those of the logs} -body {
     lassign [mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
@@ -335,6 +382,34 @@ case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the
     list [dict keys $logs] [llength [lsort -unique $currents]] [near $value [math::statistics::mean $passes] 1e-12] \
         [expr {$verdict eq ($value >= 0.95 ? "met" : "missed")}]
 } -result {{mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3} 3 ok 1}
+
+# V_CE of Q1 that mc.sp prints for a sample against an operating point
+# of the same sample's deck, run again in a folder of its own with
+# the deck's seed, so that every device draws the same mismatch
+proc mc_sample_op {folder sample} {
+    set run $folder/spec/mc/tt_vdd_2.25_sample_$sample
+    set deck [stelix::read_text $run/run.sp]
+    set cut [string first "\n.control" $deck]
+    if {$cut < 0 || ![regexp -line {^\.option seed=} $deck]} {
+        error "mc: $run/run.sp holds no control block or no seed"
+    }
+    set check [tcltest::makeDirectory mc_op_$sample]
+    file copy -force $run/cells.spice $check/cells.spice
+    set lines [list [string range $deck 0 $cut] .control "set num_threads = 1" op \
+        {let collector = v(xdut.c1)} {let emitter = v(xdut.e1)} {echo "collector = $&collector"} \
+        {echo "emitter = $&emitter"} .endc .end]
+    set figures [stelix::bench_figures [stelix::spice_run $check op [join $lines \n]]]
+    return [expr {[dict get $figures collector] - [dict get $figures emitter]}]
+}
+
+case mc-lna-vce-op {the printed V_CE of Q1 of a sample is that of an operating point of its deck within 1 mV} -body {
+    lassign [mc_signoff_once samples mc -samples 3] failed output logs out
+    set printed [run_figure $logs mc/tt_vdd_2.25_sample_2 vce_q1_v]
+    set own [mc_sample_op $out 2]
+    set other [run_figure $logs mc/tt_vdd_2.25_sample_1 vce_q1_v]
+    puts "    V_CE of Q1, sample 2: printed $printed V, operating point $own V; sample 1 printed $other V"
+    list [near $printed $own 1e-3] [expr {abs($printed - $other) > 1e-3}]
+} -result {ok 1}
 
 # ==================================================================
 # Mismatch of the kit devices

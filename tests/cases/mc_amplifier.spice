@@ -12,6 +12,9 @@
 * of one npn13G2 at a V_BE of 0.85 V, about 0.6 mA at tt and 27 C. The
 * kit draws that device's emitter area in each mismatch sample, so the
 * samples differ.
+*
+* The nodes that mc.sp reads for V_CE are held by sources that draw
+* nothing from vdd: V_CE of Q1 is 0.9 V and of Q3 1.1 V.
 
 .subckt lna in out vdd vss en trim1 trim0
 .model r_290k r tnom=0
@@ -24,4 +27,8 @@ Vcollect feed   vss    1.2
 Vsense   feed   coll   0
 XQsense  coll   base   vss vss npn13G2 Nx=1
 Fsupply  vdd    vss    Vsense 4
+Vc1      c1     vss    1.0
+Ve1      e1     vss    0.1
+Vc2      c2     vss    0.6
+Vc3      c3     vss    1.7
 .ends

@@ -134,7 +134,8 @@ the schematic at the three corners (`doc/noise_match.rst`,
 `doc/lna_kick.rst`). mc_yield reads 35 of 40 samples against 95 % and is
 listed with its reason (`doc/lna_mc.rst`). `benches/kick.sp` kicks the Q1
 collector and the Q3 base and prints the ring ratio, `benches/mc.sp` one
-mismatch sample at 2.25 V against the four limits of a pass, and
+mismatch sample at 2.25 V against the four limits of a pass, with V_CE of
+Q1 and Q3, and
 `benches/iip3.sp` the two-tone IIP3, a stretch row that reads -20.1 dBm at
 tt (`doc/lna_iip3.rst`).
 
