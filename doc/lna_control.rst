@@ -291,9 +291,11 @@ The benches and the tests of the control are listed below.
    * - ``wake.sp``
      - rows off_current_ua, wake_ns and wake_cold_low_supply_ns
    * - ``trim.sp``
-     - the project's trim rows, stretch rows held by ``trim-lna-*``
+     - the project's trim rows, judged by signoff on the schematic at
+       every corner
    * - ``pins.sp``
-     - the project's input rows, stretch rows held by ``pins-lna``
+     - the project's input rows, judged by signoff on the schematic at
+       every corner, -40 and 85 C and 2.25 and 2.75 V
    * - ``tests/wake.test``
      - the wake measure on waveforms of known settling, an RC stand-in of
        100 ns against tau ln(100) within 5 %, the greatest disabled word,
@@ -309,7 +311,7 @@ The benches and the tests of the control are listed below.
    * - ``tests/control.test``
      - the register under Icarus, and three planted faults of it
 
-The trim and input rows of the project are stretch rows in
-``signoff/lna.toml``. A row that fails for want of a layout must be listed
-in ``signoff/pending``, and the locked list admits only the rows of the
-specification there, so the test suite holds these on the schematic.
+The trim and input rows of the project gate like the rows of the
+specification. Until the layout exists, signoff judges each through its
+ROW/schematic item, and each layout item is listed in ``signoff/pending``
+under the locked list's rows ``lna:spec:trim_*`` and ``lna:spec:input_*``.

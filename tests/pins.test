@@ -84,20 +84,3 @@ case pins-missing-stage {a stand-in without bias_t0 leaves the rows unmeasured} 
     lassign [pins_sim missing {0.5 0.7} {0.5 0.7} {}] output figures
     list [pins_verdicts $output] [dict size $figures]
 } -result {{{not measured} {not measured}} 0}
-
-# ==================================================================
-# The LNA
-# ==================================================================
-
-# The input rows are stretch rows in signoff/lna.toml, because their
-# layout items could not be listed as pending, so they are held here,
-# at every corner, -40 and 85 C and 2.25 and 2.75 V.
-case pins-lna {the LNA schematic meets both input rows} -body {
-    set output [lindex [lna_signoff_sim pins] 1]
-    foreach row {input_low_v input_high_v} {
-        if {[regexp "row $row, \[^\n\]*" $output line]} {
-            puts "    $line"
-        }
-    }
-    pins_verdicts $output
-} -result {met met}

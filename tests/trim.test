@@ -95,18 +95,6 @@ case trim-rows-no-current {a stand-in that draws no supply current meets no trim
 # The LNA
 # ==================================================================
 
-# The trim rows are stretch rows in signoff/lna.toml, because their
-# layout items could not be listed as pending, so they are held here.
-foreach corner {tt slow_hot fast_cold} {
-    case trim-lna-$corner "the LNA schematic meets the three trim rows at $corner" -body {
-        lassign [lna_signoff_sim trim -corner $corner] failed output logs
-        set figures [stelix::bench_figures [dict get $logs $corner]]
-        puts "    codes 0 to 3: [lmap code {0 1 2 3} {format %.4f [dict get $figures idd_code${code}_ma]}] mA,\
-            steps [format %.2f [dict get $figures step_min_pct]] to [format %.2f [dict get $figures step_max_pct]] %, $corner"
-        trim_verdicts $output
-    } -result {met met met}
-}
-
 # Each internal code at pin levels of 1.2 and 2.5 V, and open pins
 # against pins 00, on the LNA at tt: the supply currents must agree
 # within 0.1 %.
