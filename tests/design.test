@@ -970,3 +970,71 @@ case design-le-high-inside {a search that ends 0.1 % over the root finds it} -bo
     set le_root [design_le_root]
     expr {abs([design_le_search [expr {$le_root / 1.05}] [expr {1.001 * $le_root}]] / $le_root - 1) < 1e-6}
 } -result 1
+
+# ==================================================================
+# Restarted search
+# ==================================================================
+
+# every point given to design_tallied is logged in ::tally
+proc design_tallied {point} {
+    lappend ::tally $point
+    return [design_bowl $point]
+}
+
+# first point of the least value in a list of points of the bowl
+proc design_least_point {points} {
+    set values [lmap point $points {design_bowl $point}]
+    return [lindex $points [lsearch -exact -real $values [tcl::mathfunc::min {*}$values]]]
+}
+
+# 12 evaluations end every run long before the tolerance would
+foreach restarts {1 2 3} {
+    case design-restarts-count-$restarts "a search of $restarts x 12 evaluations calls the cost [expr {12 * $restarts}] times and counts them" -body {
+        set tally {}
+        lassign [stelix::restarted_search design_tallied {0.0 0.0 0.0} {0.25 0.25 0.25} 12 $restarts] point value count
+        expr {[llength $tally] == 12 * $restarts && $count == [llength $tally]
+            ? "ok" : "[llength $tally] calls, $count counted"}
+    } -result ok
+}
+
+case design-restarts-first-start {the first run starts at the given point} -body {
+    set tally {}
+    stelix::restarted_search design_tallied {0.1 -0.2 0.3} {0.25 0.25 0.25} 12 2
+    lindex $tally 0
+} -result {0.1 -0.2 0.3}
+
+case design-restarts-second-start {the second run starts at the least point of the first, with a fresh simplex of the given step} -body {
+    set tally {}
+    stelix::restarted_search design_tallied {0.0 0.0 0.0} {0.25 0.25 0.25} 12 2
+    set least [design_least_point [lrange $tally 0 11]]
+    set expected [list $least]
+    foreach axis {0 1 2} {
+        lappend expected [lreplace $least $axis $axis [expr {[lindex $least $axis] + 0.25}]]
+    }
+    set simplex [lrange $tally 12 15]
+    set far 0.0
+    foreach point $simplex want $expected {
+        set far [expr {max($far, [tcl::mathfunc::max {*}[lmap x $point y $want {expr {abs($x - $y)}}]])}]
+    }
+    expr {$least ne "0.0 0.0 0.0" && $far < 1e-12 ? "ok" : "simplex $simplex, least of the first run $least"}
+} -result ok
+
+case design-restarts-least {the least point and value of all runs are returned} -body {
+    set tally {}
+    lassign [stelix::restarted_search design_tallied {0.0 0.0 0.0} {0.25 0.25 0.25} 12 3] point value count
+    set least [design_least_point $tally]
+    expr {$point eq $least && $value == [design_bowl $least]
+        ? "ok" : "returned $value at $point, least [design_bowl $least] at $least"}
+} -result ok
+
+foreach {label restarts} {zero 0 negative -1 word two fraction 1.5 empty {}} {
+    case design-restarts-refused-$label "a run count of '$restarts' is refused before any evaluation" -body {
+        set tally {}
+        set failed [catch {stelix::restarted_search design_tallied {0.0 0.0 0.0} {0.25 0.25 0.25} 12 $restarts} message]
+        list $failed $message [llength $tally]
+    } -result [list 1 "stelix: restarted_search needs a whole number of restarts above 0, not $restarts" 0]
+}
+
+case design-restarts-evaluations-refused {an evaluation limit of 0 is refused by the search} -body {
+    stelix::restarted_search design_bowl {0.0 0.0 0.0} {0.25 0.25 0.25} 0 2
+} -returnCodes error -result {stelix: nelder_mead needs a whole number of evaluations above 0, not 0}

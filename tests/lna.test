@@ -304,6 +304,34 @@ foreach column {fmin rn} {
     } -result 1
 }
 
+# Every noise source of the Pi model holds its own share, above zero
+# in both columns at 1 GHz. Base shot noise reaches R_n too, because
+# with the input shorted its current still flows through r_b and r_e.
+foreach column {fmin rn} {
+    case lna-study-every-source-$column "every noise source holds a share of $column above zero" -body {
+        set shares [dict get [lindex [lna_study] 2] shares]
+        set wrong {}
+        foreach source [lsort -unique [concat $stelix::noise_sources [dict keys $shares]]] {
+            if {![dict exists $shares $source $column]} {
+                lappend wrong "$source none"
+            } elseif {[dict get $shares $source $column] <= 0} {
+                lappend wrong "$source [dict get $shares $source $column]"
+            }
+        }
+        set wrong
+    } -result {}
+}
+
+case lna-study-keys {the shares are exactly those of the noise sources} -body {
+    set keys [dict keys [dict get [lindex [lna_study] 2] shares]]
+    list [lsort $keys] [llength $keys]
+} -result [list [lsort $stelix::noise_sources] [llength $stelix::noise_sources]]
+
+case lna-study-model-sources {the study's sources are every noise source of the Pi model} -body {
+    info default stelix::hbt_pi_elements sources model
+    expr {[lsort $stelix::noise_sources] eq [lsort $model] ? "ok" : "study $stelix::noise_sources, model $model"}
+} -result ok
+
 case lna-study-missing {the study of a missing sizing file stops} -body {
     stelix::noise_study tests/cases/nothing_here.tcl [tcltest::makeDirectory lna_study_missing]
 } -returnCodes error -match glob -result {*no file*}

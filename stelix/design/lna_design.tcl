@@ -102,8 +102,9 @@ proc stelix::l_match_density {budget start corner folder {yl {0.0 0.0}}} {
 # ==================================================================
 
 proc stelix::cascode_network {op2 count2 op3 count3} {
-    set elements [hbt_scale_elements [hbt_pi_elements $op2 {rbx rbi re rc rsub ib ic} q2 {b2 x 0}] $count2]
-    lappend elements {*}[hbt_scale_elements [hbt_pi_elements $op3 {rbx rbi re rc rsub ib ic} q3 {0 c3 x}] $count3]
+    variable noise_sources
+    set elements [hbt_scale_elements [hbt_pi_elements $op2 $noise_sources q2 {b2 x 0}] $count2]
+    lappend elements {*}[hbt_scale_elements [hbt_pi_elements $op3 $noise_sources q3 {0 c3 x}] $count3]
     return $elements
 }
 

@@ -367,8 +367,8 @@ proc stelix::pi_noisy {name sources} {
 }
 
 # Pi network of one device between b, c and e. sources lists the
-# noise sources kept: rbx rbi re rc ib ic (the second reference's
-# study switches them off in turn).
+# noise sources kept: rbx rbi re rc rsub ib ic (the second
+# reference's study switches them off in turn).
 proc stelix::hbt_pi_elements {op {sources {rbx rbi re rc rsub ib ic}} {prefix q} {nodes {b c e}}} {
     variable charge
     dict with op {}

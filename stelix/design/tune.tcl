@@ -71,6 +71,25 @@ proc stelix::search_cost {state args} {
     return $value
 }
 
+# Runs nelder_mead restarts times, each from the least point of the
+# run before with a fresh simplex. Every run evaluates its start
+# first and keeps only a lower point, so the last run's point is the
+# least of all. Returns that point, its value and the evaluations of
+# every run.
+proc stelix::restarted_search {cost start step evaluations restarts} {
+    if {![string is integer -strict $restarts] || $restarts < 1} {
+        error "stelix: restarted_search needs a whole number of restarts above 0, not $restarts"
+    }
+    set point $start
+    set value {}
+    set count 0
+    for {set run 0} {$run < $restarts} {incr run} {
+        lassign [nelder_mead $cost $point $step $evaluations] point value used
+        incr count $used
+    }
+    return [list $point $value $count]
+}
+
 # ==================================================================
 # Match refinement on the schematic
 # ==================================================================
@@ -209,12 +228,8 @@ proc stelix::lna_tune {writer sizing corner folder} {
     set before [tune_figures $writer $sizing $corner $folder]
     set point [lrepeat [llength $variables] 0.0]
     set step [lrepeat [llength $variables] 0.15]
-    set count 0
-    for {set run 0} {$run < $tune_restarts} {incr run} {
-        lassign [nelder_mead [list stelix::tune_cost $writer $sizing $variables $corner $folder] \
-            $point $step $tune_evaluations] point value used
-        incr count $used
-    }
+    lassign [restarted_search [list stelix::tune_cost $writer $sizing $variables $corner $folder] \
+        $point $step $tune_evaluations $tune_restarts] point value count
     set tuned [tune_apply $sizing $variables $point]
     set after [tune_figures $writer $tuned $corner $folder]
     dict set tuned tuning [dict create before $before after $after factors $point evaluations $count]
