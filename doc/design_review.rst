@@ -26,8 +26,9 @@ and S5 and part of R11. Every other row reads "not built yet" and names the
 test or run that is planned to cover it. Sections 5 and 6 keep the changes
 that the primitives made to the plan and the cases found in them, Section 7
 those of the sizing, Section 8 those of the enable and trim control, Section
-9 those of the schematic benches and Section 10 the cases of the third
-review and of the changed plan.
+9 those of the schematic benches, Section 10 the cases of the third
+review and of the changed plan and Section 11 those of the review of the
+control and the schematic benches.
 
 2 Findings of the first design review
 =====================================
@@ -787,11 +788,12 @@ They are described with their figures in ``doc/lna_control.rst``.
 - **C3** The off current of ``wake.sp`` is the greatest supply current of
   the four disabled register words 000 to 011, read in the transient before
   the enable edge, rather than that of the reset state alone.
-- **C4** The trim and input-level rows of the project are stretch rows in
-  ``signoff/lna.toml``, held at every corner by ``tests/trim.test`` and
-  ``tests/pins.test``. A row that fails for want of a layout must be listed
-  in ``signoff/pending``, and the locked list admits only the rows of the
-  specification there.
+- **C4** The trim and input-level rows of the project were first stretch
+  rows in ``signoff/lna.toml``, held at every corner by the test suite,
+  because the locked list then admitted only the rows of the specification
+  to ``signoff/pending``. The locked list now holds ``lna:spec:trim_*`` and
+  ``lna:spec:input_*``, so the rows gate on the schematic and their layout
+  items are listed.
 
 One fresh reviewer read the control design against the specification
 before it was built, and worked its cases with about 25 short ngspice runs
@@ -1083,3 +1085,51 @@ failing sample draws 6.03 mA (``doc/lna_mc.rst``).
        ``lnabench-stab-s21-top-*`` hold it on two pads. The row's upper
        end still judges the output's loss. The 60 GHz design target is
        held by no test
+
+11 Cases of the review of the control and the schematic benches
+===============================================================
+
+A review of the control, the kick, mismatch and IIP3 benches and the review
+repairs read the benches, the pending list and the lock, and repeated the
+mismatch run with node voltages. Its two cases hold. The mismatch bench now
+prints V_CE of Q1 and Q3 for each sample, and the figures below come from
+``signoff sim signoff/lna.toml mc --schematic --out build/docs/mc40`` of
+2026-12-22, tabled in ``doc/lna_mc.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 28 24
+
+   * - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - **V1** Every failing mismatch sample at tt and 2.25 V is Q1 in
+       saturation. Samples 6, 11, 20, 23 and 39 read V_CE of Q1 of -0.040
+       to -0.018 V at 5.32 to 6.03 mA, while the passing samples read 0.674
+       to 1.172 V at up to 4.96 mA. The supply current spreads with a sigma
+       of about 7 %, so the cliff near 5 mA is about two sigma out, and S21
+       falls to 0.3 to 8.7 dB rather than gradually.
+     - high
+     - The reference and mirrors are to be built from common-centroid
+       devices, with a supply current sigma under 3 %, and the Q1 collector
+       feed is to drop a voltage that does not carry the supply (V2).
+       ``benches/mc.sp`` prints V_CE of Q1 and Q3 for each sample beside its
+       pass line, so that a failing sample names its cause
+     - ``mc-lna-vce-op`` (printed V_CE of Q1 against an operating point of
+       the same sample's deck, within 1 mV) and ``mc-stand-in-vce``. The
+       mend is not built yet (temperature-flat bias, worst-corner
+       refinement and the corners study); mc_yield/schematic is listed in
+       ``signoff/pending`` with this run's cause
+   * - **V2** With a resistor feed, V_CE of Q1 is the supply less the drop,
+       so the 0.5 V supply range uses most of the 0.65 V window between 0.9
+       V (85 C, 2.25 V) and 1.55 V (-40 C, 2.75 V). The drop must then hold
+       1.20 to 1.35 V (+-5.9 %), and three sigma of a 3 % current spread
+       alone is +-9 %.
+     - high
+     - The collector feed of Q1 takes out the supply term, either by a drop
+       that rises with the supply at about 1 V/V or by a regulated feed
+       node, so that V_CE of Q1 keeps the whole window for temperature,
+       process, mismatch and trim
+     - not built yet (corners study of the temperature-flat bias at every
+       trim code, and V_CE of Q1 over 40 samples at 2.25 and 2.75 V)
