@@ -77,6 +77,19 @@ case kpex-garbled-unclosed {a netlist cut off before .ENDS fails} -body {
     stelix::pex::kpex_parse ".SUBCKT cell a b\nCext_1 a b 1f\n"
 } -returnCodes error -match glob -result {*no complete .SUBCKT ... .ENDS}
 
+# .END closes the deck, not the subcircuit
+case kpex-parse-end {a netlist closed by .ENDS and then .END gives its elements} -body {
+    stelix::pex::kpex_parse ".SUBCKT cell a b\nCext_1 a b 1f\nRext_1 a b 2\n.ENDS cell\n.END\n"
+} -result {{C Cext_1 a b 1e-15} {R Rext_1 a b 2.0}}
+
+case kpex-garbled-end-only {a netlist with .END and no .ENDS fails} -body {
+    stelix::pex::kpex_parse ".SUBCKT cell a b\nCext_1 a b 1f\n.END\n"
+} -returnCodes error -match glob -result {*no complete .SUBCKT ... .ENDS}
+
+case kpex-garbled-after-end {an element after .ENDS and .END fails on its own line} -body {
+    stelix::pex::kpex_parse ".SUBCKT cell a b\nCext_1 a b 1f\n.ENDS cell\n.END\nCext_2 a b 1f\n"
+} -returnCodes error -match glob -result {*line 5*element outside the subcircuit}
+
 case kpex-missing-file {a netlist that is not there fails} -body {
     stelix::pex::kpex_read [file join $kpex_folder none.spice]
 } -returnCodes error -match glob -result {no kpex netlist at *none.spice}

@@ -5,7 +5,8 @@
 # Run inside Magic from the project root, with STELIX_PROBE set to the
 # output folder. One file CELL.probe is written per npn_pair and
 # hbt_mirror entry of cells/primitives.tcl, and CELL.sides per
-# guard_ring entry, each with CELL.grown.
+# guard_ring entry, each with CELL.grown. Each npn_pair also gets
+# CELL.gds.
 
 source tests/probe_setup.tcl
 
@@ -57,6 +58,9 @@ if {[catch {
             npn_pair {
                 lassign $entry - device nx le rows
                 set cell [stelix::npn_pair $device $nx $le $rows]
+                load $cell -silent
+                select top cell
+                gds write [file join $out $cell.gds]
                 probe_devices $cell [stelix::kit_cell $device $nx $le] $out
             }
             hbt_mirror {

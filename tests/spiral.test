@@ -91,6 +91,11 @@ case pex-deck-good "a deck spiral line becomes an inductor2 instance" -body {
     lindex [stelix::pex::device_lines [lindex [dict get $netlist devices] 0] 1] 0
 } -result {XL1 LA LB sub inductor2 w=5u s=2.1u d=60u nr_r=2 cpar=0}
 
+case pex-deck-continued "a port list and a spiral line continued on + lines read whole" -body {
+    set netlist [stelix::pex::parse_deck [deck_case deck_spiral_continued.cir] stx_case]
+    list [dict get $netlist ports] [lindex [stelix::pex::device_lines [lindex [dict get $netlist devices] 0] 1] 0]
+} -result {{sub LB LA} {XL1 LA LB sub inductor2 w=5u s=2.1u d=60u nr_r=2 cpar=0}}
+
 case pex-deck-metres "sizes written in metres read as um" -body {
     set netlist [stelix::pex::parse_deck [deck_case deck_spiral_metres.cir] stx_case]
     stelix::pex::spiral_size [lindex [dict get $netlist devices] 0]
@@ -98,7 +103,9 @@ case pex-deck-metres "sizes written in metres read as um" -body {
 
 foreach {name file pattern} {
     garbled-size    deck_spiral_garbled_size.cir   {*garbled w*}
-    garbled-line    deck_spiral_garbled_line.cir   {*garbled*}
+    garbled-line    deck_spiral_garbled_line.cir   {*line 4 is garbled*}
+    no-nodes        deck_spiral_no_nodes.cir       {*line 5 is garbled*}
+    continued-garbled deck_spiral_continued_garbled.cir {*line 5 is garbled*}
     two-nodes       deck_spiral_two_nodes.cir      {*2 nodes*}
     no-turns        deck_spiral_no_turns.cir       {*has no nr_r*}
     unclosed        deck_spiral_unclosed.cir       {*no complete .SUBCKT*}

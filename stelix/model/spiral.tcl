@@ -543,7 +543,6 @@ proc stelix::spiral_segments {w s d turns} {
 #   c_substrate    F    per port
 #   r_substrate    ohm  per port
 #   outer_diameter um   flat to flat
-#   length         um   centre-line metal path, port to port
 
 proc stelix::spiral_model {w s d turns {temp_c 27}} {
     spiral_model_check $w $s $d $turns
@@ -565,8 +564,6 @@ proc stelix::spiral_model {w s d turns {temp_c 27}} {
     }
     dict set model greenhouse [greenhouse [spiral_segments $w $s $d $turns]]
     dict set model outer_diameter [expr {[dict get $values outer_diameter] * 1e6}]
-    set length [expr {[dict get $values ring_length] + [dict get $values lead_count_tm2] * [dict get $values lead_length] + [dict get $values length_tm1]}]
-    dict set model length [expr {$length * 1e6}]
     return $model
 }
 
