@@ -47,12 +47,10 @@ proc stelix::pex::parse_deck {text top} {
     set ports {}
     set devices {}
     set inside 0
-    set number 0
-    regsub -all {\n\+\s*} $text { } text
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
+
+    # statements with their continuations joined, each numbered by the
+    # file line it starts on
+    foreach {number line} [kpex_statements $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string toupper [lindex $words 0]]
         if {$first eq ".SUBCKT"} {
