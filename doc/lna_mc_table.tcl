@@ -158,7 +158,7 @@ proc verdict {samples missing least folder} {
 }
 
 # ==================================================================
-# Table
+# Tables
 # ==================================================================
 
 # mean, sigma, least and greatest to three decimals; a statistic of
@@ -171,11 +171,8 @@ proc statistics {values} {
         [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]] {format %.3f $value}]
 }
 
-# the failing samples with their figures, and the V_CE of Q1 that
-# puts Q1 in saturation
-proc failed_list {folder count} {
-    lassign [read_samples $folder $count] samples
-    set missing [check_samples $samples [pass_limits benches/mc.sp]]
+# list of the failing samples with their figures and V_CE
+proc failed_list {folder samples missing} {
     set failing {}
     foreach sample [lsort -integer [dict keys $samples]] {
         if {$sample ni $missing && [dict get $samples $sample pass] == 0} {
@@ -200,7 +197,8 @@ proc failed_list {folder count} {
     return [join $lines \n]
 }
 
-proc table {folder count} {
+# the table of figures and the list of failing samples
+proc tables {folder count} {
     set limits [pass_limits benches/mc.sp]
     set least [yield_limit signoff/lna.limits.toml]
     lassign [read_samples $folder $count] samples first_seed last_seed
@@ -255,7 +253,7 @@ proc table {folder count} {
     }
     lappend lines "   * - yield" "     - >= $least" "     - [format %.4f $yield]" "     - " "     - " "     - " \
         "     - [expr {$count - $passed}] ($verdict)"
-    return [join $lines \n]
+    return [list [join $lines \n] [failed_list $folder $samples $missing]]
 }
 
 # ==================================================================
@@ -270,8 +268,7 @@ if {$document eq ""} {
     set document doc/lna_mc.rst
 }
 cd $root
-set text [table $folder $count]
-set failed [failed_list $folder $count]
+lassign [tables $folder $count] text failed
 
 # the text with the block between ".. mc KEY begin" and ".. mc KEY
 # end" replaced
