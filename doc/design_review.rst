@@ -103,9 +103,9 @@ Its findings are listed below.
      - medium
      - V_B3 comes from the V_BE stack with an rppd segment, so it tracks
        V_BE3. This is the fix of R4.
-     - built in ``stelix/design/bias.tcl``. ``lna-vce-max-*`` holds
-       vce_max_v at 2.5 V and ``lna-vce-cascode-*`` holds V_CE of Q2 and Q3
-       at 2.25 V at the three corners. The crossings and 2.75 V at every
+     - built in ``stelix/design/bias.tcl``. signoff holds vce_max_v at 2.5
+       V through its schematic item, and ``lna-vce-cascode-*`` holds V_CE
+       of Q2 and Q3 at 2.25 V at the three corners. The crossings and 2.75 V at every
        corner are not run here (Section 7, L1)
    * - **R6** The supply current leaves the 6 mA row at the fast and hot
        crossing. A PTAT reference with rppd at bcs scales the current by 1.31
@@ -132,9 +132,9 @@ Its findings are listed below.
        has 22.0 % more resistance at 85 C (tests ``model-temperature-tcl``
        and ``model-temperature-ngspice``), and the spiral cells hold their Q
        rows at slow_hot in ``signoff run signoff/primitives.toml``. sp.sp at
-       slow_hot on the LNA schematic is built: ``lna-gain-slow-hot-2.5`` and
-       ``lna-gain-slow-hot-2.25`` run sp.sp at slow_hot, with the spirals at
-       85 C, at both supplies
+       slow_hot on the LNA schematic is built, and signoff holds s21_db and
+       s21_low_supply_db there through their schematic items, with the
+       spirals at 85 C
    * - **R8** Extracted spirals cannot be simulated. The kit LVS deck writes
        each spiral as an unprefixed three-node ``inductor`` line that ngspice
        rejects. It forms the device only from the full set of recognition
@@ -297,7 +297,8 @@ built. The cases are listed below.
        ``wake-pins-off-*`` holds the off current with each pin low, open, at
        1.2 V and at 2.5 V, ``wake-raw-trim-pins`` shows that the off row
        catches 2.5 V gates on the pins, ``control-*`` run the register under
-       Icarus and ``pins-lna`` holds the input levels. LVS of ``lna`` waits
+       Icarus and the rows input_low_v and input_high_v hold the input
+       levels. LVS of ``lna`` waits
        for its layout
 
 4 V_CE over temperature with a PTAT reference
@@ -570,8 +571,8 @@ LNA's sizing and bias, which are not built yet.
        the segments and tap places and pass every code through one equal
        switch, so that its resistance is a common offset.
      - built. ``trim.sp`` gives steps of 5.30 to 6.56 % of the code 1
-       supply current at the three corners, and ``trim-lna-*`` hold the
-       project's trim rows, 4 to 8 % a step (Section 8)
+       supply current at the three corners, and the project's trim rows,
+       judged by signoff, hold 4 to 8 % a step (Section 8)
    * - **F6** A ratio row held to a tenth of the mismatch would fail on
        routing alone: a TopMetal2 crossing of 2 x 12 um on b adds about
        1.4 fF (0.23 % of 600 fF), against a 40-seed ratio sigma of 0.072 %.
@@ -842,7 +843,7 @@ the reviewer's runs unless the row names another.
      - None here. The reference is today's PTAT core, whose steps are 5.3 to
        6.6 % of the code 1 current. The temperature-flat reference must trim
        a scale that both parts share, and the trim rows hold whatever it is
-     - ``trim-lna-*``; the crossings study
+     - the project's trim rows; the crossings study
    * - **E4** A wake measure by ``meas ... cross=last`` errors on a dead
        reference, which voids the run and with it the off current. The
        enabled current read as ``$&idd_on`` is gone once the next analysis
@@ -869,7 +870,7 @@ the reviewer's runs unless the row names another.
        and 2.75 V by ``pins.sp`` and stated in the datasheet, held to 0.3 and
        0.9 V against rail-to-rail 1.2 V logic. The pins are static, so no
        hysteresis is added
-     - ``pins-lna``, ``pins-rows-*``
+     - rows input_low_v and input_high_v, ``pins-rows-*``
    * - **E7** A transient that started enabled would pass wake_ns at once.
        This is reasoning.
      - low

@@ -112,27 +112,9 @@ case lna-stab-fast-cold {mu at fast_cold stays at or above 1, with its frequency
     expr {$mu >= 1.0 && $frequency >= 0.1 && $frequency <= 120.3}
 } -result 1
 
-# Gain at slow_hot, spirals at 85 C, at both supplies. f_T and the
-# g_m of Q2 fall and the spiral resistance rises there.
-foreach {vdd least} {2.5 18 2.25 15} {
-    case lna-gain-slow-hot-$vdd "S21 at slow_hot and $vdd V holds $least dB" -body {
-        set runs [lna_sim sp slow_hot vdd=2.5,2.25]
-        set s21 [lna_figure $runs slow_hot_vdd_$vdd s21_min_db]
-        puts "    s21_min_db $s21 at slow_hot, $vdd V"
-        expr {$s21 >= $least}
-    } -result 1
-}
-
-# V_CE of every HBT at 2.5 V, and the cascode headroom at 2.25 V that
-# the V_BE stack of the cascode base must keep at every corner
+# Cascode headroom at 2.25 V that the V_BE stack of the cascode base
+# must keep at every corner
 foreach corner {tt slow_hot fast_cold} {
-    case lna-vce-max-$corner "every HBT keeps V_CE at or under 1.6 V at $corner, 2.5 V" -body {
-        set runs [lna_sim sp $corner vdd=2.5,2.25]
-        set vce [lna_figure $runs ${corner}_vdd_2.5 vce_max_v]
-        puts "    vce_max_v $vce at $corner, 2.5 V"
-        expr {$vce <= 1.6}
-    } -result 1
-
     case lna-vce-cascode-$corner "Q2 and Q3 keep 0.7 V each at $corner, 2.25 V" -body {
         set runs [lna_sim sp $corner vdd=2.5,2.25]
         set q2 [lna_figure $runs ${corner}_vdd_2.25 vce_q2_v]
