@@ -8,9 +8,14 @@ set magicrc [stelix::kit_path magic ihp-sg13g2.magicrc]
 set probe_log [file join $probe_folder magic.log]
 catch {exec magic -dnull -noconsole -rcfile $magicrc tests/probe_pair.tcl > $probe_log 2>@1} probe_error
 
+set pair_shapes [dict create]
+
 # Metal1 box and the Metal4 boxes, left to right, of a pair GDS that
-# the probe wrote, in um
+# the probe wrote, in um; KLayout reads each GDS once
 proc pair_gds {folder cell} {
+    if {[dict exists $::pair_shapes $cell]} {
+        return [dict get $::pair_shapes $cell]
+    }
     set gds [file join $folder $cell.gds]
     if {![file exists $gds]} {
         error "no GDS written for $cell"
@@ -26,6 +31,7 @@ proc pair_gds {folder cell} {
     if {[dict get $shapes metal1] eq "none"} {
         error "pair_gds.py printed no Metal1 box: $report"
     }
+    dict set ::pair_shapes $cell $shapes
     return $shapes
 }
 
