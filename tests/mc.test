@@ -411,6 +411,48 @@ case mc-lna-vce-op {the printed V_CE of Q1 of a sample is that of an operating p
     list [near $printed $own 1e-3] [expr {abs($printed - $other) > 1e-3}]
 } -result {ok 1}
 
+# Supply current and V_CE of Q1 of a sample at the end of a 2 us
+# transient of its own deck, run again with the deck's seed, in which
+# vdd and en ramp up from 0 V in 10 ns. The transient starts from the
+# operating point at zero supply, so nothing steers the state it ends
+# in. Gear integration, because with the trapezoidal rule the supply
+# current of sample 6 still reads 0.16 % low after 2 us.
+proc mc_sample_settled {folder corner sample} {
+    set run $folder/spec/mc/${corner}_vdd_2.25_sample_$sample
+    set deck [stelix::read_text $run/run.sp]
+    set cut [string first "\n.control" $deck]
+    if {$cut < 0 || ![regexp -line {^\.option seed=} $deck]} {
+        error "mc: $run/run.sp holds no control block or no seed"
+    }
+    set circuit [string range $deck 0 $cut]
+    foreach source {Vsupply Ven} {
+        if {![regsub -line "^($source\\s+\\S+\\s+\\S+\\s+)dc \\{vdd\\}\\s*$" $circuit "\\1pwl(0 0 10n {vdd})" circuit]} {
+            error "mc: $run/run.sp has no $source at dc {vdd}"
+        }
+    }
+    set check [tcltest::makeDirectory mc_settled_${corner}_$sample]
+    file copy -force $run/cells.spice $check/cells.spice
+    set lines [list $circuit .control "set num_threads = 1" "option method = gear" "tran 1n 2u" {let last = length(time) - 1} \
+        {let collector = v(xdut.c1)[last] - v(xdut.e1)[last]} {let supply = -i(vsupply)[last] * 1e3} \
+        {echo "vce_q1_v = $&collector"} {echo "idd_ma = $&supply"} .endc .end]
+    set figures [stelix::bench_figures [stelix::spice_run $check settled [join $lines \n]]]
+    return [list [dict get $figures vce_q1_v] [dict get $figures idd_ma]]
+}
+
+# Sample 6 at tt and 2.25 V is one whose plain operating point has Q1
+# saturated at about 6 mA, a state that the circuit leaves within
+# picoseconds. The bench must read the state that the sample holds.
+case mc-lna-held-sample-6 {sample 6 at tt and 2.25 V is read at the state that a ramped supply settles to} -body {
+    lassign [mc_signoff_once six mc -corner tt -samples 6] failed output logs out
+    set run mc/tt_vdd_2.25_sample_6
+    set vce [run_figure $logs $run vce_q1_v]
+    set current [run_figure $logs $run idd_ma]
+    lassign [mc_sample_settled $out tt 6] settled_vce settled_current
+    puts "    sample 6: bench V_CE of Q1 $vce V at $current mA, ramped supply $settled_vce V at $settled_current mA"
+    list [expr {$vce > 0.5}] [run_figure $logs $run pass] [near $vce $settled_vce 1e-3] \
+        [near $current $settled_current [expr {1e-3 * $settled_current}]]
+} -result {1 1 ok ok}
+
 # ==================================================================
 # Mismatch of the kit devices
 # ==================================================================
