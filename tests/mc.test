@@ -7,27 +7,34 @@ package require csv
 
 set mc_runs [dict create]
 
-# Runs the pass lines of mc.sp on band vectors in dB and a supply
-# current in mA. A value nan or inf puts that number at its point, and
-# absent leaves the vector out. Returns whether ngspice reported an
-# error, and the figures printed.
-proc mc_pass {label s21 s11 nf idd} {
-    set lines [list "* pass lines of mc.sp, $label" "Rload 1 0 1" .control "set num_threads = 1" op \
+# Runs the lines of mc.sp between "* MARKER begin" and "* MARKER end"
+# on vectors of its own, a dict from name to values, followed by the
+# lines in after. A value nan or inf puts that number at its point,
+# and absent leaves the vector out. Returns whether ngspice reported
+# an error, and the figures printed.
+proc mc_lines {marker label vectors {after {}}} {
+    set lines [list "* $marker lines of mc.sp, $label" "Rload 1 0 1" .control "set num_threads = 1" op \
         "let mc_inf = 1e308 * 10" "let mc_nan = mc_inf - mc_inf"]
-    foreach {name values} [list mc_s21_db $s21 mc_s11_db $s11 mc_nf_db $nf mc_idd_ma $idd] {
+    dict for {name values} $vectors {
         if {$values eq "absent"} continue
         lappend lines "compose $name values [lmap value $values {format (%s) [expr {$value in {nan inf} ? 0 : $value}]}]"
         foreach index [lsearch -all -regexp $values {^(nan|inf)$}] {
             lappend lines "let $name\[$index\] = mc_[lindex $values $index]"
         }
     }
-    lappend lines [bench_lines benches/mc.sp pass] .endc .end
-    set folder [tcltest::makeDirectory mc_pass_$label]
-    set failed [catch {stelix::spice_run $folder pass [join $lines \n]} output]
+    lappend lines [bench_lines benches/mc.sp $marker] {*}$after .endc .end
+    set folder [tcltest::makeDirectory mc_${marker}_$label]
+    set failed [catch {stelix::spice_run $folder $marker [join $lines \n]} output]
     if {$failed} {
-        set output [stelix::read_text [file join $folder pass.log]]
+        set output [stelix::read_text [file join $folder $marker.log]]
     }
     return [list $failed [stelix::bench_figures $output]]
+}
+
+# The pass lines on band vectors in dB, a supply current in mA and
+# the held flag of the operating point
+proc mc_pass {label s21 s11 nf idd {held 1}} {
+    mc_lines pass $label [dict create mc_s21_db $s21 mc_s11_db $s11 mc_nf_db $nf mc_idd_ma $idd mc_held $held]
 }
 
 # the five figures of mc_pass to three decimals, or "none" for each
@@ -168,6 +175,91 @@ foreach {name s21 s11 nf idd result} {
     } -result $result
 }
 
+# An operating point that is not the held state prints no figure and
+# no pass, whatever the band gives
+foreach {name held result} {
+    not-held    0      {0 {}}
+    held-nan    nan    {0 {}}
+    held-absent absent {1 {}}
+} {
+    case mc-pass-$name "pass lines print nothing, $name" -body {
+        lassign [mc_pass $name $mc_s21 $mc_s11 $mc_nf 5 $held] failed figures
+        list $failed [dict keys $figures]
+    } -result $result
+}
+
+# ==================================================================
+# Held-state lines on vectors of known worst
+# ==================================================================
+
+# The held lines on node voltages at the end of the transient and at
+# the operating point, and on each node's greatest move over the last
+# 200 ns, all in V. Returns the offset and drift in mV to three
+# decimals and held_ok, or "none" for each that was not printed.
+proc mc_held_figures {label end op move} {
+    lassign [mc_lines held $label [dict create held_end $end held_op $op held_move $move] \
+        {{echo "held_ok = $&held_ok"}}] failed figures
+    if {$failed} {
+        error "mc: ngspice reported an error on the held lines, $label"
+    }
+    return [lmap name {held_offset_mv held_drift_mv held_ok} {
+        if {![dict exists $figures $name]} {
+            string cat none
+        } else {
+            format %.3f [dict get $figures $name]
+        }
+    }]
+}
+
+# three nodes, settled and close to the operating point
+set mc_end  {0.8 0.6 1.2}
+set mc_op   {0.8002 0.6003 1.1999}
+set mc_move {1e-6 2e-6 0}
+
+case mc-held-good {offset and drift of a held state, and held} -body {
+    mc_held_figures good $mc_end $mc_op $mc_move
+} -result {0.300 0.002 1.000}
+
+# Just past each limit of 1 mV, with the worst node first and then
+# last, above and below, the other nodes unequal; and just inside.
+foreach {name op move result} {
+    offset-past-first {0.801001 0.6003 1.1999}    -  {1.001 0.002 0.000}
+    offset-past-last  {0.8002 0.6003 1.201001}    -  {1.001 0.002 0.000}
+    offset-past-below {0.8002 0.598999 1.1999}    -  {1.001 0.002 0.000}
+    offset-inside     {0.8002 0.6003 1.200999}    -  {0.999 0.002 1.000}
+    drift-past-first  - {0.001001 2e-6 1e-6}         {0.300 1.001 0.000}
+    drift-past-last   - {1e-6 2e-6 0.001001}         {0.300 1.001 0.000}
+    drift-inside      - {1e-6 0.000999 2e-6}         {0.300 0.999 1.000}
+} {
+    if {$op eq "-"} {
+        set op $mc_op
+    }
+    if {$move eq "-"} {
+        set move $mc_move
+    }
+    case mc-held-$name "held lines, $name" -body [list mc_held_figures $name $mc_end $op $move] -result $result
+}
+
+# Missing and garbled input: no figure and not held
+foreach {name end op move result} {
+    nan-end     {0.8 nan 1.2}  -              -            {none none 0.000}
+    nan-op      -              {0.8002 0.6003 nan} -       {none none 0.000}
+    inf-move    -              -              {inf 2e-6 0} {none none 0.000}
+    short-op    -              {0.8002 0.6003} -           {none none 0.000}
+    short-move  -              -              {1e-6 2e-6}  {none none 0.000}
+} {
+    foreach vector {end op move} {
+        if {[set $vector] eq "-"} {
+            set $vector [set mc_$vector]
+        }
+    }
+    case mc-held-$name "held lines print no figure, $name" -body [list mc_held_figures $name $end $op $move] -result $result
+}
+
+case mc-held-absent {an absent vector is an ngspice error, which voids a run} -body {
+    lindex [mc_lines held absent [dict create held_end $mc_end held_op absent held_move $mc_move]] 0
+} -result 1
+
 # ==================================================================
 # The bench on a stand-in of known figures
 # ==================================================================
@@ -187,6 +279,21 @@ case mc-stand-in-vce {V_CE of Q1 and Q3 on the stand-in are 0.9 and 1.1 V} -body
     lassign [mc_signoff_once hand mc -corner tt -samples 0 -netlist tests/cases/mc_amplifier.spice] failed output logs
     list [near [run_figure $logs mc/tt vce_q1_v] 0.9 1e-6] [near [run_figure $logs mc/tt vce_q3_v] 1.1 1e-6]
 } -result {ok ok}
+
+# A node whose transient ends 0.1 V from its dc value is one that the
+# operating point cannot reach, and a node still moving 2 mV over the
+# last 200 ns has not settled; either leaves the sample without a pass.
+foreach {name source offset drift} {
+    not-held {dc 0 pwl(0 0 500n 0 600n 0.1)}          100.000 0.000
+    drifting {dc 0 pwl(0 0 850n 0.002 1u 0)}          0.000   2.000
+} {
+    case mc-stand-in-$name "the stand-in with f1 $name prints no pass" -body {
+        set netlist [mc_stand_in $name [list "Rheld_f1         f1       vss    1k" "Vheld_f1 f1 vss $source"]]
+        lassign [mc_signoff_once $name mc -corner tt -samples 0 -netlist $netlist] failed output logs
+        list [format %.3f [run_figure $logs mc/tt held_offset_mv]] [format %.3f [run_figure $logs mc/tt held_drift_mv]] \
+            [run_figure $logs mc/tt pass]
+    } -result [list $offset $drift none]
+}
 
 case mc-one-instance {the bench and the drive it includes hold one LNA and set no seed} -body {
     set circuit [regsub {(?s)\n\.control\n.*} [stelix::read_text benches/mc.sp] {}]
@@ -383,9 +490,10 @@ case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the
         [expr {$verdict eq ($value >= 0.95 ? "met" : "missed")}]
 } -result {{mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3} 3 ok 1}
 
-# V_CE of Q1 that mc.sp prints for a sample against an operating point
-# of the same sample's deck, run again in a folder of its own with
-# the deck's seed, so that every device draws the same mismatch
+# V_CE of Q1 that mc.sp prints for a sample against a plain operating
+# point of the same sample's deck without its nodesets, run again in
+# a folder of its own with the deck's seed, so that every device draws
+# the same mismatch
 proc mc_sample_op {folder sample} {
     set run $folder/spec/mc/tt_vdd_2.25_sample_$sample
     set deck [stelix::read_text $run/run.sp]
@@ -393,9 +501,12 @@ proc mc_sample_op {folder sample} {
     if {$cut < 0 || ![regexp -line {^\.option seed=} $deck]} {
         error "mc: $run/run.sp holds no control block or no seed"
     }
+    if {![regsub {\n\.nodeset [^\n]*(\n\+[^\n]*)*} [string range $deck 0 $cut] {} circuit]} {
+        error "mc: $run/run.sp holds no nodeset"
+    }
     set check [tcltest::makeDirectory mc_op_$sample]
     file copy -force $run/cells.spice $check/cells.spice
-    set lines [list [string range $deck 0 $cut] .control "set num_threads = 1" op \
+    set lines [list $circuit .control "set num_threads = 1" op \
         {let collector = v(xdut.c1)} {let emitter = v(xdut.e1)} {echo "collector = $&collector"} \
         {echo "emitter = $&emitter"} .endc .end]
     set figures [stelix::bench_figures [stelix::spice_run $check op [join $lines \n]]]

@@ -14,7 +14,9 @@
 * samples differ.
 *
 * The nodes that mc.sp reads for V_CE are held by sources that draw
-* nothing from vdd: V_CE of Q1 is 0.9 V and of Q3 1.1 V.
+* nothing from vdd: V_CE of Q1 is 0.9 V and of Q3 1.1 V. The other
+* nodes that mc.sp steers to the end of its power-up transient are
+* tied to vss, so each reads 0 V there and at the operating point.
 
 .subckt lna in out vdd vss en trim1 trim0
 .model r_290k r tnom=0
@@ -31,4 +33,25 @@ Vc1      c1     vss    1.0
 Ve1      e1     vss    0.1
 Vc2      c2     vss    0.6
 Vc3      c3     vss    1.7
+Rheld_b1         b1       vss    1k
+Rheld_f1         f1       vss    1k
+Rheld_b2         b2       vss    1k
+Rheld_b3         b3       vss    1k
+Rheld_bias_pg    bias_pg  vss    1k
+Rheld_bias_cb    bias_cb  vss    1k
+Rheld_bias_nb    bias_nb  vss    1k
+Rheld_bias_ne    bias_ne  vss    1k
+Rheld_bias_st    bias_st  vss    1k
+Rheld_bias_g1    bias_g1  vss    1k
+Rheld_bias_e1    bias_e1  vss    1k
+Rheld_bias_c1    bias_c1  vss    1k
+Rheld_bias_r1    bias_r1  vss    1k
+Rheld_bias_f1    bias_f1  vss    1k
+Rheld_bias_g2    bias_g2  vss    1k
+Rheld_bias_e2    bias_e2  vss    1k
+Rheld_bias_c2    bias_c2  vss    1k
+Rheld_bias_r2    bias_r2  vss    1k
+Rheld_bias_f2    bias_f2  vss    1k
+Rheld_bias_x1    bias_x1  vss    1k
+Rheld_bias_x2    bias_x2  vss    1k
 .ends
