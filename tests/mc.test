@@ -86,17 +86,23 @@ proc mc_signoff_once {label benches args} {
     return [dict get $::mc_runs $label]
 }
 
-# the value of mc_yield that signoff wrote in full to spec/values.csv
-# of a run folder, or "none"
-proc mc_yield {out} {
+# the value of mc_yield at a corner that signoff wrote in full to
+# spec/values.csv of a run folder, or "none"
+proc mc_yield {out corner} {
     set value none
     foreach line [split [stelix::read_text $out/spec/values.csv] \n] {
         set fields [csv::split $line]
-        if {[lindex $fields 0] eq "mc_yield"} {
+        if {[lindex $fields 0] eq "mc_yield" && [lindex [lindex $fields 1] 0] eq $corner} {
             set value [lindex $fields 2]
         }
     }
     return $value
+}
+
+# the stand-in with half its supply draw from the npn13G2, 4.0 to
+# 4.5 mA at slow_hot, inside every limit at the three corners
+proc mc_met {} {
+    mc_signoff_once met mc -samples 4 -netlist [mc_stand_in met {"Vsense 4" "Vsense 2"}]
 }
 
 # The stand-in of tests/cases with some lines replaced, as a netlist
@@ -309,26 +315,33 @@ case mc-one-instance {the bench and the drive it includes hold one LNA and set n
 # Row mc_yield through signoff, on stand-ins
 # ==================================================================
 
-# A row with samples and no corners of its own runs at the typical
-# corner only, here 4 samples at tt and 2.25 V with every sample inside.
-case mc-row-met {a stand-in inside every limit meets the row, at tt only} -body {
-    lassign [mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice] failed output logs out
-    list $failed [row_verdict $output mc_yield] [mc_yield $out] [dict keys $logs]
-} -result {0 met 1.0 {mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3 mc/tt_vdd_2.25_sample_4}}
+# The row names the three corners, here 4 samples at each and 2.25 V
+# with every sample inside.
+case mc-row-met {a stand-in inside every limit meets the row at tt, slow_hot and fast_cold} -body {
+    lassign [mc_met] failed output logs out
+    set runs {}
+    foreach corner {tt slow_hot fast_cold} {
+        foreach sample {1 2 3 4} {
+            lappend runs mc/${corner}_vdd_2.25_sample_$sample
+        }
+    }
+    list $failed [row_verdict $output mc_yield] [lmap corner {tt slow_hot fast_cold} {mc_yield $out $corner}] \
+        [expr {[lsort [dict keys $logs]] eq [lsort $runs]}]
+} -result {0 met {1.0 1.0 1.0} 1}
 
 # Gamp of 0.16 S gives S21 = 4.8 (13.6 dB) in every sample
 case mc-row-s21-past {a stand-in under 15 dB of S21 misses the row with a yield of 0} -body {
     set netlist [mc_stand_in s21_low {"in vss 0.333333333333" "in vss 0.16"}]
     lassign [mc_signoff_once s21_low mc -samples 4 -netlist $netlist] failed output logs out
-    list $failed [row_verdict $output mc_yield] [mc_yield $out]
-} -result {1 missed 0.0}
+    list $failed [row_verdict $output mc_yield] [lmap corner {tt slow_hot fast_cold} {mc_yield $out $corner}]
+} -result {1 missed {0.0 0.0 0.0}}
 
-# A supply current of about 6 mA, so that the npn13G2's area draw
-# decides each sample. The yield must be the mean of the samples'
+# A supply current of about 6 mA at tt, so that the npn13G2's area
+# draw decides each sample. The yield must be the mean of the samples'
 # passes, and each pass must follow its current.
 case mc-row-split {a stand-in near 6 mA: the yield is the share of passing samples} -body {
     set netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]
-    lassign [mc_signoff_once split mc -samples 8 -netlist $netlist] failed output logs out
+    lassign [mc_signoff_once split mc -corner tt -samples 8 -netlist $netlist] failed output logs out
     set passes {}
     set faults {}
     dict for {run log} $logs {
@@ -340,7 +353,7 @@ case mc-row-split {a stand-in near 6 mA: the yield is the share of passing sampl
         }
     }
     set verdict [row_verdict $output mc_yield]
-    set value [mc_yield $out]
+    set value [mc_yield $out tt]
     puts "    stand-in near 6 mA: passes $passes, row $verdict at $value"
     list [llength $passes] [expr {0 < $value && $value < 1}] [near $value [math::statistics::mean $passes] 1e-12] $verdict $faults
 } -result {8 1 ok missed {}}
@@ -349,19 +362,21 @@ case mc-row-split {a stand-in near 6 mA: the yield is the share of passing sampl
 # figure of the LNA, so no sample prints a pass.
 case mc-row-no-current {a stand-in that draws no supply current leaves the row not measured} -body {
     set netlist [mc_stand_in no_current {"Rsupply  vdd    vss    1k" "" "Vsense 4" "Vsense 0"}]
-    lassign [mc_signoff_once no_current mc -samples 2 -netlist $netlist] failed output logs out
-    list $failed [row_verdict $output mc_yield] [mc_yield $out] [run_figure $logs mc/tt_vdd_2.25_sample_1 pass]
+    lassign [mc_signoff_once no_current mc -corner tt -samples 2 -netlist $netlist] failed output logs out
+    list $failed [row_verdict $output mc_yield] [mc_yield $out tt] [run_figure $logs mc/tt_vdd_2.25_sample_1 pass]
 } -result {1 {not measured} none none}
 
 # ==================================================================
 # Table generator on the stand-in runs
 # ==================================================================
 
-# doc/lna_mc_table.tcl on a run folder, writing into a copy of the
-# two table blocks. Returns what it printed, or its error.
-proc mc_table {folder samples} {
-    set document [tcltest::makeFile ".. mc $samples begin\n\n.. mc $samples end\n\n.. mc $samples failed begin\n\n.. mc $samples failed end\n" mc_table_$samples.rst]
-    return [exec tclsh doc/lna_mc_table.tcl $folder $samples [file join build tests [file tail $document]] 2>@1]
+# doc/lna_mc_table.tcl on a run folder at a corner, writing into a
+# copy of the two table blocks. Returns what it printed, or its error.
+proc mc_table {folder corner samples} {
+    set key "$corner $samples"
+    set document [tcltest::makeFile ".. mc $key begin\n\n.. mc $key end\n\n.. mc $key failed begin\n\n.. mc $key failed end\n" \
+        mc_table_${corner}_$samples.rst]
+    return [exec tclsh doc/lna_mc_table.tcl $folder $corner $samples [file join build tests [file tail $document]] 2>@1]
 }
 
 # rows of the table as lists of cells
@@ -378,15 +393,15 @@ proc mc_table_rows {text} {
 }
 
 case mc-table-split {the table counts the stand-in's supply current failures and its yield} -body {
-    mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]
-    lmap row [lrange [mc_table_rows [mc_table build/tests/mc_split 8]] 1 end] {list [lindex $row 0] [lindex $row end]}
+    mc_signoff_once split mc -corner tt -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]
+    lmap row [lrange [mc_table_rows [mc_table build/tests/mc_split tt 8]] 1 end] {list [lindex $row 0] [lindex $row end]}
 } -result {{{S21 least in the band (dB)} 0} {{NF greatest in the band (dB)} 0} {{S11 greatest in the band (dB)} 0} {{supply current (mA)} 3} {{V_CE of Q1 (V)} {}} {{V_CE of Q3 (V)} {}} {yield {3 (missed)}}}
 
 # the failing samples' block of the table's document, as rows of cells
-proc mc_table_failed {samples} {
-    set text [stelix::read_text build/tests/mc_table_$samples.rst]
-    if {![regexp ".. mc $samples failed begin\n(.*)\n.. mc $samples failed end" $text - block]} {
-        error "mc: no failed block in mc_table_$samples.rst"
+proc mc_table_failed {corner samples} {
+    set text [stelix::read_text build/tests/mc_table_${corner}_$samples.rst]
+    if {![regexp ".. mc $corner $samples failed begin\n(.*)\n.. mc $corner $samples failed end" $text - block]} {
+        error "mc: no failed block in mc_table_${corner}_$samples.rst"
     }
     return [mc_table_rows $block]
 }
@@ -394,8 +409,8 @@ proc mc_table_failed {samples} {
 # Each failing sample of the split run is one that drew more than
 # 6 mA, with the stand-in's V_CE of 0.9 and 1.1 V.
 case mc-table-failed {the failing samples' list holds exactly the samples over 6 mA, with their V_CE} -body {
-    lassign [mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
-    mc_table build/tests/mc_split 8
+    lassign [mc_signoff_once split mc -corner tt -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
+    mc_table build/tests/mc_split tt 8
     set expected {}
     dict for {run log} $logs {
         if {[run_figure $logs $run idd_ma] > 6} {
@@ -403,12 +418,12 @@ case mc-table-failed {the failing samples' list holds exactly the samples over 6
             lappend expected [list $sample 0.900 1.100]
         }
     }
-    set found [lmap row [lrange [mc_table_failed 8] 1 end] {list [lindex $row 0] [lindex $row 5] [lindex $row 6]}]
+    set found [lmap row [lrange [mc_table_failed tt 8] 1 end] {list [lindex $row 0] [lindex $row 5] [lindex $row 6]}]
     expr {$found eq [lsort -integer -index 0 $expected] ? "ok" : "found $found, expected $expected"}
 } -result ok
 
 case mc-table-no-vce {a sample log without V_CE of Q1 stops the generator} -body {
-    mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice
+    mc_met
     set copy build/tests/mc_met_no_vce
     file delete -force $copy
     file copy build/tests/mc_met $copy
@@ -418,30 +433,30 @@ case mc-table-no-vce {a sample log without V_CE of Q1 stops the generator} -body
     set handle [open $log w]
     puts -nonewline $handle $text
     close $handle
-    mc_table $copy 4
+    mc_table $copy tt 4
 } -returnCodes error -match glob -result {*sample 2 printed no vce_q1_v*}
 
 case mc-table-statistics {mean and sigma of the supply current in the table are those of the logs} -body {
-    lassign [mc_signoff_once split mc -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
+    lassign [mc_signoff_once split mc -corner tt -samples 8 -netlist [mc_stand_in split {"Vsense 4" "Vsense 6.25"}]] failed output logs
     set currents [lmap run [dict keys $logs] {run_figure $logs $run idd_ma}]
-    set read [lrange [lindex [mc_table_rows [mc_table build/tests/mc_split 8]] 4] 2 5]
+    set read [lrange [lindex [mc_table_rows [mc_table build/tests/mc_split tt 8]] 4] 2 5]
     set expected [lmap value [list [math::statistics::mean $currents] [math::statistics::stdev $currents] \
         [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents]] {format %.3f $value}]
     expr {$read eq $expected ? "ok" : "read $read, expected $expected"}
 } -result ok
 
 case mc-table-not-measured {samples without figures leave the table's row not measured} -body {
-    mc_signoff_once no_current mc -samples 2 -netlist [mc_stand_in no_current {"Rsupply  vdd    vss    1k" "" "Vsense 4" "Vsense 0"}]
-    lindex [mc_table_rows [mc_table build/tests/mc_no_current 2]] end end
+    mc_signoff_once no_current mc -corner tt -samples 2 -netlist [mc_stand_in no_current {"Rsupply  vdd    vss    1k" "" "Vsense 4" "Vsense 0"}]
+    lindex [mc_table_rows [mc_table build/tests/mc_no_current tt 2]] end end
 } -result {2 (not measured)}
 
 case mc-table-wrong-count {a run of 4 samples read as 8 stops the generator} -body {
-    mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice
-    mc_table build/tests/mc_met 8
-} -returnCodes error -match glob -result {*samples 1 2 3 4, where 1 to 8 were asked for*}
+    mc_met
+    mc_table build/tests/mc_met tt 8
+} -returnCodes error -match glob -result {*samples 1 2 3 4 at tt, where 1 to 8 were asked for*}
 
 case mc-table-pass-against-figures {a sample whose pass contradicts its figures stops the generator} -body {
-    mc_signoff_once met mc -samples 4 -netlist tests/cases/mc_amplifier.spice
+    mc_met
     set copy build/tests/mc_met_garbled
     file delete -force $copy
     file copy build/tests/mc_met $copy
@@ -451,8 +466,35 @@ case mc-table-pass-against-figures {a sample whose pass contradicts its figures 
     set handle [open $log w]
     puts -nonewline $handle $text
     close $handle
-    mc_table $copy 4
+    mc_table $copy tt 4
 } -returnCodes error -match glob -result {*sample 3 printed pass = 1 against its figures*}
+
+# The split stand-in at the three corners passes some samples at tt,
+# none at slow_hot and all at fast_cold, so each corner's table must
+# read its own samples and the yield that signoff recorded there.
+case mc-table-corners {the table at each corner holds that corner's yield and failures} -body {
+    lassign [mc_signoff_once split3 mc -samples 4 -netlist [mc_stand_in split3 {"Vsense 4" "Vsense 6.25"}]] failed output logs out
+    lmap corner {fast_cold slow_hot tt} {
+        set rows [mc_table_rows [mc_table $out $corner 4]]
+        set failures 0
+        foreach sample {1 2 3 4} {
+            incr failures [expr {[run_figure $logs mc/${corner}_vdd_2.25_sample_$sample pass] == 0}]
+        }
+        set count [expr {$failures ? "$failures (missed)" : "0 (met)"}]
+        list $corner [near [lindex $rows end 2] [mc_yield $out $corner] 1e-4] [expr {[lindex $rows end end] eq $count}] \
+            [regexp -line "^At $corner, " [stelix::read_text build/tests/mc_table_${corner}_4.rst]]
+    }
+} -result {{fast_cold ok 1 1} {slow_hot ok 1 1} {tt ok 1 1}}
+
+case mc-table-no-corner {a corner with no samples in the run stops the generator} -body {
+    mc_met
+    mc_table build/tests/mc_met nokit_cold 4
+} -returnCodes error -match glob -result {*samples  at nokit_cold, where 1 to 4 were asked for*}
+
+case mc-table-garbled-corner {a corner name that is no word stops the generator} -body {
+    mc_met
+    mc_table build/tests/mc_met {tt vdd} 4
+} -returnCodes error -match glob -result {*usage: tclsh doc/lna_mc_table.tcl FOLDER CORNER SAMPLES*}
 
 # ==================================================================
 # The LNA
@@ -475,7 +517,7 @@ case mc-lna-agrees {at tt, 2.5 V and no mismatch the bench agrees with sp.sp and
 # A few samples of the row's own conditions. The samples must differ,
 # and the row's value must be the mean of their passes.
 case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the row its yield} -body {
-    lassign [mc_signoff_once samples mc -samples 3] failed output logs out
+    lassign [mc_signoff_once samples mc -corner tt -samples 3] failed output logs out
     set passes {}
     set currents {}
     dict for {run log} $logs {
@@ -485,7 +527,7 @@ case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the
         lappend currents [lindex $figures 3]
     }
     set verdict [row_verdict $output mc_yield]
-    set value [mc_yield $out]
+    set value [mc_yield $out tt]
     list [dict keys $logs] [llength [lsort -unique $currents]] [near $value [math::statistics::mean $passes] 1e-12] \
         [expr {$verdict eq ($value >= 0.95 ? "met" : "missed")}]
 } -result {{mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3} 3 ok 1}
@@ -514,7 +556,7 @@ proc mc_sample_op {folder sample} {
 }
 
 case mc-lna-vce-op {the printed V_CE of Q1 of a sample is that of an operating point of its deck within 1 mV} -body {
-    lassign [mc_signoff_once samples mc -samples 3] failed output logs out
+    lassign [mc_signoff_once samples mc -corner tt -samples 3] failed output logs out
     set printed [run_figure $logs mc/tt_vdd_2.25_sample_2 vce_q1_v]
     set own [mc_sample_op $out 2]
     set other [run_figure $logs mc/tt_vdd_2.25_sample_1 vce_q1_v]
