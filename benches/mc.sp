@@ -89,8 +89,10 @@ compose held_op   values $held_ops
 * ------------------------------------------------------------------
 * The operating point holds when no steered node is more than 1 mV
 * from the end of the transient and none moved more than 1 mV over
-* its last 200 ns. tests/mc.test runs the lines between the two
-* markers on vectors of its own, so keep them whole.
+* its last 200 ns. The node voltages reach these vectors through text
+* of six digits, so the offset is resolved to about 0.01 mV.
+* tests/mc.test runs the lines between the two markers on vectors of
+* its own, so keep them whole.
 * ------------------------------------------------------------------
 * held begin
 let held_count  = length(held_end)

@@ -925,9 +925,8 @@ A further review read the plan as changed by the third and worked its cases
 on the sized schematic. Every case below holds. Those marked "not built
 yet" name the work that is to cover them. The repairs that came with them
 also moved the refinement's search to tcllib, so ``make size`` was rerun
-and kept the same candidate (Section 4 of ``doc/noise_match.rst``). After
-the rerun mc_yield reads 35 of 40 samples instead of 37 (C8), and one
-failing sample draws 6.03 mA (``doc/lna_mc.rst``).
+and kept the same candidate (Section 4 of ``doc/noise_match.rst``). The
+mismatch yield of the rerun is given in ``doc/lna_mc.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1092,10 +1091,9 @@ failing sample draws 6.03 mA (``doc/lna_mc.rst``).
 
 A review of the control, the kick, mismatch and IIP3 benches and the review
 repairs read the benches, the pending list and the lock, and repeated the
-mismatch run with node voltages. Its two cases hold. The mismatch bench now
-prints V_CE of Q1 and Q3 for each sample, and the figures below come from
-``signoff sim signoff/lna.toml mc --schematic --out build/docs/mc40`` of
-2026-12-22, tabled in ``doc/lna_mc.rst``.
+mismatch run with node voltages. Its two cases are listed below. The
+figures of V1 come from ``signoff sim signoff/lna.toml mc --schematic
+--out build/docs/mc40`` of 2026-12-23, tabled in ``doc/lna_mc.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -1105,23 +1103,16 @@ prints V_CE of Q1 and Q3 for each sample, and the figures below come from
      - severity
      - fix or reason for none
      - test or run
-   * - **V1** Every failing mismatch sample at tt and 2.25 V is Q1 in
-       saturation. Samples 6, 11, 20, 23 and 39 read V_CE of Q1 of -0.040
-       to -0.018 V at 5.32 to 6.03 mA, while the passing samples read 0.674
-       to 1.172 V at up to 4.96 mA. The supply current spreads with a sigma
-       of about 7 %, so the cliff near 5 mA is about two sigma out, and S21
-       falls to 0.3 to 8.7 dB rather than gradually.
+   * - **V1** A plain op put samples 6, 11, 20, 23 and 39 at tt and 2.25 V
+       in a saturated state that the circuit leaves within picoseconds. At
+       their held states the row misses only at fast_cold, 0.85, on S11.
      - high
-     - The reference and mirrors are to be built from common-centroid
-       devices, with a supply current sigma under 3 %, and the Q1 collector
-       feed is to drop a voltage that does not carry the supply (V2).
-       ``benches/mc.sp`` prints V_CE of Q1 and Q3 for each sample beside its
-       pass line, so that a failing sample names its cause
-     - ``mc-lna-vce-op`` (printed V_CE of Q1 against an operating point of
-       the same sample's deck, within 1 mV) and ``mc-stand-in-vce``. The
-       mend is not built yet (temperature-flat bias, worst-corner
-       refinement and the corners study); mc_yield/schematic is listed in
-       ``signoff/pending`` with this run's cause
+     - ``benches/mc.sp`` powers each sample up in a transient, steers the
+       operating point to where it ended with nodesets, and prints no pass
+       where the two differ by more than 1 mV. The S11 miss at fast_cold is
+       listed under mc_yield/schematic in ``signoff/pending``
+     - ``mc-lna-held-sample-6``, the ``mc-held-*`` cases of the held lines,
+       ``mc-stand-in-not-held`` and ``mc-stand-in-drifting``
    * - **V2** With a resistor feed, V_CE of Q1 is the supply less the drop,
        so the 0.5 V supply range uses most of the 0.65 V window between 0.9
        V (85 C, 2.25 V) and 1.55 V (-40 C, 2.75 V). The drop must then hold

@@ -190,7 +190,11 @@ proc failed_list {folder corner samples missing} {
         lappend lines "Every measured sample of the run at $corner passes."
         return [join $lines \n]
     }
-    lappend lines "The [llength $failing] failing samples of the run at $corner read the figures below."
+    if {[llength $failing] == 1} {
+        lappend lines "The one failing sample of the run at $corner reads the figures below."
+    } else {
+        lappend lines "The [llength $failing] failing samples of the run at $corner read the figures below."
+    }
     lappend lines "" ".. list-table::" "   :header-rows: 1" "   :widths: 10 15 15 15 15 15 15" ""
     lappend lines "   * - sample" "     - S21 least (dB)" "     - NF greatest (dB)" "     - S11 greatest (dB)" \
         "     - supply current (mA)" "     - V_CE of Q1 (V)" "     - V_CE of Q3 (V)"

@@ -413,11 +413,11 @@ the rows at 2.25 and 2.75 V from the sp bench with ``--at vdd=2.25`` and
      - 1.104 at 3.63 GHz
      - 1.095 at 3.24 GHz
      - 1.116 at 4.07 GHz
-   * - largest V_CE
+   * - largest V_CE, bias enabled
      - 1.250 V
      - 1.288 V
      - 1.406 V
-   * - largest V_CE at 2.75 V
+   * - largest V_CE at 2.75 V, bias enabled
      - 1.493 V
      - 1.451 V
      - 1.568 V
@@ -432,9 +432,11 @@ looks for a loop inside the LNA that the ports cannot see
 (``doc/lna_kick.rst``).
 
 The largest V_CE at 2.75 V stays under the specification's 1.6 V at every
-corner. It is largest at fast_cold, 1.568 V on Q1, because the R_f1 drop
-follows the PTAT stage current and is least there. At tt and slow_hot Q3
-holds the largest V_CE.
+corner with the bias enabled. With en low no current flows, so Q1 and the
+reference's QB units sit at a V_CE equal to the supply. Enabled, the
+largest V_CE at 2.75 V is at fast_cold, 1.568 V on Q1, because the R_f1
+drop follows the PTAT stage current and is least there. At tt and
+slow_hot Q3 holds the largest V_CE.
 
 6 Gain by stage
 ===============

@@ -129,13 +129,15 @@ The pins are listed below.
 `signoff run signoff/lna.toml` holds the schematic to every row through its
 `ROW/schematic` items, because the layout is not drawn yet. It ends in
 SIGNOFF OPEN. S21, NF, S11, the supply current, S21 at 2.25 V, mu, V_CE at
-2.5 and 2.75 V, the off current, both wake rows and the ringing row hold on
-the schematic at the three corners (`doc/noise_match.rst`,
-`doc/lna_kick.rst`). mc_yield reads 35 of 40 samples against 95 % and is
-listed with its reason (`doc/lna_mc.rst`). `benches/kick.sp` kicks the Q1
-collector and the Q3 base and prints the ring ratio, `benches/mc.sp` one
-mismatch sample at 2.25 V against the four limits of a pass, with V_CE of
-Q1 and Q3, and
+2.5 and 2.75 V with the bias enabled, the off current, both wake rows and
+the ringing row hold on the schematic at the three corners
+(`doc/noise_match.rst`, `doc/lna_kick.rst`). At 2.25 V mc_yield reads 40
+of 40 samples at tt and at slow_hot, and 34 of 40 at fast_cold, where six
+samples fail S11 in the band. It is missed against 95 % and listed with
+its reason (`doc/lna_mc.rst`). `benches/kick.sp` kicks the Q1 collector
+and the Q3 base and prints the ring ratio, `benches/mc.sp` one mismatch
+sample at 2.25 V against the four limits of a pass, read at the state
+that a power-up transient settles to, with V_CE of Q1 and Q3, and
 `benches/iip3.sp` the two-tone IIP3, a stretch row that reads -20.1 dBm at
 tt (`doc/lna_iip3.rst`).
 
