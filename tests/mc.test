@@ -262,6 +262,34 @@ foreach {name end op move result} {
     case mc-held-$name "held lines print no figure, $name" -body [list mc_held_figures $name $end $op $move] -result $result
 }
 
+# A nodeset whose node is not in held_nodes would stay at 0 V and go
+# unchecked, and a node that the LNA lacks draws only a warning.
+case mc-held-nodes {the parameters, nodesets and node list of mc.sp name the same nodes of the LNA} -body {
+    set text [string map {"\n+" " "} [stelix::read_text benches/mc.sp]]
+    regexp -line {^\.param (held_.*)$} $text - params
+    regexp -line {^\.nodeset (.*)$} $text - nodesets
+    regexp -line {^set held_nodes = \( (.*) \)$} $text - listed
+    set declared [lsort [lmap {name value} [regexp -all -inline {held_(\w+)\s*=\s*0\s} "$params "] {set value}]]
+    set faults {}
+    set steered {}
+    foreach {- node parameter} [regexp -all -inline {v\(xdut\.(\w+)\)\s*=\s*\{held_(\w+)\}} $nodesets] {
+        if {$node ne $parameter} {
+            lappend faults "nodeset of $node reads held_$parameter"
+        }
+        lappend steered $node
+    }
+    set netlist [regsub -all {\s\S+=\S+} [stelix::read_text blocks/lna/lna.spice] { }]
+    set nodes [lsort -unique [concat {*}[lmap line [split $netlist \n] {
+        expr {[string match -nocase x* $line] ? [lrange $line 1 end-1] : {}}
+    }]]]
+    foreach node $listed {
+        if {$node ni $nodes} {
+            lappend faults "$node is no node of the LNA"
+        }
+    }
+    list [llength $listed] [expr {[lsort $steered] eq [lsort $listed]}] [expr {$declared eq [lsort $listed]}] $faults
+} -result {25 1 1 {}}
+
 case mc-held-absent {an absent vector is an ngspice error, which voids a run} -body {
     lindex [mc_lines held absent [dict create held_end $mc_end held_op absent held_move $mc_move]] 0
 } -result 1
