@@ -514,6 +514,20 @@ case mc-table-corners {the table at each corner holds that corner's yield and fa
     }
 } -result {{fast_cold ok 1 1} {slow_hot ok 1 1} {tt ok 1 1}}
 
+case mc-table-twice {a values.csv that holds the corner's yield twice stops the generator} -body {
+    mc_met
+    set copy build/tests/mc_met_twice
+    file delete -force $copy
+    file copy build/tests/mc_met $copy
+    set csv $copy/spec/values.csv
+    set text [stelix::read_text $csv]
+    regexp -line {^mc_yield,"tt .*$} $text line
+    set handle [open $csv a]
+    puts $handle $line
+    close $handle
+    mc_table $copy tt 4
+} -returnCodes error -match glob -result {*signoff recorded mc_yield twice at tt*}
+
 case mc-table-no-corner {a corner with no samples in the run stops the generator} -body {
     mc_met
     mc_table build/tests/mc_met nokit_cold 4
@@ -560,12 +574,12 @@ case mc-lna-samples {three mismatch samples of the LNA at tt and 2.25 V give the
         [expr {$verdict eq ($value >= 0.95 ? "met" : "missed")}]
 } -result {{mc/tt_vdd_2.25_sample_1 mc/tt_vdd_2.25_sample_2 mc/tt_vdd_2.25_sample_3} 3 ok 1}
 
-# V_CE of Q1 that mc.sp prints for a sample against a plain operating
-# point of the same sample's deck without its nodesets, run again in
-# a folder of its own with the deck's seed, so that every device draws
-# the same mismatch
-proc mc_sample_op {folder sample} {
-    set run $folder/spec/mc/tt_vdd_2.25_sample_$sample
+# The circuit of a sample's deck from a run folder without its
+# nodesets, and a folder of its own that holds the deck's cells, to
+# run again with the deck's seed, so that every device draws the same
+# mismatch
+proc mc_sample_circuit {folder corner sample label} {
+    set run $folder/spec/mc/${corner}_vdd_2.25_sample_$sample
     set deck [stelix::read_text $run/run.sp]
     set cut [string first "\n.control" $deck]
     if {$cut < 0 || ![regexp -line {^\.option seed=} $deck]} {
@@ -574,8 +588,14 @@ proc mc_sample_op {folder sample} {
     if {![regsub {\n\.nodeset [^\n]*(\n\+[^\n]*)*} [string range $deck 0 $cut] {} circuit]} {
         error "mc: $run/run.sp holds no nodeset"
     }
-    set check [tcltest::makeDirectory mc_op_$sample]
+    set check [tcltest::makeDirectory mc_${label}_${corner}_$sample]
     file copy -force $run/cells.spice $check/cells.spice
+    return [list $circuit $check]
+}
+
+# V_CE of Q1 of a plain operating point of a sample's deck at tt
+proc mc_sample_op {folder sample} {
+    lassign [mc_sample_circuit $folder tt $sample op] circuit check
     set lines [list $circuit .control "set num_threads = 1" op \
         {let collector = v(xdut.c1)} {let emitter = v(xdut.e1)} {echo "collector = $&collector"} \
         {echo "emitter = $&emitter"} .endc .end]
@@ -593,26 +613,18 @@ case mc-lna-vce-op {the printed V_CE of Q1 of a sample is that of an operating p
 } -result {ok 1}
 
 # Supply current and V_CE of Q1 of a sample at the end of a 2 us
-# transient of its own deck, run again with the deck's seed, in which
-# vdd and en ramp up from 0 V in 10 ns. The transient starts from the
-# operating point at zero supply, so nothing steers the state it ends
-# in. Gear integration, because with the trapezoidal rule the supply
-# current of sample 6 still reads 0.16 % low after 2 us.
+# transient of its own deck, in which vdd and en ramp up from 0 V in
+# 10 ns. The transient starts from the operating point at zero supply,
+# so nothing steers the state it ends in. Gear integration, because
+# with the trapezoidal rule the supply current of sample 6 still reads
+# 0.16 % low after 2 us.
 proc mc_sample_settled {folder corner sample} {
-    set run $folder/spec/mc/${corner}_vdd_2.25_sample_$sample
-    set deck [stelix::read_text $run/run.sp]
-    set cut [string first "\n.control" $deck]
-    if {$cut < 0 || ![regexp -line {^\.option seed=} $deck]} {
-        error "mc: $run/run.sp holds no control block or no seed"
-    }
-    set circuit [string range $deck 0 $cut]
+    lassign [mc_sample_circuit $folder $corner $sample settled] circuit check
     foreach source {Vsupply Ven} {
         if {![regsub -line "^($source\\s+\\S+\\s+\\S+\\s+)dc \\{vdd\\}\\s*$" $circuit "\\1pwl(0 0 10n {vdd})" circuit]} {
-            error "mc: $run/run.sp has no $source at dc {vdd}"
+            error "mc: the deck of sample $sample at $corner has no $source at dc {vdd}"
         }
     }
-    set check [tcltest::makeDirectory mc_settled_${corner}_$sample]
-    file copy -force $run/cells.spice $check/cells.spice
     set lines [list $circuit .control "set num_threads = 1" "option method = gear" "tran 1n 2u" {let last = length(time) - 1} \
         {let collector = v(xdut.c1)[last] - v(xdut.e1)[last]} {let supply = -i(vsupply)[last] * 1e3} \
         {echo "vce_q1_v = $&collector"} {echo "idd_ma = $&supply"} .endc .end]
