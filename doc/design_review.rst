@@ -1104,7 +1104,7 @@ figures of V1 come from ``signoff sim signoff/lna.toml mc --schematic
      - fix or reason for none
      - test or run
    * - **V1** A plain op put samples 6, 11, 20, 23 and 39 at tt and 2.25 V
-       in a saturated state that the circuit leaves within picoseconds. At
+       in a saturated state that a power-up transient does not reach. At
        their held states the row misses only at fast_cold, 0.85, on S11.
      - high
      - ``benches/mc.sp`` powers each sample up in a transient, steers the
